@@ -1,0 +1,12 @@
+* wacbiasguard core: generator, op-amp and guard ring (the drawn block)
+.include generator.spice
+.include opamp.spice
+
+.subckt core na nb amp_out pgate pbias r1_top r1_bot r2a_bot r2b_bot avdd avss ring
+* the loop closes through node B, so nb is the non-inverting input
+Xgen na nb r1_top r1_bot r2a_bot r2b_bot avss generator
+Xamp nb na amp_out pgate pbias avdd avss opamp
+
+* The ring is a P+ tap of its own. It carries no device current, so in the schematic
+* it is only a pin, and it enters the simulation through the substrate network.
+.ends core

@@ -1,0 +1,146 @@
+"""Substrate contacts of a drawn core: ties, guard ring, device groups and the aggressor."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+# SG13G2 drawing layers (layer, datatype)
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "pSD": (14, 0),
+    "TRANS": (26, 0),
+    "NWell": (31, 0),
+    "PolyRes": (128, 0),
+}
+
+# contact groups, in the order of the network's nodes
+GROUPS = ("ties", "ring", "npn", "nmos", "rppd", "aggressor")
+
+
+class LayoutError(Exception):
+    """The layout can't be turned into substrate contacts."""
+
+
+@dataclass
+class Contacts:
+    """Rectangles of each contact group, in metres, and the core's bounding box."""
+
+    rectangles: dict = field(default_factory=dict)
+    bbox: tuple = (0.0, 0.0, 0.0, 0.0)
+
+    def names(self):
+        return [name for name in GROUPS if self.rectangles.get(name)]
+
+
+def _region(cell, layout, name):
+    layer = layout.find_layer(*LAYERS[name])
+    if layer is None:
+        raise LayoutError(f"layer {name} ({LAYERS[name][0]}/{LAYERS[name][1]}) is missing from {cell.name}")
+    region = kdb.Region(cell.begin_shapes_rec(layer))
+    if region.is_empty():
+        raise LayoutError(f"layer {name} ({LAYERS[name][0]}/{LAYERS[name][1]}) has no shapes in {cell.name}")
+    _check_shapes(cell, layout, layer, name)
+    return region
+
+
+def _check_shapes(cell, layout, layer, name):
+    """Refuse polygons that can't be a contact: no area, or not Manhattan."""
+    shapes = cell.begin_shapes_rec(layer)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_polygon() or shape.is_box() or shape.is_path() or shape.is_simple_polygon():
+            polygon = shape.polygon.transformed(shapes.trans())
+            where = polygon.bbox().center().to_dtype(layout.dbu)
+            if polygon.area() == 0 or polygon.num_points() < 3:
+                raise LayoutError(f"degenerate polygon on {name} at ({where.x:.3f}, {where.y:.3f}) um")
+            if not polygon.is_box() and any(
+                edge.dx() != 0 and edge.dy() != 0 for edge in polygon.each_edge()
+            ):
+                raise LayoutError(f"non-Manhattan polygon on {name} at ({where.x:.3f}, {where.y:.3f}) um")
+        shapes.next()
+
+
+def _rectangles(region, dbu):
+    boxes = []
+    for piece in region.decompose_trapezoids(kdb.Polygon.TD_htrapezoids).each():
+        box = piece.bbox()
+        if piece.area() != box.area():
+            raise LayoutError(f"contact piece at {box.center().to_dtype(dbu)} um is not a rectangle")
+        boxes.append(tuple(value * dbu * 1e-6 for value in (box.left, box.bottom, box.right, box.top)))
+    return boxes
+
+
+def read_contacts(path, cell_name=None, aggressor_um=200.0, aggressor_size_um=30.0, ring=True):
+    """Contacts of the core in a GDS file, with the counter's tap area beside it."""
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"can't read {path}: {error}") from None
+    if cell_name:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise LayoutError(f"cell {cell_name} is not in {path}")
+    else:
+        tops = list(layout.top_cells())
+        if len(tops) != 1:
+            raise LayoutError(f"{path} has {len(tops)} top cells; name one with --cell")
+        cell = tops[0]
+    dbu = layout.dbu
+
+    activ = _region(cell, layout, "Activ")
+    psd = _region(cell, layout, "pSD")
+    nwell = _region(cell, layout, "NWell")
+    gatpoly = _region(cell, layout, "GatPoly")
+    trans = _region(cell, layout, "TRANS")
+    polyres = _region(cell, layout, "PolyRes")
+
+    # P+ taps on the substrate
+    taps = ((activ & psd) - nwell).merged()
+    if taps.is_empty():
+        raise LayoutError(f"no P+ substrate tap (Activ and pSD outside NWell) in {cell.name}")
+
+    closed = [polygon for polygon in taps.each() if polygon.holes() > 0]
+    if not closed:
+        raise LayoutError(f"no closed P+ guard ring in {cell.name}")
+    guard = max(closed, key=lambda polygon: polygon.bbox().area())
+    guard_region = kdb.Region(guard)
+    inside = kdb.Region(kdb.Polygon(list(guard.each_point_hull()))) - guard_region
+    others = taps - guard_region
+    stray = others.outside(inside) + others.overlapping(guard_region)
+    if not stray.is_empty():
+        where = stray.bbox().center().to_dtype(dbu)
+        raise LayoutError(f"P+ tap outside the guard ring at ({where.x:.3f}, {where.y:.3f}) um")
+    ties = others.inside(inside)
+    if ties.is_empty():
+        raise LayoutError(f"no substrate tie inside the guard ring of {cell.name}")
+
+    # device groups, each a zero-current contact
+    npn = trans.merged()
+    nmos = ((activ - nwell - psd - trans).interacting(gatpoly)).merged()
+    if nmos.is_empty():
+        raise LayoutError(f"no NMOS (Activ under GatPoly outside NWell) in {cell.name}")
+    rppd = polyres.merged()
+
+    contacts = Contacts()
+    contacts.rectangles["ties"] = _rectangles(ties, dbu)
+    if ring:
+        contacts.rectangles["ring"] = _rectangles(guard_region, dbu)
+    contacts.rectangles["npn"] = _rectangles(npn, dbu)
+    contacts.rectangles["nmos"] = _rectangles(nmos, dbu)
+    contacts.rectangles["rppd"] = _rectangles(rppd, dbu)
+
+    # The counter's tap area sits to the right of the core, ring included,
+    # at aggressor_um edge to edge and centred in height.
+    box = (cell.bbox_per_layer(layout.find_layer(*LAYERS["Activ"])) + guard.bbox()).to_dtype(dbu)
+    contacts.bbox = tuple(value * 1e-6 for value in (box.left, box.bottom, box.right, box.top))
+    if aggressor_um <= 0 or aggressor_size_um <= 0:
+        raise LayoutError("the aggressor's distance and size must be positive")
+    left = box.right + aggressor_um
+    middle = 0.5 * (box.bottom + box.top)
+    half = 0.5 * aggressor_size_um
+    contacts.rectangles["aggressor"] = [
+        tuple(value * 1e-6 for value in (left, middle - half, left + aggressor_size_um, middle + half))
+    ]
+    return contacts
