@@ -19,15 +19,15 @@ Xq2_8 r1_bot r1_bot avss avss npn13G2 selft=0 $ 1:8 ratio
 * Every fixed resistor is a string of one unit, rppd 1 um x 19.33 um (5.04 kOhm at tt).
 * R1 takes 5 units and R2a and R2b take 38 each, so R2/R1 = 7.6 is a ratio of unit
 * counts and the three can be interdigitated in one array. At 1 um, twice the minimum
-* width, R2a against R2b mismatches by about 0.05% and the contact heads are 1.4% of a
-* unit. A temperature sweep put the flattest leg current at R2/R1 = 7.6, not at 8.6.
+* width, R2a against R2b mismatches by about 0.08% (sigma) and the contact heads are
+* 1.4% of a unit. A temperature sweep put the flattest leg current at R2/R1 = 7.6.
 
 * R1 fixed part, 25.2 kOhm
 XR1_1 nb r1_1 avss rppd w=1u l=19.33u $ unit
-XR1_2 r1_1 r1_2 avss rppd w=1u l=19.33u $ unit
-XR1_3 r1_2 r1_3 avss rppd w=1u l=19.33u $ unit
-XR1_4 r1_3 r1_4 avss rppd w=1u l=19.33u $ unit
-XR1_5 r1_4 r1_top avss rppd w=1u l=19.33u $ unit
+XR1_2 r1_1 r1_2 avss rppd w=1u l=19.33u
+XR1_3 r1_2 r1_3 avss rppd w=1u l=19.33u
+XR1_4 r1_3 r1_4 avss rppd w=1u l=19.33u
+XR1_5 r1_4 r1_top avss rppd w=1u l=19.33u
 
 * R2a fixed part, 191.4 kOhm
 XR2a_1 na r2a_1 avss rppd w=1u l=19.33u $ unit

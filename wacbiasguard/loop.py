@@ -1,0 +1,97 @@
+"""Loop gain and phase margin from the two runs of Tian's probe."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class LoopError(Exception):
+    """The probe's data can't give a phase margin."""
+
+
+def return_ratio(vx1, ivi1, vx2, ivi2):
+    """Loop gain T from Tian's two runs.
+
+    Run 1 drives the series source Vi (1 V ac, from x to y) with the shunt source
+    Ii off; run 2 drives Ii (1 A ac into x) with Vi shorted. vx is the voltage at
+    x and ivi the current through Vi in each run.
+    """
+    vx1, ivi1, vx2, ivi2 = (np.asarray(value, dtype=complex) for value in (vx1, ivi1, vx2, ivi2))
+    return -1.0 / (1.0 - 1.0 / (2.0 * (ivi1 * vx2 - vx1 * ivi2) + vx1 + ivi2))
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the first unity crossing, and the crossing frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.size < 2 or frequency.shape != loop_gain.shape:
+        raise LoopError("loop data is empty or its columns differ in length")
+    if not np.all(np.isfinite(loop_gain)) or np.any(np.diff(frequency) <= 0):
+        raise LoopError("loop data has non-finite values or an unsorted frequency axis")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1.0:
+        raise LoopError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above unity")
+    below = np.flatnonzero(magnitude <= 1.0)
+    if below.size == 0:
+        raise LoopError("loop gain never falls to unity in the swept range")
+    k = below[0]
+
+    # log-linear interpolation to the crossing
+    fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossing = math.exp(math.log(frequency[k - 1]) + fraction * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+    # the return ratio of a negative feedback loop starts near 0 degrees
+    phase = np.unwrap(np.angle(loop_gain))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    if abs(phase[0]) > np.pi / 2:
+        raise LoopError(f"loop gain phase {math.degrees(phase[0]):.1f} deg at {frequency[0]:.3g} Hz: not negative feedback")
+    crossing_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return 180.0 + math.degrees(crossing_phase), crossing
+
+
+def read_probe(path):
+    """Frequency and the four probe vectors from an ngspice wrdata file with vector names.
+
+    The file is written with wr_singlescale and wr_vecnames: one frequency column,
+    then the real and imaginary parts of vx1, ivi1, vx2 and ivi2.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise LoopError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise LoopError(f"{path} holds no data")
+    names = [name.split(".")[-1] for name in lines[0]]
+    wanted = ["frequency", "vx1", "vx1", "ivi1", "ivi1", "vx2", "vx2", "ivi2", "ivi2"]
+    if names != wanted:
+        raise LoopError(f"{path}: columns {' '.join(lines[0])} are not {' '.join(wanted)}")
+    try:
+        table = np.array([[float(value) for value in fields] for fields in lines[1:]])
+    except ValueError:
+        raise LoopError(f"{path}: a line is not numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(wanted):
+        raise LoopError(f"{path}: rows differ in length")
+    vectors = [table[:, 2 * index + 1] + 1j * table[:, 2 * index + 2] for index in range(4)]
+    return table[:, 0], vectors
+
+
+def main(argv=None):
+    """Read tian.data in the run folder and print the loop's figures."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        frequency, (vx1, ivi1, vx2, ivi2) = read_probe(folder / "tian.data")
+        gain = return_ratio(vx1, ivi1, vx2, ivi2)
+        margin, crossing = phase_margin(frequency, gain)
+    except LoopError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"phase_margin_deg = {margin:.3f}")
+    print(f"crossover_mhz = {crossing / 1e6:.4f}")
+    print(f"dc_loop_gain_db = {20 * math.log10(abs(gain[0])):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,55 @@
+"""Kit model lines and ngspice set-up for the project's own runs outside signoff."""
+
+import os
+from pathlib import Path
+
+# the corners of the specification: process, supply, temperature and the kit's sections
+CORNERS = {
+    "tt": {"vdd": 3.3, "temp": 27, "mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt"},
+    "slow": {"vdd": 2.7, "temp": -40, "mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "hbt": "hbt_wcs", "dio": "dio_ss"},
+    "fast": {"vdd": 3.6, "temp": 125, "mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "hbt": "hbt_bcs", "dio": "dio_ff"},
+}
+
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+
+class SpiceError(Exception):
+    """A simulation that did not run or gave no usable answer."""
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (kit / "models" / "cornerMOShv.lib").exists():
+        raise SpiceError(f"the ihp-sg13g2 models are not under {kit}")
+    return kit
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise SpiceError(f"unknown corner {name!r}; the corners are {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def model_lines(name):
+    settings = corner(name)
+    models = kit_root() / "models"
+    lines = [
+        f".lib {models}/cornerMOSlv.lib {settings['mos']}",
+        f".lib {models}/cornerMOShv.lib {settings['mos']}",
+        f".lib {models}/cornerRES.lib {settings['res']}",
+        f".lib {models}/cornerCAP.lib {settings['cap']}",
+        f".lib {models}/cornerHBT.lib {settings['hbt']}",
+        f".lib {models}/cornerDIO.lib {settings['dio']}",
+    ]
+    return "\n".join(lines)
+
+
+def spiceinit(folder):
+    """Write the .spiceinit that loads the kit's OSDI models, one thread a run."""
+    osdi = kit_root() / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
