@@ -20,7 +20,9 @@ Xq2_8 r1_bot r1_bot avss avss npn13G2 selft=0 $ 1:8 ratio
 * R1 takes 5 units and R2a and R2b take 38 each, so R2/R1 = 7.6 is a ratio of unit
 * counts and the three can be interdigitated in one array. At 1 um, twice the minimum
 * width, R2a against R2b mismatches by about 0.08% (sigma) and the contact heads are
-* 1.4% of a unit. A temperature sweep put the flattest leg current at R2/R1 = 7.6.
+* 1.4% of a unit. A temperature sweep put the flattest leg current at R2/R1 = 7.6,
+* below the first-order 8.6. In the loop the Q1 current rises with temperature, which
+* flattens its VBE slope to -1.26 mV/K, and delta-VBE rises 7% faster than VT ln(8).
 
 * R1 fixed part, 25.2 kOhm
 XR1_1 nb r1_1 avss rppd w=1u l=19.33u $ unit

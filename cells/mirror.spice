@@ -54,7 +54,8 @@ Xbias_sink_out pcas nbias avss avss sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=
 * pcas sits one unit VSG and one level-shift VSG below avdd, so the main VSD is
 * VSG(unit) + VSG(shift) - VSG(cascode). The cascodes carry about 0.3 V of body effect on
 * avdd and the shift device none (bulk on its source), so the main PMOS keeps 0.4 V or more
-* above VDSAT at every corner while the cascode keeps 0.5 V at 2.7 V and -40 C.
+* above VDSAT at every corner while the cascode keeps 0.5 V at 2.7 V and -40 C with the
+* output at 1.1 V.
 Xload_diode pbias pbias avdd avdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, the op-amp load is two of these
 Xcas_shift pcas pcas pbias pbias sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sets the main VSD, own well
 

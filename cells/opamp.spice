@@ -5,15 +5,15 @@
 Xtail src tail avdd avdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit copy, 5 uA
 
 * input pair
-* The pair sits in its own n-well tied to src. With the bulk at avdd the body effect adds
-* about 0.5 V to VSG and the tail leaves saturation at ss, -40 C and 2.7 V.
+* The pair sits in its own n-well tied to src, which takes the body effect (about 0.5 V
+* of VSG at tt) out of the tail's headroom.
 Xin_p x inp src src sg13_hv_pmos w=100u l=3u as=34p ad=34p ps=200.68u pd=200.68u $ 300 um2, gm/ID near 17
 Xin_n d inn src src sg13_hv_pmos w=100u l=3u as=34p ad=34p ps=200.68u pd=200.68u $ 300 um2, gm/ID near 17
 
 * mirror load
-* W/L = 2 keeps the diode below 1.3 V when pgate is pulled low and the tail carries
-* tens of microamps. A weaker load pushes Xin_n into triode there, and the loop then
-* holds a second stable state near 70 uA an output at 125 C.
+* Keep W/L near 2. When pgate is pulled low the tail carries tens of microamps, and a
+* weak load (W/L = 0.2 was tried) lets the diode rise to 2.4 V. Xin_n then goes into
+* triode and the loop holds a second stable state near 70 uA an output at 125 C.
 Xload_d d d avss avss sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 200 um2, low gm against the pair
 Xload_x x d avss avss sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 200 um2, low gm against the pair
 
@@ -23,8 +23,8 @@ Xsrc_a out pbias avdd avdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd
 Xsrc_b out pbias avdd avdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit on pbias, 5 uA
 
 * compensation
-Xnull x zero avss rppd w=1u l=72u $ 14 kOhm, zero near the pgate pole
-Xmiller zero out cap_cmim w=41u l=41u $ 2.0 pF, loop crossover near 1.6 MHz
+Xnull x zero avss rppd w=1u l=72u $ 18.7 kOhm, zero near the pgate pole
+Xmiller zero out cap_cmim w=41u l=41u $ 2.5 pF, loop crossover 0.8 to 2.2 MHz
 
 * wiring
 Cwire_src src avss 5f $ wire estimate

@@ -19,7 +19,7 @@ Xdet_q5 det rep avss avss npn13G2 selft=0
 Xdet_q6 det rep avss avss npn13G2 selft=0
 Xdet_q7 det rep avss avss npn13G2 selft=0
 Xdet_q8 det rep avss avss npn13G2 selft=0
-Xtrickle det avss avdd avdd sg13_hv_pmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 0.15 uA
+Xtrickle det avss avdd avdd sg13_hv_pmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 0.5 uA at tt
 
 * enable buffer
 Xinv1_p run_n det avdd avdd sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -16,8 +16,10 @@ XR1_s2 r1_n2 r1_n1 avss rppd w=2u l=8.69u $ 4 units
 XR1_s1 r1_n1 r1_n0 avss rppd w=2u l=4.21u $ 2 units
 XR1_s0 r1_n0 r1_bot avss rppd w=2u l=1.97u $ 1 unit
 
-* Source near VBE (0.8 V at -40 C), so the gate sees only about 1.9 V at 2.7 V.
-* 120 um keeps the on-resistance near 20 Ohm, under a tenth of a unit.
+* The sources sit at the Q2 VBE (0.73 V at ss and -40 C), so at 2.7 V the gate drive is
+* under 2 V with body effect on top. At 120 um the switch gives 16 Ohm at -40 C and
+* 25 Ohm at 125 C (ss, 2.7 V), below a tenth of the 315 Ohm unit there. Hot is the
+* worse end, because mobility falls faster than VBE.
 XM1_4 r1_top trim4 r1_n3 avss sg13_hv_nmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u
 XM1_3 r1_n3 trim3 r1_n2 avss sg13_hv_nmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u
 XM1_2 r1_n2 trim2 r1_n1 avss sg13_hv_nmos w=120u l=0.45u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u
@@ -31,7 +33,7 @@ XR2a_s2 r2a_n2 r2a_n1 avss rppd w=1u l=33.98u $ 4 units
 XR2a_s1 r2a_n1 r2a_n0 avss rppd w=1u l=16.85u $ 2 units
 XR2a_s0 r2a_n0 avss avss rppd w=1u l=8.29u $ 1 unit
 
-XM2a_4 r2a_bot trim4 r2a_n3 avss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ under 150 Ohm, 0.07 unit, at ss 125 C
+XM2a_4 r2a_bot trim4 r2a_n3 avss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ 122 Ohm at ss 125 C, 0.05 unit
 XM2a_3 r2a_n3 trim3 r2a_n2 avss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XM2a_2 r2a_n2 trim2 r2a_n1 avss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XM2a_1 r2a_n1 trim1 r2a_n0 avss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
