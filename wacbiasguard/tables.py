@@ -30,6 +30,38 @@ wrdata {data} @n.xm.nsg13_hv_{device}[ids] @n.xm.nsg13_hv_{device}[gm] @n.xm.nsg
 """
 
 
+def rows_from_data(text, corner, device, length, source="data"):
+    """Table rows from wrdata columns: vgs, then (sweep, value) pairs of ids, gm, gds and cgg."""
+    rows = []
+    for line in text.split("\n"):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(value) for value in fields]
+        except ValueError:
+            raise SpiceError(f"unreadable line in {source}: {line!r}") from None
+        if len(values) != 8:
+            raise SpiceError(f"unexpected line in {source}: {line!r}")
+        vgs, ids, _, gm, _, gds, _, cgg = values
+        ids, gm, gds = abs(ids), abs(gm), abs(gds)
+        if ids < 1e-12 or gds <= 0 or cgg <= 0:
+            continue
+        rows.append(
+            {
+                "corner": corner,
+                "device": device,
+                "l_um": length,
+                "vgs_v": abs(vgs),
+                "id_per_w_ua_um": ids / WIDTH_UM * 1e6,
+                "gm_id_per_v": gm / ids,
+                "gain_gm_gds": gm / gds,
+                "ft_mhz": gm / (2 * math.pi * cgg) / 1e6,
+            }
+        )
+    return rows
+
+
 def run_table(folder, corner, device, length):
     settings = CORNERS[corner]
     sign = 1.0 if device == "nmos" else -1.0
@@ -56,29 +88,7 @@ def run_table(folder, corner, device, length):
     )
     if result.returncode != 0 or not data.exists():
         raise SpiceError(f"ngspice failed on {name}: {result.stdout[-400:]}{result.stderr[-400:]}")
-    rows = []
-    for line in data.read_text().split("\n"):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 8:
-            raise SpiceError(f"unexpected line in {data}: {line!r}")
-        vgs, ids, _, gm, _, gds, _, cgg = (float(value) for value in fields)
-        ids, gm, gds = abs(ids), abs(gm), abs(gds)
-        if ids < 1e-12 or gds <= 0 or cgg <= 0:
-            continue
-        rows.append(
-            {
-                "corner": corner,
-                "device": device,
-                "l_um": length,
-                "vgs_v": abs(vgs),
-                "id_per_w_ua_um": ids / WIDTH_UM * 1e6,
-                "gm_id_per_v": gm / ids,
-                "gain_gm_gds": gm / gds,
-                "ft_mhz": gm / (2 * math.pi * cgg) / 1e6,
-            }
-        )
+    rows = rows_from_data(data.read_text(), corner, device, length, str(data))
     if len(rows) < STEPS // 2:
         raise SpiceError(f"{name} gave only {len(rows)} usable points")
     return rows

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, against the specification
+alone, by working concrete cases through it. A second reading added two more
+cases. Each line below is a case that broke the plan, what was changed, and the
+run or test that now covers it. No limit was eased. "Pending" means the part
+that carries the check is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - A start-up that let go once a pgate copy carried a few hundred nA left
+       the core below the point where the npn13G2 pair conducts. Both core
+       nodes are then plain resistors, and with an unlucky op-amp offset the
+       loop rests near 1.5 uA a leg or cycles.
+     - serious
+     - The start-up injects into node A, which drives pgate down whatever
+       the offset's sign, and lets go only when a replica of node A (unit
+       copy into an npn13G2 beside a matched rppd) shows the npn carrying
+       a clear share of the current.
+     - Rows ``startup_final_low`` and ``startup_final_high`` (7.5 to 12.5 uA
+       at 60 us, untrimmed, every corner at -40 and 125 C), and
+       ``startup_seeds_low`` and ``startup_seeds_settling`` over 10 mismatch
+       seeds at the slow and fast corners at both temperature ends.
+   * - 2
+     - Extraction ties every body in the core to avss, so a counter could only
+       reach the outputs through avss pad bounce, and the ring would look
+       useless or perfect whatever it does.
+     - serious
+     - The npn13G2 array, the op-amp NMOS and the rppd field are contact
+       groups of the substrate network, and the substrate bench moves their
+       bulk terminals onto those nodes after extraction.
+     - The substrate tool already finds the three groups (pytest
+       ``test_groups_found``). The bench is pending.
+   * - 3
+     - R2/R1 = 10.7 came from a VBE slope of -1.9 mV/K. The npn13G2 gives
+       about -1.36 mV/K, and that ratio lands near +280 ppm/C.
+     - serious
+     - The ratio is set by a temperature sweep of the kit's devices. The
+       sweep put it at 7.6 (R1 28.9 kOhm, R2 220 kOhm at code 18), below the
+       8.6 of the first estimate, which still gave 166 ppm/C.
+     - Row ``tempco`` at tt.
+   * - 4
+     - 60 dB of loop gain with the Miller pole near 100 kHz crosses over near
+       100 MHz, beyond the pole of the 3 pF on pgate.
+     - serious
+     - Crossover 1 to 2 MHz with 2.5 pF of cap_cmim and an 18.7 kOhm rppd
+       nulling resistor, second stage near 140 uS.
+     - Row ``phase_margin`` at every corner (loop bench).
+   * - 5
+     - With the op-amp tail gate tied to its own output, a break at pgate
+       leaves a positive loop inside the opened one, so the printed margin
+       describes nothing.
+     - serious
+     - The tail gate is a port. amp_out meets pgate only in the top level,
+       and the loop bench breaks the loop there, ahead of every branch.
+     - Loop bench. The planted fault that ties the tail to amp_out is
+       pending.
+   * - 6
+     - A four-contact test passed by fitting eta to the published values, and
+       would have passed an eta of the wrong sign.
+     - serious
+     - The tests run the product's own series at the published physical
+       values with nothing fitted, beside known answers (disc on a half
+       space, eta = 0, near and far fields of two layers in both orders, a
+       back plane against its Bessel mode series).
+     - ``tests/test_substrate_green.py`` and
+       ``tests/test_substrate_published.py``. Three far pairs are listed
+       misses.
+   * - 7
+     - npn13G2 self-heating stalls ngspice at zero current and when cold.
+     - moderate
+     - ``selft=0`` on every npn13G2.
+     - The start-up bench at slow and -40 C, run first from zero state.
+   * - 8
+     - Without a way to tell the ring from the inner ties, ``--no-ring``
+       would drop every contact and the figure without the ring would come
+       out best.
+     - moderate
+     - The ring is the closed tap loop that encloses the other taps. A
+       missing layer, ring or inner tie, or a degenerate shape, is an error,
+       and only ``--no-ring`` leaves the ring out.
+     - ``tests/test_substrate_layout.py``.
+   * - 9
+     - About 1 pF of R1 trim switches at node B puts a right-half-plane zero
+       near 6 MHz into the loop.
+     - moderate
+     - The R1 section sits at the npn end of R1.
+     - The loop bench includes the trim ladder.
+   * - 10
+     - Output 1 against the mean of eight reads 0.94 of one output's sigma,
+       not the output-to-output sigma.
+     - lesser
+     - The sampled figure is (out1 - out2) over their mean.
+     - Row ``mismatch``, 30 seeds.
+   * - 11
+     - A substrate run that left reset after 50 ns counted start-up drift as
+       deviation, and reltol 1e-4 resolves only 1 nA of 10 uA.
+     - lesser
+     - Reset held 5 us, the baseline taken over its last microsecond, then
+       2.7 us of counting at reltol 1e-5.
+     - Pending with the substrate bench.
+   * - 12
+     - With code 16 nominal, the fast corner keeps under 5% of trim range.
+     - lesser
+     - The fixed resistors put tt at code 18. The search picks 26 at slow
+       and 8 at fast.
+     - Rows ``trim_reach_low`` and ``trim_reach_high`` at every corner.
+   * - 13
+     - At the fast corner the R2 trim switches see 3.6 V from gate to source.
+     - lesser
+     - None. 3.6 V is the specification's supply, within the thick-oxide
+       devices' 3.3 V and 10%.
+     - To be stated in the datasheet (pending).
+   * - 14
+     - The CI budget left out the reruns without the ring, the core
+       configuration, the model and the faults.
+     - lesser
+     - The CI time is measured and written in the README.
+     - ``.ci/run`` prints its time.
+   * - 15
+     - After a slow supply rise leakage can leave pgate at avdd with every
+       node settled. The op-amp's tail and its second-stage load hang from
+       pgate, so both are off, and injecting into node A alone cannot pull
+       pgate down. A fast ramp hides this because the Miller capacitor lifts
+       the second-stage gate.
+     - serious
+     - The start-up also pulls pgate down through a long NMOS until the same
+       release.
+     - Bench ``startup_held`` (pgate held at avdd for 5 us, then let go):
+       rows ``startup_held_low`` and ``startup_held_off`` at every corner at
+       -40 and 125 C. Bench ``startup_slow`` (200 us ramp): row
+       ``startup_slow_low``.
+   * - 16
+     - If the counter's clock runs during reset, its buffer and the
+       flip-flops' clock inverters disturb the outputs while the baseline is
+       taken, so a steady shift hides in the baseline and the reported
+       deviation is too small.
+     - serious
+     - The substrate bench holds the clock still until the baseline has been
+       taken, then starts the clock, releases reset and measures the peak
+       from that quiet baseline.
+     - Pending with the substrate bench; the rule stands in its pending row.
