@@ -1,0 +1,76 @@
+"""The measures written in the decks, run on a stand-in whose answers are known."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tests.cases.stand_in import stand_in
+from wacbiasguard.spice import model_lines, spiceinit
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_deck(folder, bench, text, temp=27, vdd=3.3):
+    (folder / "stand_in.spice").write_text(text)
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    deck = deck.replace(".include cells/wacbiasguard.spice", f".include {folder / 'stand_in.spice'}")
+    deck = deck.replace(".include benches/fixture.spice", f".include {ROOT / 'benches' / 'fixture.spice'}")
+    title, rest = deck.split("\n", 1)
+    deck = "\n".join([title, model_lines("tt"), f".temp {temp}", f".param vdd={vdd}", rest])
+    (folder / "run.sp").write_text(deck)
+    spiceinit(folder)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and not re.search(r"^\s*Error", log, re.M), log[-2000:]
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log, re.M)}
+
+
+def with_one(expression, other, position):
+    currents = [other] * 8
+    currents[position] = expression
+    return currents
+
+
+@pytest.mark.parametrize("position", [0, 7])
+def test_tempco_box_and_vce(tmp_path, position):
+    # one output at 100 ppm/C, the others at 30: the box gives 100 / (1 + 100e-6 x 15.5)
+    currents = with_one("10u * (1 + 100e-6 * (temper - 27))", "10u * (1 + 30e-6 * (temper - 27))", position)
+    det = "0.95 - 0.001 * temper" if position else "0.3"
+    figures = run_deck(tmp_path, "tempco", stand_in(currents, det=det, na="0.7 - 0.002 * (temper - 27)"))
+    assert figures["tc_ppm"] == pytest.approx(100 / (1 + 100e-6 * 15.5), rel=1e-3)
+    # the largest node is na at -40 C (0.834 V), or det at -40 C (0.99 V)
+    assert figures["vce_max_v"] == pytest.approx(0.99 if position else 0.834, abs=1e-4)
+
+
+@pytest.mark.parametrize("position", [0, 7])
+def test_line_worst_output(tmp_path, position):
+    # 0.2 %/V on one output and -0.05 %/V on the rest
+    currents = with_one("10u * (1 + 2e-3 * (v(avdd) - 3.3))", "10u * (1 - 5e-4 * (v(avdd) - 3.3))", position)
+    figures = run_deck(tmp_path, "line", stand_in(currents))
+    span = 2e-3 * 0.9
+    assert figures["line_pct_per_v"] == pytest.approx(span / (1 + 2e-3 * (3.15 - 3.3)) / 0.9 * 100, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second, expected", [("10.1u", "9.9u", 2.0), ("9.9u", "10.1u", -2.0)])
+def test_mismatch_sign_and_size(tmp_path, first, second, expected):
+    currents = [first, second] + ["10u"] * 6
+    figures = run_deck(tmp_path, "mismatch", stand_in(currents))
+    assert figures["out_dev_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("position", [0, 7])
+def test_startup_settling_injection_and_supply(tmp_path, position):
+    # one output decays from 10% high with a 10 us time constant after the ramp
+    slow = "10u * (1 + 0.1 * exp(-max(time - 10u, 0) / 10u))"
+    fast = "10u * (1 + 0.02 * exp(-max(time - 10u, 0) / 2u))"
+    currents = with_one(slow, fast, position)
+    figures = run_deck(tmp_path, "startup", stand_in(currents, inject="3n", pull="2n", supply="40u"))
+    expected = (0.1 * math.exp(-2) - 0.1 * math.exp(-5)) / (1 + 0.1 * math.exp(-5)) * 100
+    assert figures["settle_error_pct"] == pytest.approx(expected, rel=1e-2)
+    assert figures["final_max_ua"] == pytest.approx(10 * (1 + 0.1 * math.exp(-5)), rel=1e-3)
+    assert figures["final_min_ua"] == pytest.approx(10 * (1 + 0.02 * math.exp(-25)), rel=1e-3)
+    assert figures["injection_na"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(40.0, rel=1e-3)

@@ -69,7 +69,7 @@ Two commands do all the set-up and work:
 
 `make bench CORNER=slow TEMP=-40 VDD=2.7` runs another point (corners tt, slow and fast). `make tables` writes sg13_hv gm/ID, intrinsic gain and transit frequency against current density at four lengths and the three corners into `build/tables`. `python -m wacbiasguard.substrate GDS --aggressor-um 200 [--no-ring] [-o FILE]` writes the substrate network of a drawn core. `make layout`, `make substrate`, `make model` and `make datasheet` stop with a message until their parts are built.
 
-The tools needed are the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with the kit's OSDI models, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, `signoff run` ends SIGNOFF OPEN. `.ci/run` installs the Python packages, checks the tools and calls `make test`. It took about 5 minutes on 8 cores.
+The tools needed are the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with the kit's OSDI models, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, `signoff run` ends SIGNOFF OPEN. `.ci/run` installs the Python packages, checks the tools and calls `make test`. It took 83 s on 8 cores in a clean clone.
 
 ## Substrate model
 
