@@ -84,3 +84,5 @@ def test_substrate_rejects_bad_values():
         Substrate(-0.1, 1 * UM, 0.0)
     with pytest.raises(ValueError):
         Substrate(0.1, 1 * UM, 1.5)
+    with pytest.raises(ValueError):
+        Substrate(0.1, 1 * UM, 1.0)

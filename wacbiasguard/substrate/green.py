@@ -6,13 +6,14 @@ import numpy as np
 
 EPSILON_SI = 11.7 * 8.8541878128e-12  # F/m
 
+
 @dataclass(frozen=True)
 class Substrate:
     """A top layer of resistivity rho1 and thickness h over a bulk of rho2.
 
-    eta = (sigma1 - sigma2) / (sigma1 + sigma2) is the image ratio. A bulk of
-    rho2 = inf makes eta = 1 (insulating bottom), and a grounded back plane
-    right under the top layer is eta = -1.
+    eta = (sigma1 - sigma2) / (sigma1 + sigma2) is the image ratio, and a
+    grounded back plane right under the top layer is eta = -1. An insulating
+    bottom (eta = 1) carries no current away, so it is refused.
     """
 
     rho1: float  # ohm m
@@ -23,8 +24,8 @@ class Substrate:
     def __post_init__(self):
         if not (self.rho1 > 0 and self.h > 0):
             raise ValueError("substrate needs a positive resistivity and thickness")
-        if not -1.0 <= self.eta <= 1.0:
-            raise ValueError(f"image ratio eta = {self.eta} lies outside [-1, 1]")
+        if not -1.0 <= self.eta < 1.0:
+            raise ValueError(f"image ratio eta = {self.eta} lies outside [-1, 1)")
 
     @classmethod
     def two_layer(cls, rho1, h, rho2):
@@ -51,7 +52,7 @@ class Substrate:
             count = 4000
         n = np.arange(1, count + 1)
         weights = np.concatenate(([1.0], 2.0 * self.eta ** n))
-        if magnitude == 1.0 and count:
+        if magnitude == 1.0:
             weights[-1] *= 0.5
         depths = np.concatenate(([0.0], 2.0 * n * self.h))
         return weights, depths

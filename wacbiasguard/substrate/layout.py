@@ -133,7 +133,7 @@ def read_contacts(path, cell_name=None, aggressor_um=200.0, aggressor_size_um=30
 
     # The counter's tap area sits to the right of the core, ring included,
     # at aggressor_um edge to edge and centred in height.
-    box = (cell.bbox_per_layer(layout.find_layer(*LAYERS["Activ"])) + guard.bbox()).to_dtype(dbu)
+    box = cell.bbox().to_dtype(dbu)
     contacts.bbox = tuple(value * 1e-6 for value in (box.left, box.bottom, box.right, box.top))
     if aggressor_um <= 0 or aggressor_size_um <= 0:
         raise LayoutError("the aggressor's distance and size must be positive")
