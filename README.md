@@ -79,7 +79,7 @@ The tools needed are the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with the kit'
 
 integrated over each pair of panels. The inverse of this capacitance-coefficient matrix, summed over each contact's panels and scaled by rho times epsilon, gives the conductances, and the tool writes them as a SPICE subcircuit of resistors between the groups and a far node. The SG13G2 values are a 3.75 um epitaxial layer of 20 Ohm cm over a 50 Ohm cm bulk (SG13G2 Process Specification, section 1.1 and section 2.13), so eta is 0.43.
 
-The tests check the published cases of "Modeling and Simulation of Substrate Noise in Mixed-Signal Circuits Applied to a Special VCO" (Iranian Journal of Electrical & Electronic Engineering, section 3.4, Tables 1 and 2), a uniform 10 Ohm cm substrate 100 um thick on a back plane, with nothing fitted. At 16 panels a side the one-contact case gives 331.7 Ohm against 342.8 (-3.2%), R1,1 2.14 kOhm against 2.10, and the adjacent pairs 66.1 and 66.3 kOhm against 70.07 and 70.35 (-5.7%). R1,3, R2,4 and R1,4 come out 8%, 8% and 41% above the published values and are listed misses.
+The tests check the published cases of "Modeling and Simulation of Substrate Noise in Mixed-Signal Circuits Applied to a Special VCO" (Iranian Journal of Electrical & Electronic Engineering, section 3.4, Tables 1 and 2), a uniform 10 Ohm cm substrate 100 um thick on a back plane, with nothing fitted. In the pytest run (`tests/test_substrate_published.py`, 16 panels a side) the one-contact case gives 331.7 Ohm against 342.8 (-3.2%), R1,1 2.14 kOhm against 2.10, and the adjacent pairs 66.1 and 66.3 kOhm against 70.07 and 70.35 (-5.7%). R1,3, R2,4 and R1,4 come out 8%, 8% and 41% above the published values and are listed misses.
 
 ## Layout of the tree
 
