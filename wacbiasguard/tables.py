@@ -3,7 +3,6 @@
 import argparse
 import csv
 import math
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor

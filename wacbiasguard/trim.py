@@ -69,11 +69,6 @@ def without_includes(path):
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
 
 
-def top_level(path=ROOT / "cells" / "wacbiasguard.spice"):
-    """The top-level subcircuits of the IP, without the includes of the blocks."""
-    return without_includes(path)
-
-
 def complete(netlist):
     """The netlist with the schematic of every block that it does not define itself.
 
@@ -98,7 +93,7 @@ def deck(models, netlist, temp, vdd):
             "* wacbiasguard trim search and operating point",
             models,
             complete(netlist),
-            top_level(),
+            without_includes(ROOT / "cells" / "wacbiasguard.spice"),
             fixture,
             ".param code=0",
             f"Vsup avdd 0 {vdd}",
