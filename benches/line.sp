@@ -10,19 +10,73 @@ Vsup avdd 0 {vdd}
 Xdut avdd 0 0 trim0 trim1 trim2 trim3 trim4 out1 out2 out3 out4 out5 out6 out7 out8 wacbiasguard
 
 .control
-dc vsup 2.7 3.6 0.05
+* Every supply point is an operating point of its own, reached by a 60 us start-up
+* from zero state. Gmin and source stepping fail here, ngspice's own transient
+* fallback stalls in Q1 at some corners, and a DC sweep can't start from an optran.
+optran 0 0 0 100n 60u 0
+
+* The currents are kept in the constant plot, which every op run can reach.
+setplot const
+let points = 10
+let current1 = vector(points)
+let current2 = vector(points)
+let current3 = vector(points)
+let current4 = vector(points)
+let current5 = vector(points)
+let current6 = vector(points)
+let current7 = vector(points)
+let current8 = vector(points)
+let step = 0
+while step < points
+  let supply = 2.7 + 0.1 * step
+  alter vsup dc = $&supply
+  op
+  let current1[step] = i(vs1)
+  let current2[step] = i(vs2)
+  let current3[step] = i(vs3)
+  let current4[step] = i(vs4)
+  let current5[step] = i(vs5)
+  let current6[step] = i(vs6)
+  let current7[step] = i(vs7)
+  let current8[step] = i(vs8)
+  let step = step + 1
+end
 
 * worst output, as (max - min) / (mean x 0.9 V)
 let line = vector(8)
-let line[0] = (vecmax(i(vs1)) - vecmin(i(vs1))) / mean(i(vs1)) / 0.9 * 100
-let line[1] = (vecmax(i(vs2)) - vecmin(i(vs2))) / mean(i(vs2)) / 0.9 * 100
-let line[2] = (vecmax(i(vs3)) - vecmin(i(vs3))) / mean(i(vs3)) / 0.9 * 100
-let line[3] = (vecmax(i(vs4)) - vecmin(i(vs4))) / mean(i(vs4)) / 0.9 * 100
-let line[4] = (vecmax(i(vs5)) - vecmin(i(vs5))) / mean(i(vs5)) / 0.9 * 100
-let line[5] = (vecmax(i(vs6)) - vecmin(i(vs6))) / mean(i(vs6)) / 0.9 * 100
-let line[6] = (vecmax(i(vs7)) - vecmin(i(vs7))) / mean(i(vs7)) / 0.9 * 100
-let line[7] = (vecmax(i(vs8)) - vecmin(i(vs8))) / mean(i(vs8)) / 0.9 * 100
+let line[0] = (vecmax(current1) - vecmin(current1)) / mean(current1) / 0.9 * 100
+let line[1] = (vecmax(current2) - vecmin(current2)) / mean(current2) / 0.9 * 100
+let line[2] = (vecmax(current3) - vecmin(current3)) / mean(current3) / 0.9 * 100
+let line[3] = (vecmax(current4) - vecmin(current4)) / mean(current4) / 0.9 * 100
+let line[4] = (vecmax(current5) - vecmin(current5)) / mean(current5) / 0.9 * 100
+let line[5] = (vecmax(current6) - vecmin(current6)) / mean(current6) / 0.9 * 100
+let line[6] = (vecmax(current7) - vecmin(current7)) / mean(current7) / 0.9 * 100
+let line[7] = (vecmax(current8) - vecmin(current8)) / mean(current8) / 0.9 * 100
 let line_pct_per_v = vecmax(line)
 echo "line_pct_per_v = $&line_pct_per_v"
+
+* output currents over the sweep
+let low = vector(8)
+let high = vector(8)
+let low[0] = vecmin(current1)
+let low[1] = vecmin(current2)
+let low[2] = vecmin(current3)
+let low[3] = vecmin(current4)
+let low[4] = vecmin(current5)
+let low[5] = vecmin(current6)
+let low[6] = vecmin(current7)
+let low[7] = vecmin(current8)
+let high[0] = vecmax(current1)
+let high[1] = vecmax(current2)
+let high[2] = vecmax(current3)
+let high[3] = vecmax(current4)
+let high[4] = vecmax(current5)
+let high[5] = vecmax(current6)
+let high[6] = vecmax(current7)
+let high[7] = vecmax(current8)
+let op_out_min_ua = vecmin(low) * 1e6
+let op_out_max_ua = vecmax(high) * 1e6
+echo "op_out_min_ua = $&op_out_min_ua"
+echo "op_out_max_ua = $&op_out_max_ua"
 .endc
 .end

@@ -11,10 +11,35 @@ Xdut avdd 0 0 trim0 trim1 trim2 trim3 trim4 out1 out2 out3 out4 out5 out6 out7 o
 Vprobe amp_out pgate dc 0 ac 0
 Iprobe 0 amp_out dc 0 ac 0
 
+* tight tolerances: the operating point is the end of a transient
+.option reltol=1e-6 abstol=1e-14 vntol=1e-9
+
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Gmin and source stepping fail on this circuit, and ngspice's own transient
+* fallback stops after 10 us, short of the settled point. So every operating
+* point is a 60 us start-up from zero state, which the op and both ac runs repeat.
+optran 0 0 0 100n 60u 0
 op
+
+* output currents at the operating point
+let outputs = vector(8)
+let outputs[0] = i(vs1)
+let outputs[1] = i(vs2)
+let outputs[2] = i(vs3)
+let outputs[3] = i(vs4)
+let outputs[4] = i(vs5)
+let outputs[5] = i(vs6)
+let outputs[6] = i(vs7)
+let outputs[7] = i(vs8)
+let op_out_min_ua = vecmin(outputs) * 1e6
+let op_out_max_ua = vecmax(outputs) * 1e6
+echo "op_out_min_ua = $&op_out_min_ua"
+echo "op_out_max_ua = $&op_out_max_ua"
+
+* loop gain by Tian's two runs
 alter @vprobe[acmag] = 1
 ac dec 40 10 1g
 let vx1 = v(amp_out)

@@ -51,10 +51,25 @@ let final_max_ua = vecmax(final) * 1e6
 let injection_na = (abs(i(vinject)[last]) + abs(i(vpull)[last])) * 1e9
 let idd_ua = (-i(vsup)[last] - 8 * mean(final)) * 1e6
 
+* peaks over the whole run, supply current with the outputs
+let peak = vector(8)
+let peak[0] = vecmax(i(vs1))
+let peak[1] = vecmax(i(vs2))
+let peak[2] = vecmax(i(vs3))
+let peak[3] = vecmax(i(vs4))
+let peak[4] = vecmax(i(vs5))
+let peak[5] = vecmax(i(vs6))
+let peak[6] = vecmax(i(vs7))
+let peak[7] = vecmax(i(vs8))
+let out_peak_ua = vecmax(peak) * 1e6
+let idd_peak_ua = vecmax(-i(vsup)) * 1e6
+
 echo "settle_error_pct = $&settle_error_pct"
 echo "final_min_ua = $&final_min_ua"
 echo "final_max_ua = $&final_max_ua"
 echo "injection_na = $&injection_na"
 echo "idd_ua = $&idd_ua"
+echo "out_peak_ua = $&out_peak_ua"
+echo "idd_peak_ua = $&idd_peak_ua"
 .endc
 .end

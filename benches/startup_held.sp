@@ -20,9 +20,26 @@ Vpull pgate start_pgate 0
 
 .control
 save i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8) i(vsup) i(vinject) i(vpull)
+* The held operating point is a 20 us transient from zero state with the switch
+* closed, because gmin and source stepping fail here.
+optran 0 0 0 100n 20u 0
 tran 20n 65u
 
 let last = length(time) - 1
+
+* outputs at the held operating point, which must be the off state
+* Leakage of picoamperes has not charged the 1 pF lines after 20 us, so this reads
+* low there, but a conducting output settles within a microsecond and shows.
+let held = vector(8)
+let held[0] = abs(i(vs1)[0])
+let held[1] = abs(i(vs2)[0])
+let held[2] = abs(i(vs3)[0])
+let held[3] = abs(i(vs4)[0])
+let held[4] = abs(i(vs5)[0])
+let held[5] = abs(i(vs6)[0])
+let held[6] = abs(i(vs7)[0])
+let held[7] = abs(i(vs8)[0])
+let op_out_max_ua = vecmax(held) * 1e6
 
 * final currents, start-up injection and supply current at 65 us
 let final = vector(8)
@@ -39,6 +56,7 @@ let final_max_ua = vecmax(final) * 1e6
 let injection_na = (abs(i(vinject)[last]) + abs(i(vpull)[last])) * 1e9
 let idd_ua = (-i(vsup)[last] - 8 * mean(final)) * 1e6
 
+echo "op_out_max_ua = $&op_out_max_ua"
 echo "final_min_ua = $&final_min_ua"
 echo "final_max_ua = $&final_max_ua"
 echo "injection_na = $&injection_na"

@@ -1,20 +1,25 @@
 * generator: bipolar pair and fixed resistors of the Banba core
-.subckt generator na nb r1_top r1_bot r2a_bot r2b_bot avss
+.subckt generator na nb r1_top r1_bot r2a_bot r2b_bot avss ring
+
+* The npn13G2 substrate terminals go on ring, not avss. Magic takes that terminal
+* from the global substrate, which is the ring's region outside the 16/0 marker, so
+* the schematic follows the extraction here. The substrate bench moves them onto
+* the npn array's own node in any case.
 
 * Q1, one emitter
-Xq1 na na avss avss npn13G2 selft=0 $ unit device of the 1:8 pair
+Xq1 na na avss ring npn13G2 selft=0 $ unit device of the 1:8 pair
 
 * Q2, eight separate emitters
 * They are eight instances so that each draws its own mismatch and can be placed
 * around Q1 in the common-centroid array.
-Xq2_1 r1_bot r1_bot avss avss npn13G2 selft=0 $ 1:8 ratio, VT ln(8) = 53.8 mV at 27 C
-Xq2_2 r1_bot r1_bot avss avss npn13G2 selft=0 $ 1:8 ratio
-Xq2_3 r1_bot r1_bot avss avss npn13G2 selft=0 $ 1:8 ratio
-Xq2_4 r1_bot r1_bot avss avss npn13G2 selft=0 $ 1:8 ratio
-Xq2_5 r1_bot r1_bot avss avss npn13G2 selft=0 $ 1:8 ratio
-Xq2_6 r1_bot r1_bot avss avss npn13G2 selft=0 $ 1:8 ratio
-Xq2_7 r1_bot r1_bot avss avss npn13G2 selft=0 $ 1:8 ratio
-Xq2_8 r1_bot r1_bot avss avss npn13G2 selft=0 $ 1:8 ratio
+Xq2_1 r1_bot r1_bot avss ring npn13G2 selft=0 $ 1:8 ratio, VT ln(8) = 53.8 mV at 27 C
+Xq2_2 r1_bot r1_bot avss ring npn13G2 selft=0 $ 1:8 ratio
+Xq2_3 r1_bot r1_bot avss ring npn13G2 selft=0 $ 1:8 ratio
+Xq2_4 r1_bot r1_bot avss ring npn13G2 selft=0 $ 1:8 ratio
+Xq2_5 r1_bot r1_bot avss ring npn13G2 selft=0 $ 1:8 ratio
+Xq2_6 r1_bot r1_bot avss ring npn13G2 selft=0 $ 1:8 ratio
+Xq2_7 r1_bot r1_bot avss ring npn13G2 selft=0 $ 1:8 ratio
+Xq2_8 r1_bot r1_bot avss ring npn13G2 selft=0 $ 1:8 ratio
 
 * Every fixed resistor is a string of one unit, rppd 1 um x 19.33 um (5.04 kOhm at tt).
 * R1 takes 5 units and R2a and R2b take 38 each, so R2/R1 = 7.6 is a ratio of unit
@@ -111,8 +116,10 @@ XR2b_36 r2b_35 r2b_36 avss rppd w=1u l=19.33u
 XR2b_37 r2b_36 r2b_37 avss rppd w=1u l=19.33u
 XR2b_38 r2b_37 r2b_bot avss rppd w=1u l=19.33u
 
-* wiring
-Cwire_na na avss 15f $ wire estimate
-Cwire_nb nb avss 15f $ wire estimate
-Cwire_r1_bot r1_bot avss 20f $ wire estimate
+* dummies at both ends of the rppd array, shorted to avss
+* They are drawn, so they stand here as real devices for LVS.
+XRdummy_1 avss avss avss rppd w=1u l=19.33u
+XRdummy_2 avss avss avss rppd w=1u l=19.33u
+XRdummy_3 avss avss avss rppd w=1u l=19.33u
+XRdummy_4 avss avss avss rppd w=1u l=19.33u
 .ends generator

@@ -25,9 +25,4 @@ Xsrc_b out pbias avdd avdd sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd
 * compensation
 Xnull x zero avss rppd w=1u l=72u $ 18.7 kOhm, zero near the pgate pole
 Xmiller zero out cap_cmim w=41u l=41u $ 2.5 pF, loop crossover 0.8 to 2.2 MHz
-
-* wiring
-Cwire_src src avss 5f $ wire estimate
-Cwire_x x avss 5f $ wire estimate
-Cwire_out out avss 10f $ wire estimate
 .ends opamp

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, against the specification
-alone, by working concrete cases through it. A second reading added two more
-cases. Each line below is a case that broke the plan, what was changed, and the
+alone, by working concrete cases through it. A second reading added more
+cases, and the plan for the drawn core and the substrate run was reviewed the
+same way. Each line below is a case that broke the plan, what was changed, and the
 run or test that now covers it. No limit was eased. "Pending" means the part
 that carries the check is not built yet and stands in ``signoff/pending``.
 
@@ -148,4 +149,54 @@ that carries the check is not built yet and stands in ``signoff/pending``.
      - The substrate bench holds the clock still until the baseline has been
        taken, then starts the clock, releases reset and measures the peak
        from that quiet baseline.
-     - Pending with the substrate bench; the rule stands in its pending row.
+     - Bench ``substrate``: the baseline and floor come from the last
+       microsecond of a quiet phase with the clock held low and reset
+       asserted (``wacbiasguard/substrate_bench.py``, tested in
+       ``tests/test_substrate_bench.py``).
+   * - 17
+     - Magic's SG13G2 technology takes an isolated substrate region from
+       DigiBnd (16/0), not from DigiSub (60/0). Drawn with 60/0, ring and
+       avss come out as one net and LVS of the core fails on shorted ports.
+       Under 16/0 the NMOS and rppd bodies land on avss, but the npn13G2
+       substrate terminals land on ring. Tying the ring to avss instead would
+       send the aggressor's whole substrate current through the avss pad.
+     - serious
+     - The core carries 16/0 over its inner region. The separation was
+       tried on a two-tap test cell through ``signoff extract`` first
+       (without 16/0 it reports ring and avss shorted). The core's schematic
+       puts the npn13G2 substrate terminals on ring, and the ring keeps its
+       own pin.
+     - LVS of ``signoff/core.toml``; the two-tap cell in
+       ``tests/cases/two_tap``; the ``tool:`` row ``npn_substrate_ring`` in
+       ``signoff/pending``.
+   * - 18
+     - A transistor-level counter costs about 1 s of CPU per simulated
+       nanosecond, so a clocked run of several microseconds takes hours, far
+       past a bench's 30 minutes and the CI budget.
+     - serious
+     - A cheap quiet phase with the clock still, the flip-flops preset by
+       ``.ic`` just before an all-bits toggle, and a clocked window of about
+       0.5 us. One run is timed and must stay under 10 minutes.
+     - Bench ``substrate``; the run time is given in the README.
+   * - 19
+     - The expected deviation is near 0.001%, at the simulator's resolution,
+       so a comparison of two transient peaks with and without the ring
+       compares noise and can flip between corners.
+     - serious
+     - The bench prints the quiet phase's noise floor beside the peak and
+       marks a peak within a few times the floor as below resolution. The
+       no-ring row compares the AC transfer from the aggressor node to the
+       outputs, which is well resolved.
+     - Bench ``substrate``; own row ``substrate_no_ring``.
+   * - 20
+     - 2 pF of decap between two 1 nH bond wires with 0.2 Ohm of loss rings
+       at 2.4 GHz with a Q near 150, so the ringing outlasts a clock period
+       and the aggressor's size is set by an arbitrary 0.1 Ohm.
+     - moderate
+     - The decap gets a realistic series loss and the counter's rails a few
+       ohms, so the ringing decays within one clock period. Each pad's
+       0.2 pF also gets 5 Ohm in series for its ESD diodes, because the bare
+       pad rang at 11 GHz and set the run time.
+     - Bench ``substrate``: own row ``substrate_supply_ringing`` holds the
+       counter ground's swing one clock period after the all-bits toggle
+       below 10% of its swing in the first nanosecond.

@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tests.cases.stand_in import stand_in
@@ -74,3 +75,48 @@ def test_startup_settling_injection_and_supply(tmp_path, position):
     assert figures["final_min_ua"] == pytest.approx(10 * (1 + 0.02 * math.exp(-25)), rel=1e-3)
     assert figures["injection_na"] == pytest.approx(5.0, rel=1e-3)
     assert figures["idd_ua"] == pytest.approx(40.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("position", [0, 7])
+def test_line_operating_currents_span_the_sweep(tmp_path, position):
+    # 0.2 %/V on one output, -0.05 %/V on the rest: lowest at 2.7 V, highest at 3.6 V, both on the steep one
+    currents = with_one("10u * (1 + 2e-3 * (v(avdd) - 3.3))", "10u * (1 - 5e-4 * (v(avdd) - 3.3))", position)
+    figures = run_deck(tmp_path, "line", stand_in(currents))
+    assert figures["op_out_min_ua"] == pytest.approx(10 * (1 - 2e-3 * 0.6), rel=1e-4)
+    assert figures["op_out_max_ua"] == pytest.approx(10 * (1 + 2e-3 * 0.3), rel=1e-4)
+
+
+@pytest.mark.parametrize("position", [0, 7])
+def test_loop_operating_currents(tmp_path, position):
+    currents = with_one("12u", "9u", position)
+    figures = run_deck(tmp_path, "loop", stand_in(currents))
+    assert figures["op_out_min_ua"] == pytest.approx(9.0, rel=1e-4)
+    assert figures["op_out_max_ua"] == pytest.approx(12.0, rel=1e-4)
+    low = with_one("3u", "10u", position)
+    figures = run_deck(tmp_path, "loop", stand_in(low))
+    assert figures["op_out_min_ua"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["op_out_max_ua"] == pytest.approx(10.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("position", [0, 7])
+def test_startup_held_reads_the_held_point_by_size(tmp_path, position):
+    # Until pgate is let go at 5 us one output carries 0.3 uA and the rest 0.1 uA. Lower
+    # currents would not charge the 1 pF lines within the 20 us operating-point transient.
+    currents = with_one("time < 5u ? 0.3u : 10u", "time < 5u ? 0.1u : 10u", position)
+    figures = run_deck(tmp_path, "startup_held", stand_in(currents))
+    assert figures["op_out_max_ua"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["final_min_ua"] == pytest.approx(10.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("position", [0, 7])
+def test_startup_peaks(tmp_path, position):
+    # one output overshoots to 30 uA at 12 us; the supply's own draw peaks at 15 us
+    bump = "10u * (1 + 2 * exp(-((time - 12u) / 2u) ^ 2))"
+    supply = "40u + 100u * exp(-((time - 15u) / 1u) ^ 2)"
+    figures = run_deck(tmp_path, "startup", stand_in(with_one(bump, "10u", position), supply=supply))
+    time = np.linspace(0, 60e-6, 600001)
+    total = 40e-6 + 100e-6 * np.exp(-(((time - 15e-6) / 1e-6) ** 2)) + 70e-6
+    total += 10e-6 * (1 + 2 * np.exp(-(((time - 12e-6) / 2e-6) ** 2)))
+    assert figures["out_peak_ua"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["idd_peak_ua"] == pytest.approx(total.max() * 1e6, rel=2e-3)
+    assert figures["idd_peak_ua"] > 100 + 40 + 80

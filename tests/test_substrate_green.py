@@ -86,3 +86,19 @@ def test_substrate_rejects_bad_values():
         Substrate(0.1, 1 * UM, 1.5)
     with pytest.raises(ValueError):
         Substrate(0.1, 1 * UM, 1.0)
+
+
+def test_narrow_side_gets_several_panels():
+    strip = split_rectangle(0, 0, 4 * UM, 100 * UM, 2 * UM, across=6)
+    assert len(strip) == 6 * 50
+    assert len(split_rectangle(0, 0, 4 * UM, 100 * UM, 2 * UM)) == 8 * 50
+    turned = split_rectangle(0, 0, 100 * UM, 4 * UM, 2 * UM, across=6)
+    assert len(turned) == len(strip)
+    assert len(split_rectangle(0, 0, 20 * UM, 20 * UM, 2 * UM)) == 10 * 10
+    assert len(split_rectangle(0, 0, 20 * UM, 20 * UM, 2 * UM, across=16)) == 16 * 10
+
+    # cosine spacing: the panels at the edges are the narrowest
+    widths = sorted({round(x1 - x0, 12) for x0, _, x1, _ in strip})
+    edge = [x1 - x0 for x0, _, x1, _ in strip if x0 == 0][0]
+    assert edge == pytest.approx(widths[0]) and edge < 0.5 * widths[-1]
+    assert sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in strip) == pytest.approx(400 * UM * UM)

@@ -1,5 +1,6 @@
 import re
 
+import klayout.db as kdb
 import numpy as np
 import pytest
 
@@ -56,6 +57,8 @@ def test_network_does_not_depend_on_placement(tmp_path):
         ({"drop": "pSD"}, "layer pSD (14/0) is missing"),
         ({"drop": "TRANS"}, "layer TRANS (26/0) is missing"),
         ({"drop": "PolyRes"}, "layer PolyRes (128/0) is missing"),
+        ({"drop": "Cont"}, "layer Cont (6/0) is missing"),
+        ({"floating": "stray"}, "uncontacted P+ tap at (32.000, 72.000) um encloses no npn13G2"),
         ({"garble": "zero_area"}, "degenerate polygon on pSD"),
         ({"garble": "diagonal"}, "non-Manhattan polygon on pSD"),
         ({"ring": "open"}, "no closed P+ guard ring"),
@@ -97,3 +100,58 @@ def test_command_line_errors(tmp_path, capsys):
     assert main([str(garbage)]) == 2
     assert "error: can't read" in capsys.readouterr().err
     assert main([str(tmp_path / "absent.gds")]) == 2
+
+
+def body_potentials(names, conductance):
+    """Potentials of the floating groups and far per volt on the aggressor, ties and ring grounded."""
+    count = len(names)
+    full = np.zeros((count + 1, count + 1))
+    full[:count, :count] = conductance
+    row = conductance.sum(axis=1)
+    full[:count, count] = full[count, :count] = -row
+    full[count, count] = row.sum()
+    fixed = [names.index(name) for name in ("ties", "ring", "aggressor")]
+    free = [index for index in range(count + 1) if index not in fixed]
+    drive = np.zeros(count + 1)
+    drive[names.index("aggressor")] = 1.0
+    return np.linalg.solve(full[np.ix_(free, free)], -full[np.ix_(free, fixed)] @ drive[fixed])
+
+
+def test_default_panels_are_within_one_percent_of_refined(tmp_path):
+    # A 4 um ring and a 4 um tie 16 um inside it: the narrow contacts that the
+    # default panels must resolve. The refined network has panels a third
+    # smaller, and sits within 0.2% of one at 0.7 um and 16 across.
+    contacts = read_contacts(core_layout.write(tmp_path / "core.gds"))
+    names, coarse, _ = contact_network(contacts, sg13g2(), 1.5 * UM)
+    _, fine, _ = contact_network(contacts, sg13g2(), 1 * UM, across=12)
+    coarse_pair, coarse_far = network(coarse)
+    fine_pair, fine_far = network(fine)
+    finite = np.isfinite(fine_pair)
+    assert np.isfinite(coarse_pair).sum() == finite.sum() > 10
+    assert coarse_pair[finite] == pytest.approx(fine_pair[finite], rel=0.01)
+    assert coarse_far == pytest.approx(fine_far, rel=0.01)
+    assert body_potentials(names, coarse) == pytest.approx(body_potentials(names, fine), rel=0.01)
+
+
+def test_uncontacted_npn_ring_joins_the_npn(tmp_path):
+    plain = read_contacts(core_layout.write(tmp_path / "plain.gds"))
+    ringed = read_contacts(core_layout.write(tmp_path / "ringed.gds", floating="npn"))
+    assert ringed.rectangles["ties"] == plain.rectangles["ties"]
+    area = [sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in contacts.rectangles["npn"]) for contacts in (plain, ringed)]
+    assert area[0] == pytest.approx(400e-12)
+    assert area[1] == pytest.approx(24 * 24e-12)
+
+
+def test_rppd_strips_make_one_field(tmp_path):
+    path = tmp_path / "strips.gds"
+    layout = kdb.Layout()
+    layout.read(str(core_layout.write(tmp_path / "core.gds")))
+    cell = layout.top_cell()
+    polyres = layout.layer(*core_layout.LAYERS["PolyRes"])
+    cell.shapes(polyres).clear()
+    for index in range(6):
+        cell.shapes(polyres).insert(kdb.DBox(70 + 2 * index, 20, 71 + 2 * index, 50))
+    cell.shapes(polyres).insert(kdb.DBox(86, 20, 87, 50))
+    layout.write(str(path))
+    spans = sorted((x0, x1) for x0, _, x1, _ in read_contacts(path).rectangles["rppd"])
+    assert [pytest.approx(span) for span in spans] == [(70e-6, 81e-6), (86e-6, 87e-6)]

@@ -1,7 +1,7 @@
 import pytest
 
 from wacbiasguard.spice import SpiceError
-from wacbiasguard.trim import CODES, deck, parse, worst_error_pct
+from wacbiasguard.trim import CODES, check_seed, deck, parse, with_mismatch, worst_error_pct
 
 
 def log(errors, chosen, currents):
@@ -59,3 +59,40 @@ def test_deck_trims_at_27_c_and_3v3_then_moves_to_the_point():
     assert ".subckt wacbiasguard " in text and ".include" not in text.split("* cells")[1].split(".control")[0].lower()
     same = deck("* models", "* cells", 27.0, 3.3)
     assert "dc temp 26.0 27.0 1" in same
+
+
+MODELS = """.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_ss"""
+
+
+def test_a_seed_switches_every_section_with_mismatch_models():
+    text = with_mismatch(MODELS, 3)
+    assert text.splitlines() == [
+        ".lib /kit/models/cornerMOSlv.lib mos_ss_mismatch",
+        ".lib /kit/models/cornerMOShv.lib mos_ss_mismatch",
+        ".lib /kit/models/cornerRES.lib res_wcs_mismatch",
+        ".lib /kit/models/cornerCAP.lib cap_wcs_mismatch",
+        ".lib /kit/models/cornerHBT.lib hbt_wcs_mismatch",
+        ".lib /kit/models/cornerDIO.lib dio_ss",
+        ".option seed=3",
+    ]
+    assert with_mismatch(text.rsplit("\n", 1)[0], 4).count("_mismatch_mismatch") == 0
+    for bad in (0, -2, "3"):
+        with pytest.raises(SpiceError, match="mismatch seed"):
+            with_mismatch(MODELS, bad)
+
+
+def test_a_sample_from_signoff_must_carry_its_seed():
+    header = with_mismatch(MODELS, 12) + "\n.temp -40\n"
+    check_seed(header, "12")
+    check_seed(MODELS, "")
+    with pytest.raises(SpiceError, match="do not carry .option seed=7"):
+        check_seed(header, "7")
+    with pytest.raises(SpiceError, match="do not carry .option seed=1"):
+        check_seed(header, "1")
+    with pytest.raises(SpiceError, match="no mismatch section"):
+        check_seed(MODELS + "\n.option seed=12", "12")

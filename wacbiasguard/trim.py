@@ -1,7 +1,7 @@
 """Trim search at 27 C and 3.3 V, then the output currents at one point, in one ngspice run.
 
 Run by signoff as a command bench (SIGNOFF_* in the environment), or by hand:
-python -m wacbiasguard.trim --corner slow --temp -40 --vdd 2.7
+python -m wacbiasguard.trim --corner slow --temp -40 --vdd 2.7 [--seed 3]
 """
 
 import argparse
@@ -115,6 +115,33 @@ def deck(models, netlist, temp, vdd):
     )
 
 
+MISMATCH_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+
+
+def with_mismatch(models, seed):
+    """The kit's model lines with one mismatch sample drawn by seed (1 or more)."""
+    if not isinstance(seed, int) or seed < 1:
+        raise SpiceError(f"a mismatch seed is a whole number from 1, not {seed!r}")
+    lines = []
+    for line in models.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and Path(words[1]).name in MISMATCH_FILES:
+            if not words[2].endswith("_mismatch"):
+                line = f"{words[0]} {words[1]} {words[2]}_mismatch"
+        lines.append(line)
+    return "\n".join(lines + [f".option seed={seed}"])
+
+
+def check_seed(header, seed):
+    """A header from signoff must carry the sample's seed and the mismatch sections."""
+    if not seed:
+        return
+    if not re.search(rf"^\.option\s+seed={re.escape(seed)}\b", header, re.M | re.I):
+        raise SpiceError(f"sample {seed}: the models do not carry .option seed={seed}")
+    if not re.search(r"^\.lib\s+\S+\s+\S+_mismatch\s*$", header, re.M | re.I):
+        raise SpiceError(f"sample {seed}: the models hold no mismatch section")
+
+
 def worst_error_pct(currents, target=TARGET):
     """Largest distance of any output from the target, in percent."""
     if not currents:
@@ -167,6 +194,7 @@ def main(argv=None):
     parser.add_argument("--corner", help=f"one of {', '.join(CORNERS)} (default: signoff's, else tt)")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--seed", type=int, help="draw one mismatch sample with this seed (1 or more)")
     parser.add_argument("--folder", default="build/bench")
     arguments = parser.parse_args(argv)
 
@@ -174,6 +202,7 @@ def main(argv=None):
         if "SIGNOFF_NETLIST" in os.environ and arguments.corner is None:
             folder = Path(os.environ["SIGNOFF_DIR"])
             models = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            check_seed(models, os.environ.get("SIGNOFF_SEED", ""))
             netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             temp = float(os.environ["SIGNOFF_TEMP"])
             vdd = float(os.environ["SIGNOFF_VDD"])
@@ -182,6 +211,9 @@ def main(argv=None):
             settings = corner(name)
             folder = Path(arguments.folder) / name
             models = model_lines(name)
+            if arguments.seed is not None:
+                models = with_mismatch(models, arguments.seed)
+                folder = folder / f"seed{arguments.seed}"
             netlist = ""
             temp = settings["temp"] if arguments.temp is None else arguments.temp
             vdd = settings["vdd"] if arguments.vdd is None else arguments.vdd

@@ -5,6 +5,7 @@ import klayout.db as kdb
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
+    "Cont": (6, 0),
     "pSD": (14, 0),
     "TRANS": (26, 0),
     "NWell": (31, 0),
@@ -12,11 +13,13 @@ LAYERS = {
 }
 
 
-def write(path, ring="closed", tie="inside", drop=None, garble=None, offset=(0.0, 0.0)):
+def write(path, ring="closed", tie="inside", drop=None, garble=None, offset=(0.0, 0.0), floating=None):
     """Write a 100 um core to path.
 
     ring: "closed", "open" (a C with a gap) or "none"; tie: "inside" or "outside";
-    drop: a layer to leave out; garble: "zero_area" or "diagonal" puts a bad shape on pSD.
+    drop: a layer to leave out; garble: "zero_area" or "diagonal" puts a bad shape on pSD;
+    floating: "npn" draws an uncontacted P+ ring round the npn array, "stray" an
+    uncontacted P+ square beside it.
     """
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -41,10 +44,14 @@ def write(path, ring="closed", tie="inside", drop=None, garble=None, offset=(0.0
                 box(name, 96, 4, 100, 40)
                 box(name, 96, 60, 100, 96)
 
+    if ring != "none":
+        box("Cont", 1, 1, 1.16, 1.16)
+
     # inner tie
     x = 20 if tie == "inside" else 110
     for name in tap:
         box(name, x, 20, x + 4, 60)
+    box("Cont", x + 1, 21, x + 1.16, 21.16)
 
     # npn array, NMOS pair, rppd field, PMOS well
     box("TRANS", 40, 20, 60, 40)
@@ -56,6 +63,16 @@ def write(path, ring="closed", tie="inside", drop=None, garble=None, offset=(0.0
     for name in tap:
         box(name, 70, 70, 86, 80)
     box("GatPoly", 76, 68, 80, 82)
+
+    if floating == "npn":
+        for name in tap:
+            box(name, 38, 18, 62, 20)
+            box(name, 38, 40, 62, 42)
+            box(name, 38, 20, 40, 40)
+            box(name, 60, 20, 62, 40)
+    elif floating == "stray":
+        for name in tap:
+            box(name, 30, 70, 34, 74)
 
     if garble and "pSD" in layers:
         if garble == "zero_area":

@@ -15,13 +15,14 @@ def sg13g2():
     return Substrate.two_layer(EPI_RESISTIVITY, EPI_THICKNESS, BULK_RESISTIVITY)
 
 
-def contact_network(contacts, substrate, panel):
-    """Group conductance matrix of the contacts, cut into panels of at most panel metres."""
+def contact_network(contacts, substrate, panel, across=8):
+    """Group conductance matrix of the contacts, cut into panels of at most panel metres
+    and at least across panels over each contact's narrow side."""
     names = contacts.names()
     panels, groups = [], []
     for index, name in enumerate(names):
         for rectangle in contacts.rectangles[name]:
-            pieces = split_rectangle(*rectangle, panel)
+            pieces = split_rectangle(*rectangle, panel, across)
             panels += pieces
             groups += [index] * len(pieces)
     return names, conductance_matrix(panels, groups, substrate), len(panels)

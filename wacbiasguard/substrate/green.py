@@ -175,17 +175,26 @@ def network(conductance):
     return pair, to_far
 
 
-def split_rectangle(x0, y0, x1, y1, panel):
-    """Cut a rectangle into panels no larger than panel on a side, finer towards its edges.
+def split_rectangle(x0, y0, x1, y1, panel, across=8):
+    """Cut a rectangle into panels no longer than panel, and at least across panels
+    over its narrow side, finer towards its edges.
 
     The charge density rises towards a contact's edge, so cosine spacing gets
     about four times closer to the converged resistance than an even grid of the
-    same count.
+    same count. A narrow contact (a 4 um ring, a 1 um resistor) needs several
+    panels across it even where panel is wider than the contact, otherwise its
+    resistances come out several percent high.
     """
 
-    def cuts(low, high):
-        count = max(2, int(np.ceil((high - low) / panel - 1e-9)))
+    def cuts(low, high, count):
         return low + (high - low) * 0.5 * (1.0 - np.cos(np.pi * np.arange(count + 1) / count))
 
-    xs, ys = cuts(x0, x1), cuts(y0, y1)
+    def count(length):
+        return max(2, int(np.ceil(length / panel - 1e-9)))
+
+    width, height = x1 - x0, y1 - y0
+    if width <= height:
+        xs, ys = cuts(x0, x1, max(across, count(width))), cuts(y0, y1, count(height))
+    else:
+        xs, ys = cuts(x0, x1, count(width)), cuts(y0, y1, max(across, count(height)))
     return [(xs[i], ys[j], xs[i + 1], ys[j + 1]) for i in range(len(xs) - 1) for j in range(len(ys) - 1)]

@@ -8,6 +8,7 @@ import klayout.db as kdb
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
+    "Cont": (6, 0),
     "pSD": (14, 0),
     "TRANS": (26, 0),
     "NWell": (31, 0),
@@ -96,10 +97,17 @@ def read_contacts(path, cell_name=None, aggressor_um=200.0, aggressor_size_um=30
     trans = _region(cell, layout, "TRANS")
     polyres = _region(cell, layout, "PolyRes")
 
+    contact = _region(cell, layout, "Cont")
+
     # P+ taps on the substrate
-    taps = ((activ & psd) - nwell).merged()
+    # Only a contacted tap ties the substrate to a net. The kit's npn13G2 cell
+    # carries an uncontacted P+ ring of its own, which floats with the local
+    # substrate, so it joins the npn group.
+    every_tap = ((activ & psd) - nwell).merged()
+    taps = every_tap.interacting(contact)
+    floating = every_tap.not_interacting(contact)
     if taps.is_empty():
-        raise LayoutError(f"no P+ substrate tap (Activ and pSD outside NWell) in {cell.name}")
+        raise LayoutError(f"no contacted P+ substrate tap (Activ and pSD outside NWell) in {cell.name}")
 
     closed = [polygon for polygon in taps.each() if polygon.holes() > 0]
     if not closed:
@@ -118,10 +126,20 @@ def read_contacts(path, cell_name=None, aggressor_um=200.0, aggressor_size_um=30
 
     # device groups, each a zero-current contact
     npn = trans.merged()
+    for polygon in floating.each():
+        hull = kdb.Region(kdb.Polygon(list(polygon.each_point_hull())))
+        if hull.interacting(trans).is_empty():
+            where = polygon.bbox().center().to_dtype(dbu)
+            raise LayoutError(f"uncontacted P+ tap at ({where.x:.3f}, {where.y:.3f}) um encloses no npn13G2")
+        npn += hull
+    npn.merge()
     nmos = ((activ - nwell - psd - trans).interacting(gatpoly)).merged()
     if nmos.is_empty():
         raise LayoutError(f"no NMOS (Activ under GatPoly outside NWell) in {cell.name}")
-    rppd = polyres.merged()
+    # The rppd units lie at a 2 um pitch. The field between them is one body,
+    # so gaps up to 2 um are closed rather than panelling every 1 um strip.
+    closing = round(1.0 / dbu)
+    rppd = polyres.sized(closing).merged().sized(-closing)
 
     contacts = Contacts()
     contacts.rectangles["ties"] = _rectangles(ties, dbu)

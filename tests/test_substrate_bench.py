@@ -1,0 +1,368 @@
+import re
+
+import numpy as np
+import pytest
+
+from tests.cases import core_layout
+from wacbiasguard import substrate_bench as bench
+from wacbiasguard.bodies import BODY_NODES, core_with_bodies, parse
+from wacbiasguard.spice import SpiceError
+from wacbiasguard.substrate_bench import MeasureError
+from wacbiasguard.trim import complete
+
+QUIET = (2e-6, 3e-6)
+CLOCKED = (3e-6, 3.4e-6)
+
+
+def uneven_times():
+    # coarse steps in the quiet phase, fine ones once the clock runs
+    return np.concatenate([np.linspace(0, 3e-6, 301), np.linspace(3e-6, 3.4e-6, 4001)[1:]])
+
+
+def pulse(times, start, width, height):
+    return np.where((times >= start) & (times < start + width), height, 0.0)
+
+
+# baseline, floor and peak
+
+def test_baseline_is_time_weighted():
+    times = np.array([0.0, 0.1, 0.2, 1.0])
+    values = np.array([2.0, 2.0, 1.0, 1.0])
+    # 0.1 at 2, 0.1 sloping from 2 to 1, 0.8 at 1
+    assert bench.baseline(times, values, 0.0, 1.0) == pytest.approx(0.2 + 0.15 + 0.8)
+
+
+def test_peak_deviation_keeps_size_and_either_sign():
+    times = uneven_times()
+    for height in (0.2e-6, -0.3e-6):
+        current = 10e-6 + pulse(times, 3.1e-6, 5e-9, height)
+        (row,) = bench.output_deviations(times, [current], QUIET, CLOCKED)
+        assert row["baseline"] == pytest.approx(10e-6)
+        assert row["peak_pct"] == pytest.approx(abs(height) / 10e-6 * 100)
+        assert row["floor_pct"] == 0
+
+
+def test_floor_is_the_quiet_spread():
+    times = uneven_times()
+    ripple = 1e-9 * np.sign(np.sin(2 * np.pi * times / 0.1e-6 + 0.3))
+    current = 10e-6 + ripple + pulse(times, 3.2e-6, 5e-9, 50e-9)
+    (row,) = bench.output_deviations(times, [current], QUIET, CLOCKED)
+    assert row["floor_pct"] == pytest.approx(2e-9 / 10e-6 * 100, rel=1e-6)
+    assert row["peak_pct"] == pytest.approx(0.5, abs=0.011)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_output_in_either_order(order):
+    times = uneven_times()
+    small = 10e-6 + pulse(times, 3.1e-6, 5e-9, 20e-9)
+    large = 10e-6 + pulse(times, 3.2e-6, 5e-9, -70e-9)
+    currents = [small, large][::order]
+    rows = bench.output_deviations(times, currents, QUIET, CLOCKED)
+    index, peak = bench.worst(row["peak_pct"] for row in rows)
+    assert peak == pytest.approx(0.7)
+    assert index == (1 if order == 1 else 0)
+
+
+def test_a_drift_before_the_window_is_no_deviation():
+    times = uneven_times()
+    current = 10e-6 + np.where(times < 2e-6, 1e-7, 0.0)
+    (row,) = bench.output_deviations(times, [current], QUIET, CLOCKED)
+    assert row["peak_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_below_resolution():
+    assert bench.below_resolution(0.05, 0.02)
+    assert not bench.below_resolution(0.07, 0.02)
+    assert bench.below_resolution(0.0, 0.0) is False
+
+
+@pytest.mark.parametrize(
+    "times, values, message",
+    [
+        ([0, 1e-6], [1.0], "differ in length"),
+        ([0, 2e-6, 1e-6], [1.0, 1.0, 1.0], "not sorted"),
+        ([0, 1e-6, 2e-6], [1.0, np.nan, 1.0], "non-finite"),
+        ([0, 1e-6], [1.0, 1.0], "fewer than two samples"),
+    ],
+)
+def test_bad_waveforms_fail(times, values, message):
+    with pytest.raises(MeasureError, match=message):
+        bench.baseline(times, values, 1.5e-6, 3e-6)
+
+
+def test_zero_baseline_fails():
+    times = uneven_times()
+    with pytest.raises(MeasureError, match="baseline of 0"):
+        bench.output_deviations(times, [np.zeros_like(times)], QUIET, CLOCKED)
+    with pytest.raises(MeasureError, match="no output currents"):
+        bench.output_deviations(times, [], QUIET, CLOCKED)
+
+
+def test_ringing_left_after_one_period():
+    times = np.linspace(0, 20e-9, 20001)
+    edge, tau = 2e-9, 1.5e-9
+    ringing = np.where(times >= edge, np.exp(-(times - edge) / tau) * np.sin(2 * np.pi * 2.4e9 * (times - edge)), 0.0)
+    left = bench.ringing_left_pct(times, ringing, edge, 10e-9)
+    # the envelope falls by exp(-9 ns / tau) from the first nanosecond to the last
+    assert left == pytest.approx(100 * np.exp(-9e-9 / tau), rel=0.15)
+    with pytest.raises(MeasureError, match="no swing"):
+        bench.ringing_left_pct(times, np.zeros_like(times), edge, 10e-9)
+
+
+# transient figures from the saved columns
+
+def transient_columns(ring=True, peak_output=2, dip=-30e-9):
+    times = uneven_times()
+    columns = {name: 10e-6 + np.zeros_like(times) for name in bench.CURRENTS}
+    columns[bench.CURRENTS[peak_output]] = 10e-6 + pulse(times, 3.1e-6, 5e-9, dip)
+    columns["i(vtie)"] = 1e-9 + pulse(times, 3.005e-6, 1e-9, 4e-6)
+    columns["v(avss)"] = pulse(times, 3.005e-6, 1e-9, -2e-3)
+    edge = bench.QUIET + bench.FIRST_EDGE
+    since = np.clip(times - edge, 0, None)
+    bounce = np.where(times >= edge, 17e-3 * np.exp(-since / 1e-9) * np.cos(2 * np.pi * 2.4e9 * since), 0)
+    columns["v(counter_vss)"] = bounce
+    if ring:
+        columns["i(vring_tap)"] = pulse(times, 3.005e-6, 1e-9, -25e-6)
+    return times, columns
+
+
+def test_transient_figures_with_ring():
+    times, columns = transient_columns()
+    figures = bench.transient_figures(times, columns, ring=True)
+    assert figures["peak_dev_pct"] == pytest.approx(0.3)
+    assert figures["worst_output"] == 3
+    assert figures["below_resolution"] == 0
+    assert figures["peak_tie_ua"] == pytest.approx(4.0)
+    assert figures["peak_ring_ua"] == pytest.approx(25.0)
+    assert figures["peak_avss_bounce_mv"] == pytest.approx(2.0)
+    assert figures["peak_aggressor_mv"] == pytest.approx(17.0, rel=1e-3)
+    assert figures["supply_ringing_pct"] < 1
+
+
+def test_transient_figures_mark_a_tiny_deviation():
+    times, columns = transient_columns(ring=False, peak_output=7, dip=1e-11)
+    figures = bench.transient_figures(times, columns, ring=False)
+    assert figures["below_resolution"] == 1
+    assert figures["peak_dev_pct"] == pytest.approx(1e-4)
+    assert "peak_ring_ua" not in figures
+
+
+# AC transfer
+
+def test_transfer_in_percent_per_volt():
+    assert bench.transfer_pct_per_v([1e-9, 0.7e-6, 2e-8], 10e-6) == pytest.approx(7.0)
+    with pytest.raises(MeasureError):
+        bench.transfer_pct_per_v([], 10e-6)
+    with pytest.raises(MeasureError):
+        bench.transfer_pct_per_v([1e-9, np.inf], 10e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ac_figures_pick_the_worst_output(order):
+    peaks = [0.2e-6, 0.45e-6] + [0.1e-6] * 6
+    dc = [10e-6, 9e-6] + [10e-6] * 6
+    peaks, dc = peaks[::order], dc[::order]
+    transfer = {f"mag({name})": np.array([0.0, peak, peak / 2]) for name, peak in zip(bench.CURRENTS, peaks)}
+    for group, node in BODY_NODES.items():
+        transfer[f"mag(v({node}))"] = np.array([0.07, 0.05, 0.01])
+    operating = {name: np.array([current]) for name, current in zip(bench.CURRENTS, dc)}
+    figures = bench.ac_figures(operating, transfer)
+    assert figures["transfer_pct_per_v"] == pytest.approx(5.0)
+    assert figures["body_nmos_v_per_v"] == pytest.approx(0.07)
+
+
+def test_ring_benefit():
+    assert bench.ring_benefit(42.0, 7.0) == pytest.approx(6.0)
+    assert bench.ring_benefit(7.0, 42.0) == pytest.approx(1 / 6)
+    for bad in (0.0, -1.0, np.nan):
+        with pytest.raises(MeasureError):
+            bench.ring_benefit(bad, 7.0)
+
+
+def test_no_ring_names_keep_the_unit_last():
+    assert bench.no_ring_name("peak_dev_pct") == "peak_dev_no_ring_pct"
+    assert bench.no_ring_name("transfer_pct_per_v") == "transfer_no_ring_pct_per_v"
+    assert bench.no_ring_name("below_resolution") == "below_resolution_no_ring"
+
+
+# simulator output files
+
+def test_read_table(tmp_path):
+    path = tmp_path / "run.data"
+    path.write_text(" time i(vs1) v(avss)\n 0 1e-5 0\n 1e-9 1.1e-5 -2e-3\n")
+    times, columns = bench.read_table(path, ["i(vs1)", "v(avss)"])
+    assert list(times) == [0, 1e-9]
+    assert columns["v(avss)"][1] == -2e-3
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (None, "missing"),
+        ("", "no data"),
+        (" time i(vs1) v(avss)\n", "no data"),
+        (" time i(vs2) v(avss)\n 0 1 2\n", "columns"),
+        (" time i(vs1) v(avss)\n 0 1e-5 oops\n", "not numbers"),
+        (" time i(vs1) v(avss)\n 0 1e-5 0\n 1e-9 1e-5\n", "rows differ"),
+        (" time i(vs1) v(avss)\n 0 1e-5 nan\n", "non-finite"),
+    ],
+)
+def test_read_table_refuses_missing_or_garbled_files(tmp_path, text, message):
+    path = tmp_path / "run.data"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        bench.read_table(path, ["i(vs1)", "v(avss)"])
+
+
+def test_simulator_errors_fail(tmp_path, monkeypatch):
+    deck = "* garbled\nV1 a 0 1\nR1 a 0 1k\n.control\nmeas tran oops bogus v(a)\nnonsense_command\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        bench.simulate(tmp_path, "garbled", deck)
+
+
+# body regrouping
+
+def test_schematic_bodies_move_by_model():
+    text, counts = core_with_bodies(complete(""))
+    subcircuits, _ = parse(text)
+    core = subcircuits["core"].lines
+    for group, model in (("npn", "npn13g2"), ("nmos", "sg13_hv_nmos"), ("rppd", "rppd")):
+        devices = [line.split() for line in core if f" {model} " in f" {line} "]
+        assert counts[group] == len(devices) > 0
+        terminal = 3 if group == "rppd" else 4
+        assert all(words[terminal] == BODY_NODES[group] for words in devices)
+    assert counts["npn"] == 9 and counts["selft"] == 0
+    assert all(line.split()[4] == "substrate_npn" for line in core if line.endswith("selft=0"))
+    assert sum(" substrate_nmos sg13_hv_nmos " in line for line in core) == 3
+    assert not any(" substrate_" in line for line in subcircuits["mirror"].lines + subcircuits["trim"].lines)
+    # PMOS bodies stay in their wells
+    assert all(line.split()[4] != "substrate_nmos" for line in core if "sg13_hv_pmos" in line)
+
+
+# flat, with Magic's names, and the npn13G2 substrate terminals on ring
+EXTRACTED = """* core, extracted by Magic
+.subckt core na nb amp_out pgate pbias r1_top r1_bot r2a_bot r2b_bot avdd avss ring
+X0 na na avss ring npn13g2 nx=1
+X1 r1_bot r1_bot avss ring npn13g2 nx=1
+X2 out x avss avss sg13_hv_nmos ad=13.6p pd=80.68u as=13.6p ps=80.68u w=40u l=2u pre_layout=0
+M3 d d avss avss sg13_hv_nmos w=20u l=10u
+X4 r1_top nb avss rppd l=19.33u w=1u b=0
+X5 src pgate avdd avdd sg13_hv_pmos w=8u l=4u pre_layout=0
+Cw0 avss na 8.6228e-16
+Cw1 na ring 2.025e-17
+.ends core
+"""
+
+
+def test_extracted_bodies_move_by_model():
+    text, counts = core_with_bodies(EXTRACTED)
+    assert counts == {"npn": 2, "nmos": 2, "rppd": 1, "selft": 2}
+    lines = parse(text)[0]["core"].lines
+    assert lines[0] == "x0 na na avss substrate_npn npn13g2 nx=1 selft=0"
+    assert lines[3] == "m3 d d avss substrate_nmos sg13_hv_nmos w=20u l=10u"
+    assert lines[4] == "x4 r1_top nb substrate_rppd rppd l=19.33u w=1u b=0"
+    assert lines[7] == "cw1 na ring 2.025e-17"
+    assert lines[5].split()[4] == "avdd"
+    assert text.startswith(".global substrate_npn substrate_nmos substrate_rppd")
+
+
+@pytest.mark.parametrize(
+    "edit, message",
+    [
+        (lambda text: re.sub(r"(?m)^X[01] .*\n", "", text), "no npn13g2"),
+        (lambda text: text.replace("X4 r1_top nb avss rppd", "X4 r1_top nb ring rppd"), "on ring, not on avss"),
+        (lambda text: text.replace(".ends core\n", ""), "has no .ends"),
+        (lambda text: text.replace("X4 r1_top nb avss rppd", "X4 rppd"), "names no nodes"),
+        (lambda text: text.replace("avdd avss ring\n", "avdd avss\n", 1), "no port ring"),
+    ],
+)
+def test_bad_core_netlists_fail(edit, message):
+    with pytest.raises(SpiceError, match=message):
+        core_with_bodies(edit(EXTRACTED))
+
+
+# network and decks
+
+def test_network_nodes():
+    ports = ["ties", "ring", "npn", "nmos", "rppd", "aggressor", "far"]
+    assert bench.network_nodes(ports, "counter_vss") == (
+        "ties ring_tap substrate_npn substrate_nmos substrate_rppd counter_vss far"
+    )
+    with pytest.raises(SpiceError, match="no node npn"):
+        bench.network_nodes(["ties", "nmos", "rppd", "aggressor", "far"], "aggressor")
+    with pytest.raises(SpiceError, match="does not know: wells"):
+        bench.network_nodes(ports + ["wells"], "aggressor")
+    with pytest.raises(SpiceError, match="no subcircuit substrate"):
+        bench.network_ports("* empty\n")
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(SpiceError, match="is missing"):
+        bench.build_network(tmp_path / "core.gds", tmp_path, "ring")
+
+
+def test_network_without_ring(tmp_path):
+    # the ring network takes far more panels, so only this one is solved here
+    no_ring = bench.build_network(core_layout.write(tmp_path / "core.gds"), tmp_path, "no_ring")
+    assert bench.network_ports(no_ring.read_text()) == ["ties", "npn", "nmos", "rppd", "aggressor", "far"]
+    assert "aggressor 200 um away, no ring" in no_ring.read_text()
+
+
+@pytest.fixture
+def networks(tmp_path):
+    files = {}
+    for label, ports in (("ring", "ties ring npn nmos rppd aggressor far"), ("no_ring", "ties npn nmos rppd aggressor far")):
+        files[label] = tmp_path / f"substrate_{label}.spice"
+        files[label].write_text(f".subckt substrate {ports}\nR_ties_far ties far 1k\n.ends substrate\n")
+    return files
+
+
+def test_transient_deck_presets_and_times(networks, tmp_path):
+    counter_text = "".join(f"Xflop{index} q clk d r VDD VSS sg13g2_dfrbpq_1\n" for index in range(8))
+    counter_file = tmp_path / "counter.spice"
+    counter_file.write_text(counter_text)
+    deck, saved = bench.transient_deck("* models", ".global x", networks["ring"], counter_file, 1.2)
+    assert "v(xcounter.xflop7.net5)=1.2 v(xcounter.xflop7.net2)=0" in deck
+    assert "i(vring_tap)" in saved
+    assert "Xsubstrate ties ring_tap substrate_npn substrate_nmos substrate_rppd counter_vss far substrate" in deck
+    edge = float(re.search(r"PULSE\(0 \{vdd_logic\} (\S+) 100p 100p", deck)[1])
+    release = float(re.search(r"PWL\(0 0 (\S+) 0", deck)[1])
+    stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M)[1])
+    assert bench.QUIET < release < edge < bench.QUIET + 10e-9
+    assert stop - bench.QUIET <= 0.5e-6
+
+    deck, saved = bench.transient_deck("* models", ".global x", networks["no_ring"], counter_file, 1.08)
+    assert "i(vring_tap)" not in saved and "Vring_tap" not in deck
+    assert "v(xcounter.xflop0.net5)=1.08" in deck
+
+
+def test_preset_value():
+    kinds = ["sg13g2_dfrbpq_1"] * 8
+    text = bench.preset(kinds, 1.2, value=128)
+    assert "v(xcounter.xflop7.net5)=1.2 v(xcounter.xflop7.net2)=0" in text
+    assert "v(xcounter.xflop6.net5)=0 v(xcounter.xflop6.net2)=1.2" in text
+
+
+def test_report_names_both_networks():
+    ring = {name: 1.0 for name in ("peak_dev_pct", "floor_pct", "worst_output", "peak_ring_ua", "peak_tie_ua",
+                                    "peak_avss_bounce_mv", "peak_aggressor_mv", "supply_ringing_pct",
+                                    "body_npn_v_per_v", "body_nmos_v_per_v", "body_rppd_v_per_v")}
+    ring.update(below_resolution=1, transfer_pct_per_v=2.0)
+    no_ring = dict(ring, below_resolution=0, transfer_pct_per_v=7.0, peak_dev_pct=0.02)
+    del no_ring["peak_ring_ua"]
+    text = bench.report({"ring": (ring, 400.0), "no_ring": (no_ring, 390.0)}, {"npn": 9, "nmos": 3, "rppd": 86, "selft": 9})
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    assert figures["ring_benefit"] == "3.5"
+    assert figures["peak_dev_no_ring_pct"] == "0.02" and figures["transfer_no_ring_pct_per_v"] == "7"
+    assert figures["below_resolution"] == "1" and figures["below_resolution_no_ring"] == "0"
+    assert "peak_ring_no_ring_ua" not in figures
+    assert "peak_dev_pct is below resolution" in text and "peak_dev_no_ring_pct is below" not in text
+    assert "self-heating turned off on 9 npn13G2" in text
+
+
+def test_main_fails_without_the_layout(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert bench.main(["--corner", "tt", "--gds", str(tmp_path / "core.gds"), "--folder", str(tmp_path)]) == 1
+    assert "core.gds is missing" in capsys.readouterr().err
+

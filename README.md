@@ -34,29 +34,44 @@ The generator is a current-mode bandgap. The op-amp forces node A (Q1 beside R2a
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wacbiasguard.toml` on this tree, with every block as a schematic (transistors with estimated wire loads, no layout yet). Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, worst-case resistors, capacitors and bipolars) and fast (ff, 3.6 V, 125 C, best-case). Rows that ask for the extracted core stand open in `signoff/pending` until it is drawn.
+The figures below come from `signoff run signoff/wacbiasguard.toml` on this tree, with the core (generator, op-amp and ring) simulated from its extracted layout and the start-up, mirror and trim as schematics. The core's extraction is Magic's, through `make extract`, which puts the schematic's selft=0 back on the npn13G2 (see the `tool:` rows in `signoff/pending`). Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, worst-case resistors, capacitors and bipolars) and fast (ff, 3.6 V, 125 C, best-case).
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| output_typical | at most 5% | 0.10% (code 18) | tt | schematic |
-| output_corners | at most 5% | 0.93% (code 26) | slow | schematic |
-| output_after_trim | at most 5%, extracted | 0.93% worst of 27 points | slow, -40 C, 2.7 V | schematic; the extracted row is pending |
-| tempco | at most 150 ppm/C | 31.8 ppm/C | tt | schematic |
-| tempco_stretch | 80 ppm/C | 31.8 ppm/C | tt | schematic |
-| line_sensitivity | at most 0.5 %/V | 0.036 %/V | fast | schematic |
-| mismatch | sigma at most 0.7% | 0.46% (30 seeds) | tt | schematic |
-| settling | at most 1% | below 0.0001% | all corners, -40 and 125 C | schematic |
-| startup_off | at most 10 nA | 0.016 nA | fast, 125 C | schematic |
-| supply_current | at most 120 uA | 45.8 uA | tt | schematic |
-| phase_margin | at least 45 deg | 76.4 deg | slow | schematic |
-| npn_vce | at most 1 V | 0.77 V | slow | schematic |
-| substrate, substrate_stretch | 1%, 0.3% | not measured | | pending: layout and substrate bench |
+| output_typical | at most 5% | 0.11% (code 18) | tt | extracted core |
+| output_corners | at most 5% | 0.92% (code 26) | slow | extracted core |
+| output_after_trim | at most 5% | 0.92% worst of 27 points | slow, -40 C, 2.7 V | extracted core |
+| tempco | at most 150 ppm/C | 31.8 ppm/C | tt | extracted core |
+| tempco_stretch | 80 ppm/C | 31.8 ppm/C | tt | extracted core |
+| line_sensitivity | at most 0.5 %/V | 0.037 %/V | fast | extracted core |
+| mismatch | sigma at most 0.7% | 0.34% (30 seeds) | tt | extracted core |
+| settling | at most 1% | below 0.0001% | all corners, -40 and 125 C | extracted core |
+| startup_off | at most 10 nA | 0.016 nA | fast, 125 C | extracted core |
+| supply_current | at most 120 uA | 45.8 uA | tt | extracted core |
+| phase_margin | at least 45 deg | 76.5 deg | fast | extracted core |
+| npn_vce | at most 1 V | 0.77 V | slow | extracted core |
+SUBSTRATE_ROWS
 | model_agreement | 1% | not measured | | pending: model |
-| counter rows | | not measured | | pending: counter |
+| counter rows | | not measured | | pending: the counter's bench, reset test and flow |
 
-The project's own rows, in the same run: the outputs 60 us after the ramp lie between 9.10 and 11.04 uA untrimmed at every corner and both temperature ends, and no lower than 8.61 uA over 10 mismatch seeds at the slow and fast corners. Released from a pgate held at avdd, or after a 200 us supply ramp, the core starts at every corner with no output below 9.10 uA. The trim search picks code 18 at tt, 26 at slow and 8 at fast.
+`signoff run signoff/core.toml` judges the drawn core alone: the kit's DRC deck finds no error, LVS matches, and output_after_trim on the extracted core is 0.92% at slow (code 26), 0.10% at tt and 0.11% at fast. The core is 17954 um2 (core.area_um2), about 191 um by 95 um with its ring. `make rules` measures two of the kit's rules with our own script: every N+ area outside a well lies within 13.5 um of a substrate tie (LU.b asks for 20 um), and no space beside a wide line is below the wide-metal rules.
 
-signoff notes that the line, loop and held start-up benches reach their first operating point only through ngspice's transient fallback. Their figures agree with the transient start-up runs, but the note stands.
+The project's own rows, in the same run: the outputs 60 us after the ramp lie between 9.10 and 11.04 uA untrimmed at every corner and both temperature ends, and no lower than 8.68 uA over 10 mismatch seeds at the slow and fast corners. Released from a pgate held at avdd, or after a 200 us supply ramp, the core starts at every corner with no output below 9.10 uA. Over 5 mismatch seeds at the slow and fast corners, at -40 and 125 C and 2.7 V, the trimmed outputs stay within 2.46% of 10 uA (output_after_trim_seeds, worst at fast, 125 C). The trim search picks code 18 at tt, 26 at slow and 8 at fast, and with mismatch up to 29 at slow.
+
+The loop and line benches reach their operating point through a 60 us start-up transient of their own, and print the output current there: 9.10 uA at slow to 11.04 uA at fast, the working state (rows loop_op and line_op, 7.5 to 12.5 uA). The held start-up bench starts from pgate held at avdd, so its operating point is the off state by design, and its row holds that current below 0.1 uA. signoff still notes that these operating points came from a transient, because the transient is ours.
+
+During the 10 us supply ramp the start-up overshoots. The peaks below come from the startup bench (schematic core), with no limit on them:
+
+| Corner, temperature | Peak output current | Peak supply current |
+|---|---|---|
+| tt, 27 C | 26.5 uA | 303 uA |
+| tt, -40 C | 35.1 uA | 393 uA |
+| slow, -40 C | 35.8 uA | 401 uA |
+| slow, 125 C | 13.2 uA | 151 uA |
+| fast, -40 C | 34.3 uA | 384 uA |
+| fast, 125 C | 14.6 uA | 172 uA |
+
+The crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, and slow MOS against best-case passives and the reverse) are run outside CI by `make crossings`, and doc/crossings.md gives their figures. Every row was met at all eight.
 
 ## Use
 
@@ -67,13 +82,31 @@ Two commands do all the set-up and work:
 | `make bench` | the whole reference at the typical corner: trim search at 27 C and 3.3 V, then the eight output currents and the code |
 | `make test` | what CI runs: the device tables, pytest, then `signoff run` on every configuration in `signoff/`, and the pending list |
 
-`make bench CORNER=slow TEMP=-40 VDD=2.7` runs another point (corners tt, slow and fast). `make tables` writes sg13_hv gm/ID, intrinsic gain and transit frequency against current density at four lengths and the three corners into `build/tables`. `python -m wacbiasguard.substrate GDS --aggressor-um 200 [--no-ring] [-o FILE]` writes the substrate network of a drawn core. `make layout`, `make substrate`, `make model` and `make datasheet` stop with a message until their parts are built.
+`make bench CORNER=slow TEMP=-40 VDD=2.7` runs another point (corners tt, slow and fast). Both commands first install the Python packages of `requirements.txt` (numpy, klayout, gdstk, pytest) into the Python that runs them. The other targets are:
 
-The tools needed are the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with the kit's OSDI models, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, `signoff run` ends SIGNOFF OPEN. `.ci/run` installs the Python packages, checks the tools and calls `make test`. It took 83 s on 8 cores in a clean clone.
+| Target | Does |
+|---|---|
+| `make layout` | build/core.gds from layout/core.py, and with `python3 layout/core.py build/core.gds --png doc/core_layout.png` the picture in doc/ |
+| `make rules` | LU.b and the wide-metal spacing on build/core.gds, by `python -m wacbiasguard.rules` |
+| `make extract` | Magic's extraction of the core through `signoff extract`, with selft=0 put back on the npn13G2, into build/core_extracted.spice |
+| `make counter` | the 8-bit counter of rtl/counter.sv mapped by Yosys to sg13g2 cells, as a SPICE netlist in build/counter.spice |
+| `make substrate` | the substrate networks of the drawn core for the counter 200 um away, with and without the ring |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, written to doc/crossings.md |
+| `make tables` | sg13_hv gm/ID, intrinsic gain and transit frequency against current density at four lengths and the three corners, in build/tables |
+
+`make model` and `make datasheet` stop with a message until their parts are built.
+
+The tools needed are the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with the kit's OSDI models, Yosys, Python 3 with pip, and `signoff`, the sign-off command installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, `signoff run` ends SIGNOFF OPEN. `.ci/run` installs the Python packages, checks the tools and calls `make test`. It took 83 s on 8 cores in a clean clone.
+
+## Layout
+
+![The drawn core](doc/core_layout.png)
+
+The core is drawn by layout/core.py from the kit's devices. The npn13G2 array sits at the left, Q1 in the middle of a 3 x 3 with the eight Q2 around it. Below runs one rppd array of 85 units at a 2 um pitch, with two dummies at each end. R2a and R2b alternate and mirror about the centre, and R1's five units are spread so that the three centroids coincide. The op-amp's load mirror (dummy, two devices, dummy) and its input pair (A B B A) sit above, with the second stage, the nulling rppd and the 41 um Miller cap_cmim at the right. Inner P+ ties on avss lie within 20 um of every N+ area, DigiBnd (16/0) covers the inner region, and a 2 um P+ ring on its own pin ring closes round the whole. A planted slip (tests/cases/faults, one unit of R2b wired into R2a) must make LVS fail, and signoff's faults check applies it to a copy.
 
 ## Substrate model
 
-`wacbiasguard.substrate` reads the core's GDS and finds the P+ substrate taps (Activ and pSD outside NWell). The closed tap loop that encloses the rest is the guard ring, the taps inside it are the inner ties, and the npn13G2 array (TRANS), the NMOS (Activ under GatPoly outside NWell) and the rppd field (PolyRes) become contacts that carry no current of their own. The counter's 30 um tap square is placed at the requested distance from the core's edge. Each contact is cut into panels, finer towards its edges, and the potential of a unit current on the surface of the two-layer substrate is
+`wacbiasguard.substrate` reads the core's GDS and finds the contacted P+ substrate taps (Activ and pSD outside NWell, with Cont). The closed tap loop that encloses the rest is the guard ring, the taps inside it are the inner ties, and the npn13G2 array (TRANS, with the uncontacted P+ ring of each npn13G2 cell), the NMOS (Activ under GatPoly outside NWell) and the rppd field (PolyRes, with gaps up to 2 um closed) become contacts that carry no current of their own. The counter's 30 um tap square is placed at the requested distance from the core's edge. Each contact is cut into cosine-spaced panels, finer towards its edges, at most 1.5 um long and at least eight across its narrow side, and the potential of a unit current on the surface of the two-layer substrate is
 
     phi(r) = rho1 / (2 pi) [ 1/r + 2 sum eta^n / sqrt(r^2 + (2 n h)^2) ],   eta = (sigma1 - sigma2) / (sigma1 + sigma2)
 
@@ -87,7 +120,9 @@ The tests check the published cases of "Modeling and Simulation of Substrate Noi
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top level |
 | `benches/` | ngspice testbenches and their shared fixture |
-| `wacbiasguard/` | the substrate model, the trim search, the loop measurement and the device tables |
+| `layout/` | the gdstk script that draws the core from the kit's devices |
+| `rtl/` | the counter that stands beside the reference as the substrate aggressor |
+| `wacbiasguard/` | the substrate model and bench, the trim search, the loop measurement, the rule script, the counter's netlist writer, the crossings run and the device tables |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | pytest, with test inputs in `tests/cases/` |
-| `doc/` | design review and design notes |
+| `tests/` | pytest, with test inputs and the planted layout fault in `tests/cases/` |
+| `doc/` | design review, design notes, the crossings and a picture of the layout |

@@ -45,3 +45,39 @@ Failures met while designing the blocks and benches, each with its cause and the
 **4000 images of the back-plane case on every pair were slow.** The deep images add a smooth function of the centre distance, which is now tabulated once and interpolated. The published four-contact case takes 0.5 s at 1024 panels.
 
 **Even panels converge slowly** because the charge crowds to the contact's edges. Cosine spacing gets about four times closer for the same count. The published adjacent pairs then settle 5.7% below the published values at 16 panels a side, and about 6.2% below by extrapolation, so they pass only by the panel count's error. A single panel a contact, as the paper's own program used, gives the paper's 74 kOhm instead.
+
+**Square panels left narrow contacts under-resolved.** With panels of at most 2 um on a side, a 4 um ring and a 4 um tie got two panels across, and the ring-to-ties resistance on the stand-in core (tests/cases/core_layout.py, aggressor 200 um) came out 4% above a 0.5 um solution, the body potentials 3% high. The charge crowds to both long edges, so the count across the narrow side matters far more than the length along it. Each rectangle now gets at least eight cosine panels across its narrow side and panels of at most 1.5 um along it. On the stand-in core the worst pair resistance is then within 0.6% of a solution at 0.7 um and 16 across, and the body potentials within 0.25%, for 3236 panels built in 13 s (against 14049 panels and 244 s for the reference). Six across at 2 um was 1.2% off on the weakly coupled npn-to-NMOS pair. These figures come from a one-off run of the substrate model that is not kept; `test_default_panels_are_within_one_percent_of_refined` in tests/test_substrate_layout.py repeats the comparison against 1 um and 12 across in every test run. On the drawn core (build/core.gds from layout/core.py, aggressor 200 um) the default panelling gives 7389 panels and builds in 63 s on one core. Against 1 um and 12 across (16556 panels, 21 minutes) the worst pair resistance differs by 0.66%, the resistances to the far node by 0.20% and the body potentials per volt of aggressor by 0.31%.
+
+**Every rppd strip was a contact of its own.** The drawn core's 89 rppd units are 1 um strips at a 2 um pitch, and with eight panels across each the network took 16272 panels and nearly 8 minutes. The substrate under the field is one body, so gaps up to 2 um are now closed before panelling, and the field becomes one rectangle (the op-amp's nulling resistor is a second piece of the same group).
+
+**The npn13G2 cell's own P+ ring was taken for a tie.** The kit's npn13G2 cell carries an uncontacted P+ ring, which the tool counted as about 108 um2 of inner ties. A tap now ties the substrate only where it holds a contact, and an uncontacted P+ ring round an npn13G2 joins the npn group. Any other uncontacted P+ area is an error.
+
+## Operating points and crossings
+
+**ngspice's transient fallback stopped short of the settled point.** The loop, line and held start-up benches found no direct operating point, and the fallback's own transient left the outputs at 9.89 uA at slow and -40 C where the settled value is 9.10 uA. A .nodeset converged directly only when pgate was guessed within about 0.1 V, and a general guess landed the loop bench on 8.34 uA. The three benches now reach their operating point through a start-up transient of their own (optran over 60 us from zero, reltol 1e-6), and each prints the output current there.
+
+**A start-up transient can't begin a DC sweep.** The line bench stalled in Q1 on a supply step, and ngspice's supply ramp for the operating point never stops at full supply. The line bench now solves one operating point per 0.1 V step from 2.7 to 3.6 V. This also removed a 0.03 to 0.3% jitter between sweep points, and it mended the one crossing that failed at first (ff MOS with worst-case passives at -40 C and 3.6 V, where the sweep stalled in Q1).
+
+**The held start-up's operating point is off by design.** With pgate held at avdd the outputs carry picoamps, and the 20 us transient does not charge the 1 pF lines at that current, so the printed figure reads low. A conducting output would still show, and the row holds it below 0.1 uA.
+
+**The rule script's Minkowski sum was slow.** KLayout's minkowski_sum took about 3 s a call on the ring with its hole. The LU.b reach is built from edge bands and corner discs instead, in 0.1 s.
+
+## Layout
+
+**Which net each body lands on.** We checked Magic's substrate handling on a small test cell before drawing the core (`tests/cases/two_tap/`, built by `python3 tests/cases/two_tap/two_tap.py` and extracted by `signoff extract tests/cases/two_tap/two_tap.toml two_tap`). It holds a closed P+ ring on pin ring around an inner region with a P+ tie on pin avss, with DigiBnd (16/0) over the inner region but not over the ring, and inside it one sg13_hv_nmos, one rppd and the kit's npn13G2. Ring and avss extract as two nets. The NMOS body and the rppd body land on avss, but the npn13G2 substrate terminal lands on ring, because Magic's npn13G2 device takes it from the global substrate and ignores the isolated region it sits in. The core's schematic follows this for the npn13G2 substrate terminals only.
+
+**Ring and avss were one net without 16/0.** On the two-tap cell with no DigiBnd marker, signoff extract reported ring and avss shorted. With 16/0 over the inner region they stay apart.
+
+**The PMOS sources in both wells came out on nets of their own.** The strap from each source bar stopped 0.8 um short of the n-well tap metal, so in the first LVS run the avdd sources and the input pair's well did not reach their nets. The tap metal now runs the full width of the well.
+
+**TopMetal1 was too narrow (TM1.a, 1.64 um) where the zero strip met the Miller capacitor's top plate.** The strip overlapped the plate by 0.66 um and ran below the plate's lower edge, which left a 0.66 um step. The strip is now 3.34 um tall and ends just inside the plate.
+
+## Substrate bench
+
+**The analog pads rang at 11 GHz through the whole clocked window.** A 1 nH, 0.1 Ohm bond wire against 0.2 pF of pad is a tank with a Q near 700, and the substrate currents kept it ringing. ngspice followed it at picosecond steps, so a 30 ns window at tt took 118 s. Raising vntol to 10 uV did not help. We put 5 Ohm in series with each pad capacitance for the loss of its ESD diodes. That brought the run to 43 s and left the peak AC transfer at 7.02 %/V (stand-in layout, schematic core).
+
+**KLU failed the operating point** of the reference with the counter (timestep too small in an npn13G2 of Q2), so the bench stays on ngspice's default Sparse solver.
+
+**A 0.4 us clocked window took 628 s a transient** on the schematic core, and the extracted core costs about four times as much a step. The window is now 0.15 us after the all-bits toggle. The outputs' clock-averaged response peaks 20 to 60 ns in and has faded by about 150 ns.
+
+**With the ring the transient peak came out slightly larger than without it** (0.0174% against 0.0159% at tt, extracted core). The peak comes 0.3 to 0.5 ns after reset is released, is the same on all eight outputs and rides on a ringing of avss near 1 GHz that the ring does not reduce. Averaged over a clock period the ring cuts the response by about 2.5 times, and the AC transfer from the counter's ground by 2.7 times. This is why the no-ring row compares the AC transfer.
