@@ -174,9 +174,12 @@ that carries the check is not built yet and stands in ``signoff/pending``.
        nanosecond, so a clocked run of several microseconds takes hours, far
        past a bench's 30 minutes and the CI budget.
      - serious
-     - A cheap quiet phase with the clock still, the flip-flops preset by
-       ``.ic`` just before an all-bits toggle, and a clocked window of about
-       0.5 us. One run is timed and must stay under 10 minutes.
+     - A cheap quiet phase with the clock still, the flip-flops preset to
+       255 just before the all-bits toggle, and a clocked window of 0.15 us.
+       ngspice's optran ignores ``.ic``, so the preset is made by short
+       current pulses on each flip-flop's slave latch, and the bench fails
+       unless the count reads 255 when the clock starts. Each transient is
+       timed (about 4 minutes) and must stay under 10 minutes.
      - Bench ``substrate``; the run time is given in the README.
    * - 19
      - The expected deviation is near 0.001%, at the simulator's resolution,

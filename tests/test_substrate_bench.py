@@ -123,12 +123,23 @@ def transient_columns(ring=True, peak_output=2, dip=-30e-9):
     columns["v(counter_vss)"] = bounce
     if ring:
         columns["i(vring_tap)"] = pulse(times, 3.005e-6, 1e-9, -25e-6)
+    columns.update(count_columns(times, 255, 1.08))
     return times, columns
+
+
+def count_columns(times, value, vdd_logic, settle=20e-9):
+    """Count bits that take value after settle and toggle at the first clock edge."""
+    edge = bench.QUIET + bench.FIRST_EDGE
+    columns = {}
+    for index, name in enumerate(bench.COUNT):
+        level = vdd_logic * ((value >> index) & 1)
+        columns[name] = np.where(times < settle, 0.0, np.where(times < edge, level, vdd_logic - level))
+    return columns
 
 
 def test_transient_figures_with_ring():
     times, columns = transient_columns()
-    figures = bench.transient_figures(times, columns, ring=True)
+    figures = bench.transient_figures(times, columns, ring=True, vdd_logic=1.08)
     assert figures["peak_dev_pct"] == pytest.approx(0.3)
     assert figures["worst_output"] == 3
     assert figures["below_resolution"] == 0
@@ -141,10 +152,36 @@ def test_transient_figures_with_ring():
 
 def test_transient_figures_mark_a_tiny_deviation():
     times, columns = transient_columns(ring=False, peak_output=7, dip=1e-11)
-    figures = bench.transient_figures(times, columns, ring=False)
+    figures = bench.transient_figures(times, columns, ring=False, vdd_logic=1.08)
     assert figures["below_resolution"] == 1
     assert figures["peak_dev_pct"] == pytest.approx(1e-4)
     assert "peak_ring_ua" not in figures
+
+
+@pytest.mark.parametrize("value", [0xA5, 0x5A, 0, 255])
+def test_count_read_from_the_bits(value):
+    times = uneven_times()
+    bits = [count_columns(times, value, 1.2)[name] for name in bench.COUNT]
+    assert bench.count_at(times, bits, bench.QUIET, 1.2) == value
+    # the same bits toggled once the clock has run
+    assert bench.count_at(times, bits, bench.QUIET + 50e-9, 1.2) == 255 - value
+
+
+def test_a_lost_preset_fails():
+    times, columns = transient_columns()
+    columns.update(count_columns(times, 127, 1.08))
+    with pytest.raises(MeasureError, match="holds 127, not 255"):
+        bench.transient_figures(times, columns, ring=True, vdd_logic=1.08)
+
+
+def test_a_bit_between_the_rails_fails():
+    times = uneven_times()
+    bits = [count_columns(times, 255, 1.2)[name] for name in bench.COUNT]
+    bits[3] = np.full_like(times, 0.6)
+    with pytest.raises(MeasureError, match="count bit 3 is at 0.50"):
+        bench.count_at(times, bits, bench.QUIET, 1.2)
+    with pytest.raises(MeasureError, match="no count bits"):
+        bench.count_at(times, [], bench.QUIET, 1.2)
 
 
 # AC transfer
@@ -322,26 +359,37 @@ def test_transient_deck_presets_and_times(networks, tmp_path):
     counter_text = "".join(f"Xflop{index} q clk d r VDD VSS sg13g2_dfrbpq_1\n" for index in range(8))
     counter_file = tmp_path / "counter.spice"
     counter_file.write_text(counter_text)
-    deck, saved = bench.transient_deck("* models", ".global x", networks["ring"], counter_file, 1.2)
-    assert "v(xcounter.xflop7.net5)=1.2 v(xcounter.xflop7.net2)=0" in deck
-    assert "i(vring_tap)" in saved
+    deck, saved = bench.transient_deck("* models", ".global x", networks["ring"], counter_file)
+    assert "Ipreset7_up counter_vdd xcounter.xflop7.net5 PWL" in deck
+    assert "Ipreset7_down xcounter.xflop7.net2 counter_vss PWL" in deck
+    assert not re.search(r"(?m)^\.ic ", deck)
+    assert re.search(r"(?m)^optran 0 0 0 100n 60u 0\ntran ", deck)
+    assert "i(vring_tap)" in saved and "v(count7)" in saved
     assert "Xsubstrate ties ring_tap substrate_npn substrate_nmos substrate_rppd counter_vss far substrate" in deck
     edge = float(re.search(r"PULSE\(0 \{vdd_logic\} (\S+) 100p 100p", deck)[1])
-    release = float(re.search(r"PWL\(0 0 (\S+) 0", deck)[1])
+    release = float(re.search(r"^Vreset reset_source 0 PWL\(0 0 (\S+) 0", deck, re.M)[1])
     stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M)[1])
     assert bench.QUIET < release < edge < bench.QUIET + 10e-9
     assert stop - bench.QUIET <= 0.5e-6
+    # the counter powers up, then takes its preset, long before the baseline
+    power_done = float(re.search(r"^Vlogic vdd_logic_board 0 PWL\(0 0 \S+ 0 (\S+) \{vdd_logic\}\)$", deck, re.M)[1])
+    pulse_start, pulse_end = map(float, re.search(r"Ipreset0_up \S+ \S+ PWL\(0 0 (\S+) .* (\S+) 0\)$", deck, re.M).groups())
+    assert 0 < power_done < pulse_start < pulse_end < bench.QUIET - bench.BASELINE
 
-    deck, saved = bench.transient_deck("* models", ".global x", networks["no_ring"], counter_file, 1.08)
+    deck, saved = bench.transient_deck("* models", ".global x", networks["no_ring"], counter_file)
     assert "i(vring_tap)" not in saved and "Vring_tap" not in deck
-    assert "v(xcounter.xflop0.net5)=1.08" in deck
+    assert "Ipreset0_up counter_vdd xcounter.xflop0.net5" in deck
 
 
 def test_preset_value():
     kinds = ["sg13g2_dfrbpq_1"] * 8
-    text = bench.preset(kinds, 1.2, value=128)
-    assert "v(xcounter.xflop7.net5)=1.2 v(xcounter.xflop7.net2)=0" in text
-    assert "v(xcounter.xflop6.net5)=0 v(xcounter.xflop6.net2)=1.2" in text
+    lines = bench.preset(kinds, value=128).splitlines()
+    assert len(lines) == 16
+    assert lines[14].startswith("Ipreset7_up counter_vdd xcounter.xflop7.net5 PWL(0 0 1e-07 0 1.001e-07 0.0002 ")
+    assert lines[15].startswith("Ipreset7_down xcounter.xflop7.net2 counter_vss ")
+    assert lines[12].startswith("Ipreset6_up counter_vdd xcounter.xflop6.net2 ")
+    assert lines[13].startswith("Ipreset6_down xcounter.xflop6.net5 counter_vss ")
+    assert lines[0].endswith(" 1.1e-07 0.0002 1.101e-07 0)")
 
 
 def test_report_names_both_networks():

@@ -35,6 +35,12 @@ FIRST_EDGE = 5e-9
 RELEASE = 2e-9
 MAX_STEP = 2e-9
 
+# counter power-up and preset, long settled by the baseline
+POWER_UP = (20e-9, 70e-9)
+PRESET_VALUE = 255
+PRESET_PULSE = (100e-9, 110e-9)
+PRESET_CURRENT = 200e-6
+
 # The extracted core costs about 4 s of CPU a clocked nanosecond, so the window
 # is 0.15 us to keep a run under 10 minutes. Averaged over a clock, the outputs'
 # response peaks 20 to 60 ns after the clock starts and has faded by 150 ns.
@@ -46,6 +52,7 @@ RESOLUTION = 3
 NETWORKS = {"ring": [], "no_ring": ["--no-ring"]}
 UNITS = ("_pct_per_v", "_v_per_v", "_pct", "_ua", "_mv")
 CURRENTS = [f"i(vs{index})" for index in range(1, OUTPUTS + 1)]
+COUNT = [f"v(count{index})" for index in range(counter.WIDTH)]
 BODIES = [f"mag(v({node}))" for node in BODY_NODES.values()]
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|unable to open", re.I | re.M)
 
@@ -77,7 +84,7 @@ Vtie ties avss 0
 # decap (about 2.5 GHz) to a Q near 4. With only the wires' 0.1 ohm the ringing
 # would outlast a clock period and its size would be set by that arbitrary figure.
 AGGRESSOR = """* counter supply: pads, rails and decap
-Vlogic vdd_logic_board 0 {{vdd_logic}}
+Vlogic vdd_logic_board 0 PWL(0 0 {power_start} 0 {power_done} {{vdd_logic}})
 Xpad_vdd_logic vdd_logic_board vdd_logic_pad pad
 Xpad_vss_logic 0 vss_logic_pad pad
 Rrail_vdd vdd_logic_pad counter_vdd 2
@@ -97,16 +104,27 @@ Rreset reset_source reset_n 50
 Xcounter clock reset_n {bits} counter_vdd counter_vss counter
 {loads}
 
-* Preset to 255, so that the first edge toggles every bit. The reset is
+* Preset to 255, so that the first edge toggles every bit. The counter powers
+* up in the quiet phase, where .ic can't reach, so short current pulses force
+* each flip-flop's slave latch and are exactly zero after. The reset is
 * synchronous, so the state holds while the clock is still.
-.ic {preset}
+{preset}
 """
+
+# With the counter present, gmin and source stepping fail at the slow corner, and
+# so does ngspice's own transient fallback. The operating point is therefore a
+# 60 us start-up from zero state, as in the loop and line benches. The counter's
+# supply is held at 0 V through it and rises early in the quiet phase, because a
+# powered counter fails the 100 ns start-up steps with NaN on every node, and at
+# 10 ns steps the reference stalls in the start-up detector at tt.
+OPTRAN = "optran 0 0 0 100n 60u 0"
 
 TRANSIENT = """
 .control
 set wr_singlescale
 set wr_vecnames
 save {saved}
+{optran}
 tran {step} {stop} 0 {max_step}
 wrdata transient.data {saved}
 .endc
@@ -253,9 +271,26 @@ def read_table(path, names):
     return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(names)}
 
 
+def count_at(times, bits, at, vdd_logic):
+    """The counter's value at time at, read from its bits (least significant first)."""
+    if not bits:
+        raise MeasureError("no count bits")
+    value = 0
+    for index, bit in enumerate(bits):
+        t, v = window(times, bit, 0, at)
+        level = float(np.interp(at, t, v)) / vdd_logic
+        if 0.2 < level < 0.8:
+            raise MeasureError(f"count bit {index} is at {level:.2f} of the logic supply at {at:.4g} s")
+        value |= int(level >= 0.8) << index
+    return value
+
+
 # figures of one network
 
-def transient_figures(times, columns, ring):
+def transient_figures(times, columns, ring, vdd_logic):
+    held = count_at(times, [columns[name] for name in COUNT], QUIET, vdd_logic)
+    if held != PRESET_VALUE:
+        raise MeasureError(f"the counter holds {held}, not {PRESET_VALUE}, when the clock starts")
     quiet = (QUIET - BASELINE, QUIET)
     clocked = (QUIET, QUIET + WINDOW)
     rows = output_deviations(times, [columns[name] for name in CURRENTS], quiet, clocked)
@@ -331,21 +366,28 @@ def common(models, cells, network, aggressor):
     return "\n".join(parts), ring
 
 
-def preset(kinds, vdd_logic, value=255):
-    nodes = []
+def preset(kinds, value=PRESET_VALUE):
+    """Current pulses that set each flip-flop's slave latch to its bit of value."""
+    start, stop = PRESET_PULSE
+    shape = (f"PWL(0 0 {start:g} 0 {start + 100e-12:g} {PRESET_CURRENT:g} "
+             f"{stop:g} {PRESET_CURRENT:g} {stop + 100e-12:g} 0)")
+    lines = []
     for index, kind in enumerate(kinds):
         high, low = counter.STATE_NODES[kind]
-        bit = (value >> index) & 1
-        nodes.append(f"v(xcounter.xflop{index}.{high})={vdd_logic * bit:g}")
-        nodes.append(f"v(xcounter.xflop{index}.{low})={vdd_logic * (1 - bit):g}")
-    return " ".join(nodes)
+        if not (value >> index) & 1:
+            high, low = low, high
+        lines.append(f"Ipreset{index}_up counter_vdd xcounter.xflop{index}.{high} {shape}")
+        lines.append(f"Ipreset{index}_down xcounter.xflop{index}.{low} counter_vss {shape}")
+    return "\n".join(lines)
 
 
-def transient_deck(models, cells, network, counter_file, vdd_logic):
+def transient_deck(models, cells, network, counter_file):
     text, ring = common(models, cells, network, "counter_vss")
     kinds = counter.flop_kinds(Path(counter_file).read_text())
     bits = [f"count{index}" for index in range(counter.WIDTH)]
     aggressor = AGGRESSOR.format(
+        power_start=f"{POWER_UP[0]:g}",
+        power_done=f"{POWER_UP[1]:g}",
         first_edge=f"{QUIET + FIRST_EDGE:.6g}",
         high=f"{PERIOD / 2 - 100e-12:.6g}",
         period=f"{PERIOD:.6g}",
@@ -353,10 +395,12 @@ def transient_deck(models, cells, network, counter_file, vdd_logic):
         release_done=f"{QUIET + RELEASE + 100e-12:.6g}",
         bits=" ".join(bits),
         loads="\n".join(f"Cload{index} {bit} counter_vss 10f" for index, bit in enumerate(bits)),
-        preset=preset(kinds, vdd_logic),
+        preset=preset(kinds),
     )
-    saved = CURRENTS + ["i(vtie)"] + (["i(vring_tap)"] if ring else []) + ["v(avss)", "v(counter_vss)"]
-    control = TRANSIENT.format(saved=" ".join(saved), step="0.1n", stop=f"{QUIET + WINDOW:.6g}", max_step=f"{MAX_STEP:g}")
+    saved = CURRENTS + ["i(vtie)"] + (["i(vring_tap)"] if ring else []) + ["v(avss)", "v(counter_vss)"] + COUNT
+    control = TRANSIENT.format(
+        saved=" ".join(saved), optran=OPTRAN, step="0.1n", stop=f"{QUIET + WINDOW:.6g}", max_step=f"{MAX_STEP:g}"
+    )
     stdcell = counter.cell_netlist()
     return "\n".join(
         [f"* wacbiasguard substrate transient, {network.stem}", text, f".include {stdcell}",
@@ -412,10 +456,10 @@ def run_network(folder, label, gds, models, cells, counter_file, vdd_logic):
     _, transfer = read_table(where / "transfer.data", [f"mag({name})" for name in CURRENTS] + BODIES)
     figures = ac_figures(operating, transfer)
 
-    text, saved = transient_deck(models, cells, network, counter_file, vdd_logic)
+    text, saved = transient_deck(models, cells, network, counter_file)
     seconds = simulate(where, "transient", text)
     times, columns = read_table(where / "transient.data", saved)
-    figures.update(transient_figures(times, columns, label == "ring"))
+    figures.update(transient_figures(times, columns, label == "ring", vdd_logic))
     return figures, seconds
 
 

@@ -50,7 +50,8 @@ The figures below come from `signoff run signoff/wacbiasguard.toml` on this tree
 | supply_current | at most 120 uA | 45.8 uA | tt | extracted core |
 | phase_margin | at least 45 deg | 76.5 deg | fast | extracted core |
 | npn_vce | at most 1 V | 0.77 V | slow | extracted core |
-SUBSTRATE_ROWS
+| substrate | at most 1% | 0.017% | tt | extracted core with the substrate network |
+| substrate_stretch | 0.3% | 0.017% | tt | extracted core with the substrate network |
 | model_agreement | 1% | not measured | | pending: model |
 | counter rows | | not measured | | pending: the counter's bench, reset test and flow |
 
@@ -70,6 +71,21 @@ During the 10 us supply ramp the start-up overshoots. The peaks below come from 
 | slow, 125 C | 13.2 uA | 151 uA |
 | fast, -40 C | 34.3 uA | 384 uA |
 | fast, 125 C | 14.6 uA | 172 uA |
+
+The substrate bench runs the whole reference with the extracted core, its device bodies moved onto the nodes of the substrate network of `make substrate`, beside the transistor-level counter at 100 MHz 200 um away. The counter is preset to 255 in a quiet phase with the clock still, and the peak deviation is taken over 0.15 us after its all-bits toggle. The figures below come from `python3 -m wacbiasguard.substrate_bench --corner X --netlist build/core_extracted.spice`, the same command signoff runs:
+
+| Figure | tt, ring | tt, no ring | slow, ring | slow, no ring | fast, ring | fast, no ring |
+|---|---|---|---|---|---|---|
+| peak deviation (peak_dev_pct) | 0.0173% | 0.0159% | 0.0151% | 0.0126% | 0.0154% | 0.0146% |
+| noise floor of the quiet phase | 1e-8 % | below 1e-8 % | 1e-9 % | 2e-9 % | 9e-9 % | below 1e-8 % |
+| AC transfer, counter ground to an output | 2.87 %/V | 7.75 %/V | 3.13 %/V | 8.47 %/V | 2.76 %/V | 7.45 %/V |
+| counter ground bounce | 12.9 mV | 12.9 mV | 6.8 mV | 6.9 mV | 25.8 mV | 25.8 mV |
+| peak ring current | 1.39 uA | | 0.71 uA | | 2.68 uA | |
+| peak tie current | 0.39 uA | 1.13 uA | 0.19 uA | 0.58 uA | 0.70 uA | 1.91 uA |
+| peak avss bounce | 0.16 mV | 0.15 mV | 0.12 mV | 0.12 mV | 0.16 mV | 0.17 mV |
+| transient run time | 226 s | 241 s | 229 s | 239 s | 238 s | 245 s |
+
+The ring cuts the AC transfer by 2.70 times at every corner (own row substrate_no_ring, at least 1), and the body nodes of the npn13G2 array, the op-amp's NMOS and the rppd field move 0.020, 0.029 and 0.031 V per volt of counter ground with the ring, against 0.056, 0.079 and 0.100 V without it. The transient peak is slightly larger with the ring. It comes 0.3 to 0.5 ns after reset is released, is the same on every output and rides on a near-1 GHz ringing of avss that the ring does not reduce. Averaged over a clock period the ring cuts the response by about 2.5 times. The counter's supply ringing has decayed to 0.22% or less of its first swing one clock period after the toggle (own row substrate_supply_ringing, at most 10%). Each transient takes about 4 minutes of CPU on one thread, and a corner's bench about 6 minutes of wall time (11 minutes of CPU) with its two networks and AC runs.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, and slow MOS against best-case passives and the reverse) are run outside CI by `make crossings`, and doc/crossings.md gives their figures. Every row was met at all eight.
 

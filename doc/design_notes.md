@@ -81,3 +81,5 @@ Failures met while designing the blocks and benches, each with its cause and the
 **A 0.4 us clocked window took 628 s a transient** on the schematic core, and the extracted core costs about four times as much a step. The window is now 0.15 us after the all-bits toggle. The outputs' clock-averaged response peaks 20 to 60 ns in and has faded by about 150 ns.
 
 **With the ring the transient peak came out slightly larger than without it** (0.0174% against 0.0159% at tt, extracted core). The peak comes 0.3 to 0.5 ns after reset is released, is the same on all eight outputs and rides on a ringing of avss near 1 GHz that the ring does not reduce. Averaged over a clock period the ring cuts the response by about 2.5 times, and the AC transfer from the counter's ground by 2.7 times. This is why the no-ring row compares the AC transfer.
+
+**The substrate transient found no operating point at the slow corner.** At ss and worst-case passives, 2.7 V and -40 C, with 1.08 V on the counter, the transient stopped with "timestep too small" at an npn13G2 of Q2 whenever the counter was present, and gmin stepping, source stepping and ngspice's own transient fallback all failed. A 60 us start-up from zero (optran, as in the loop and line benches) solves the reference alone. With the counter powered, though, its latches fail the first 100 ns step with NaN on every node, so the npn13G2 in the message is only the first device checked. Steps of 10 ns let the counter through, but then the reference stalls in the start-up detector at tt. We now hold the counter's supply at 0 V through the start-up and ramp it up from 20 to 70 ns into the quiet phase. optran ignores .ic, so the preset to 255 is made by two 200 uA current pulses on each flip-flop's slave latch from 100 to 110 ns, exactly zero afterwards, and the bench fails unless the count bits read 255 when the clock starts. At slow the reference settles to 9.104 uA, as in the AC run, and each transient takes about 4 minutes.
