@@ -61,7 +61,7 @@ The project's own rows, in the same run: the outputs 60 us after the ramp lie be
 
 The loop and line benches reach their operating point through a 60 us start-up transient of their own, and print the output current there: 9.10 uA at slow to 11.04 uA at fast, the working state (rows loop_op and line_op, 7.5 to 12.5 uA). The held start-up bench starts from pgate held at avdd, so its operating point is the off state by design, and its row holds that current below 0.1 uA. signoff still notes that these operating points came from a transient, because the transient is ours.
 
-During the 10 us supply ramp the start-up overshoots. The peaks below come from the startup bench (schematic core), with no limit on them:
+During the 10 us supply ramp the start-up overshoots. The peaks below come from the startup bench in the same run, with no limit on them:
 
 | Corner, temperature | Peak output current | Peak supply current |
 |---|---|---|
@@ -72,7 +72,7 @@ During the 10 us supply ramp the start-up overshoots. The peaks below come from 
 | fast, -40 C | 34.3 uA | 384 uA |
 | fast, 125 C | 14.6 uA | 172 uA |
 
-The substrate bench runs the whole reference with the extracted core, its device bodies moved onto the nodes of the substrate network of `make substrate`, beside the transistor-level counter at 100 MHz 200 um away. The counter is preset to 255 in a quiet phase with the clock still, and the peak deviation is taken over 0.15 us after its all-bits toggle. The figures below come from `python3 -m wacbiasguard.substrate_bench --corner X --netlist build/core_extracted.spice`, the same command signoff runs:
+The substrate bench runs the whole reference with the extracted core, its device bodies moved onto the nodes of the substrate network of `make substrate`, beside the transistor-level counter at 100 MHz 200 um away. The counter is preset to 255 in a quiet phase with the clock still, and the peak deviation is taken over 0.15 us after its all-bits toggle. The figures below come from the substrate bench in the same `signoff run` (the command `python3 -m wacbiasguard.substrate_bench`, which also runs by hand with `--corner` and `--netlist build/core_extracted.spice`):
 
 | Figure | tt, ring | tt, no ring | slow, ring | slow, no ring | fast, ring | fast, no ring |
 |---|---|---|---|---|---|---|
@@ -83,9 +83,9 @@ The substrate bench runs the whole reference with the extracted core, its device
 | peak ring current | 1.39 uA | | 0.71 uA | | 2.68 uA | |
 | peak tie current | 0.39 uA | 1.13 uA | 0.19 uA | 0.58 uA | 0.70 uA | 1.91 uA |
 | peak avss bounce | 0.16 mV | 0.15 mV | 0.12 mV | 0.12 mV | 0.16 mV | 0.17 mV |
-| transient run time | 226 s | 241 s | 229 s | 239 s | 238 s | 245 s |
+| transient run time | 220 s | 263 s | 221 s | 224 s | 250 s | 271 s |
 
-The ring cuts the AC transfer by 2.70 times at every corner (own row substrate_no_ring, at least 1), and the body nodes of the npn13G2 array, the op-amp's NMOS and the rppd field move 0.020, 0.029 and 0.031 V per volt of counter ground with the ring, against 0.056, 0.079 and 0.100 V without it. The transient peak is slightly larger with the ring. It comes 0.3 to 0.5 ns after reset is released, is the same on every output and rides on a near-1 GHz ringing of avss that the ring does not reduce. Averaged over a clock period the ring cuts the response by about 2.5 times. The counter's supply ringing has decayed to 0.22% or less of its first swing one clock period after the toggle (own row substrate_supply_ringing, at most 10%). Each transient takes about 4 minutes of CPU on one thread, and a corner's bench about 6 minutes of wall time (11 minutes of CPU) with its two networks and AC runs.
+The ring cuts the AC transfer by 2.70 times at every corner (own row substrate_no_ring, at least 1), and the body nodes of the npn13G2 array, the op-amp's NMOS and the rppd field move 0.020, 0.029 and 0.031 V per volt of counter ground with the ring, against 0.056, 0.079 and 0.100 V without it. The transient peak is slightly larger with the ring. It comes 0.3 to 0.5 ns after reset is released, is the same on every output and rides on a near-1 GHz ringing of avss that the ring does not reduce. Averaged over a clock period the ring cuts the response by about 2.5 times. The counter's supply ringing has decayed to 0.22% or less of its first swing one clock period after the toggle (own row substrate_supply_ringing, at most 10%). Each transient takes about 4 minutes of CPU on one thread, and a corner's bench about 6 minutes of wall time (11 minutes of CPU) with its two networks and AC runs, so no run comes near the 10 minutes allowed.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, and slow MOS against best-case passives and the reverse) are run outside CI by `make crossings`, and doc/crossings.md gives their figures. Every row was met at all eight.
 
@@ -112,7 +112,7 @@ Two commands do all the set-up and work:
 
 `make model` and `make datasheet` stop with a message until their parts are built.
 
-The tools needed are the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with the kit's OSDI models, Yosys, Python 3 with pip, and `signoff`, the sign-off command installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, `signoff run` ends SIGNOFF OPEN. `.ci/run` installs the Python packages, checks the tools and calls `make test`. It took 83 s on 8 cores in a clean clone.
+The tools needed are the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with the kit's OSDI models, Yosys, Python 3 with pip, and `signoff`, the sign-off command installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, `signoff run` ends SIGNOFF OPEN. `.ci/run` installs make if it is missing, checks the tools and calls `make test`, which installs the Python packages itself. It took 674 s on 8 cores in a clean clone, most of it the substrate bench.
 
 ## Layout
 
