@@ -13,7 +13,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .spice import SpiceError
+from .spice import SpiceError, kit_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "counter.sv"
@@ -39,10 +39,7 @@ write_json {json}
 
 
 def cell_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    library = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    library = kit_folder() / "libs.ref" / "sg13g2_stdcell"
     if not (library / "spice" / "sg13g2_stdcell.spice").exists():
         raise SpiceError(f"the sg13g2 standard cells are not under {library}")
     return library

@@ -17,11 +17,15 @@ class SpiceError(Exception):
     """A simulation that did not run or gave no usable answer."""
 
 
-def kit_root():
+def kit_folder():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set")
-    kit = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    return Path(root) / "ihp-sg13g2"
+
+
+def kit_root():
+    kit = kit_folder() / "libs.tech" / "ngspice"
     if not (kit / "models" / "cornerMOShv.lib").exists():
         raise SpiceError(f"the ihp-sg13g2 models are not under {kit}")
     return kit
