@@ -68,7 +68,7 @@ def parse(text):
     return subcircuits, outside
 
 
-def _split_instance(words):
+def split_instance(words):
     """Nodes, model and parameters of an X line."""
     head = []
     for word in words[1:]:
@@ -100,7 +100,7 @@ def flatten(subcircuits, name):
             letter = words[0][0]
             renamed = letter + prefix + words[0][1:]
             if letter == "x":
-                nodes, model, parameters = _split_instance(words)
+                nodes, model, parameters = split_instance(words)
                 child = subcircuits.get(model)
                 if child is None:
                     leaves.append([renamed] + [net(node) for node in nodes] + [model] + parameters)
@@ -135,7 +135,7 @@ def move_bodies(leaves):
     counts = {group: 0 for group, _, _ in GROUPS.values()}
     for words in leaves:
         if words[0][0] == "x":
-            nodes, model, _ = _split_instance(words)
+            nodes, model, _ = split_instance(words)
         elif words[0][0] == "m":
             nodes, model = words[1:5], words[5] if len(words) > 5 else ""
         else:
@@ -168,7 +168,7 @@ def without_self_heating(leaves):
     for words in leaves:
         if words[0][0] != "x":
             continue
-        _, model, parameters = _split_instance(words)
+        _, model, parameters = split_instance(words)
         if model == "npn13g2" and not any(parameter.startswith("selft=") for parameter in parameters):
             words.append("selft=0")
             given += 1

@@ -9,6 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .bodies import split_instance
+from .spice import SpiceError
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "core"
 
@@ -45,7 +48,7 @@ def with_schematic_parameters(text, cell=CELL):
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
-        model = [word for word in words[1:] if "=" not in word][-1]
+        _, model, _ = split_instance(words)
         if model.lower() != "npn13g2":
             continue
         if any(word.lower().startswith("selft=") for word in words):
@@ -78,7 +81,7 @@ def main(argv=None):
         return 2
     try:
         text, count = with_schematic_parameters(source.read_text())
-    except ExtractionError as error:
+    except (ExtractionError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     output = ROOT / arguments.output
