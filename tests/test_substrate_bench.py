@@ -269,7 +269,7 @@ def test_schematic_bodies_move_by_model():
         assert counts[group] == len(devices) > 0
         terminal = 3 if group == "rppd" else 4
         assert all(words[terminal] == BODY_NODES[group] for words in devices)
-    assert counts["npn"] == 9 and counts["selft"] == 0
+    assert counts["npn"] == 9
     assert all(line.split()[4] == "substrate_npn" for line in core if line.endswith("selft=0"))
     assert sum(" substrate_nmos sg13_hv_nmos " in line for line in core) == 3
     assert not any(" substrate_" in line for line in subcircuits["mirror"].lines + subcircuits["trim"].lines)
@@ -280,8 +280,8 @@ def test_schematic_bodies_move_by_model():
 # flat, with Magic's names, and the npn13G2 substrate terminals on ring
 EXTRACTED = """* core, extracted by Magic
 .subckt core na nb amp_out pgate pbias r1_top r1_bot r2a_bot r2b_bot avdd avss ring
-X0 na na avss ring npn13g2 nx=1
-X1 r1_bot r1_bot avss ring npn13g2 nx=1
+X0 na na avss ring npn13g2 nx=1 selft=0
+X1 r1_bot r1_bot avss ring npn13g2 nx=1 selft=0
 X2 out x avss avss sg13_hv_nmos ad=13.6p pd=80.68u as=13.6p ps=80.68u w=40u l=2u pre_layout=0
 M3 d d avss avss sg13_hv_nmos w=20u l=10u
 X4 r1_top nb avss rppd l=19.33u w=1u b=0
@@ -294,7 +294,7 @@ Cw1 na ring 2.025e-17
 
 def test_extracted_bodies_move_by_model():
     text, counts = core_with_bodies(EXTRACTED)
-    assert counts == {"npn": 2, "nmos": 2, "rppd": 1, "selft": 2}
+    assert counts == {"npn": 2, "nmos": 2, "rppd": 1}
     lines = parse(text)[0]["core"].lines
     assert lines[0] == "x0 na na avss substrate_npn npn13g2 nx=1 selft=0"
     assert lines[3] == "m3 d d avss substrate_nmos sg13_hv_nmos w=20u l=10u"
@@ -302,6 +302,12 @@ def test_extracted_bodies_move_by_model():
     assert lines[7] == "cw1 na ring 2.025e-17"
     assert lines[5].split()[4] == "avdd"
     assert text.startswith(".global substrate_npn substrate_nmos substrate_rppd")
+
+
+def test_raw_extraction_without_selft_fails():
+    raw = EXTRACTED.replace("nx=1 selft=0\nX1", "nx=1\nX1")
+    with pytest.raises(SpiceError, match="x0 sets no selft"):
+        core_with_bodies(raw)
 
 
 @pytest.mark.parametrize(
@@ -399,14 +405,13 @@ def test_report_names_both_networks():
     ring.update(below_resolution=1, transfer_pct_per_v=2.0)
     no_ring = dict(ring, below_resolution=0, transfer_pct_per_v=7.0, peak_dev_pct=0.02)
     del no_ring["peak_ring_ua"]
-    text = bench.report({"ring": (ring, 400.0), "no_ring": (no_ring, 390.0)}, {"npn": 9, "nmos": 3, "rppd": 86, "selft": 9})
+    text = bench.report({"ring": (ring, 400.0), "no_ring": (no_ring, 390.0)}, {"npn": 9, "nmos": 3, "rppd": 86})
     figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
     assert figures["ring_benefit"] == "3.5"
     assert figures["peak_dev_no_ring_pct"] == "0.02" and figures["transfer_no_ring_pct_per_v"] == "7"
     assert figures["below_resolution"] == "1" and figures["below_resolution_no_ring"] == "0"
     assert "peak_ring_no_ring_ua" not in figures
     assert "peak_dev_pct is below resolution" in text and "peak_dev_no_ring_pct is below" not in text
-    assert "self-heating turned off on 9 npn13G2" in text
 
 
 def test_main_fails_without_the_layout(tmp_path, monkeypatch, capsys):

@@ -157,29 +157,25 @@ def move_bodies(leaves):
     return counts
 
 
-def without_self_heating(leaves):
-    """Give selft=0 to every npn13G2 that sets no selft; returns how many were given it.
+def require_selft(leaves):
+    """Fail on an npn13G2 that leaves the kit's self-heating on.
 
-    Magic's netlist leaves the kit's default, self-heating on, where the schematic has
-    it off (under 0.02 K here). Left on, it slows the substrate transient about 1.6 times
-    and trips the kit's NaN guard on the thermal node.
+    Magic's netlist drops the schematic's selft=0, and make extract puts it back.
+    Left on, it slows the substrate transient about 1.6 times and trips the kit's
+    NaN guard on the thermal node, so a raw extraction is refused here.
     """
-    given = 0
     for words in leaves:
         if words[0][0] != "x":
             continue
         _, model, parameters = split_instance(words)
         if model == "npn13g2" and not any(parameter.startswith("selft=") for parameter in parameters):
-            words.append("selft=0")
-            given += 1
-    return given
+            raise SpiceError(f"npn13G2 {words[0]} sets no selft: use the netlist of make extract, which gives selft=0")
 
 
 def core_with_bodies(text, name="core"):
     """The netlist with its core replaced by a flat one whose bodies sit on BODY_NODES.
 
-    Returns the new text and the count of each group (and of npn13G2 given selft=0
-    under "selft"). The body nodes are declared
+    Returns the new text and the count of each group. The body nodes are declared
     .global, so the levels above keep the core's own ports.
     """
     subcircuits, outside = parse(text)
@@ -190,8 +186,8 @@ def core_with_bodies(text, name="core"):
         if port not in core.ports:
             raise SpiceError(f"the core has no port {port}")
     leaves = flatten(subcircuits, name)
+    require_selft(leaves)
     counts = move_bodies(leaves)
-    counts["selft"] = without_self_heating(leaves)
 
     lines = [f".global {' '.join(BODY_NODES.values())}"] + outside
     for circuit in subcircuits.values():

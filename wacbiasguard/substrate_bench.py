@@ -497,8 +497,6 @@ def report(results, counts):
     no_ring, no_ring_seconds = results["no_ring"]
 
     lines = [f"moved bodies: {counts['npn']} npn13G2, {counts['nmos']} sg13_hv_nmos, {counts['rppd']} rppd"]
-    if counts.get("selft"):
-        lines.append(f"self-heating turned off on {counts['selft']} npn13G2 that had no selft")
     lines.append(f"transient run times: {ring_seconds:.0f} s with the ring, {no_ring_seconds:.0f} s without")
     for suffix, figures in (("", ring), ("_no_ring", no_ring)):
         if figures["below_resolution"]:
