@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .spice import read_wrdata
+
 
 class LoopError(Exception):
     """The probe's data can't give a phase margin."""
@@ -57,22 +59,11 @@ def read_probe(path):
     The file is written with wr_singlescale and wr_vecnames: one frequency column,
     then the real and imaginary parts of vx1, ivi1, vx2 and ivi2.
     """
-    path = Path(path)
-    if not path.exists():
-        raise LoopError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise LoopError(f"{path} holds no data")
-    names = [name.split(".")[-1] for name in lines[0]]
+    header, table = read_wrdata(path, LoopError, rows=2)
+    names = [name.split(".")[-1] for name in header]
     wanted = ["frequency", "vx1", "vx1", "ivi1", "ivi1", "vx2", "vx2", "ivi2", "ivi2"]
     if names != wanted:
-        raise LoopError(f"{path}: columns {' '.join(lines[0])} are not {' '.join(wanted)}")
-    try:
-        table = np.array([[float(value) for value in fields] for fields in lines[1:]])
-    except ValueError:
-        raise LoopError(f"{path}: a line is not numbers") from None
-    if table.ndim != 2 or table.shape[1] != len(wanted):
-        raise LoopError(f"{path}: rows differ in length")
+        raise LoopError(f"{path}: columns {' '.join(header)} are not {' '.join(wanted)}")
     vectors = [table[:, 2 * index + 1] + 1j * table[:, 2 * index + 2] for index in range(4)]
     return table[:, 0], vectors
 

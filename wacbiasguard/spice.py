@@ -3,6 +3,8 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 # the corners of the specification: process, supply, temperature and the kit's sections
 CORNERS = {
     "tt": {"vdd": 3.3, "temp": 27, "mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "dio": "dio_tt"},
@@ -57,3 +59,27 @@ def spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {osdi / name}" for name in OSDI]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def read_wrdata(path, error=SpiceError, rows=1):
+    """Header and number table of an ngspice wrdata file written with wr_vecnames.
+
+    The caller checks the column names. Anything short of a full table of finite
+    numbers raises error.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise error(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < rows + 1:
+        raise error(f"{path} holds no data")
+    header = lines[0]
+    if any(len(fields) != len(header) for fields in lines[1:]):
+        raise error(f"{path}: rows differ in length")
+    try:
+        table = np.array([[float(value) for value in fields] for fields in lines[1:]])
+    except ValueError:
+        raise error(f"{path}: a line is not numbers") from None
+    if not np.all(np.isfinite(table)):
+        raise error(f"{path}: non-finite values")
+    return header, table

@@ -17,7 +17,7 @@ import numpy as np
 
 from . import counter
 from .bodies import BODY_NODES, core_with_bodies
-from .spice import SpiceError, corner, model_lines, spiceinit
+from .spice import SpiceError, corner, model_lines, read_wrdata, spiceinit
 from .trim import complete, without_includes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -251,23 +251,9 @@ def transfer_pct_per_v(magnitudes, dc):
 
 def read_table(path, names):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), checked against names."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise MeasureError(f"{path} holds no data")
-    header = [name.lower() for name in lines[0]]
-    if header[1:] != [name.lower() for name in names]:
-        raise MeasureError(f"{path}: columns {' '.join(lines[0])} are not {header[0]} {' '.join(names)}")
-    if any(len(fields) != len(header) for fields in lines[1:]):
-        raise MeasureError(f"{path}: rows differ in length")
-    try:
-        table = np.array([[float(value) for value in fields] for fields in lines[1:]])
-    except ValueError:
-        raise MeasureError(f"{path}: a line is not numbers") from None
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: non-finite values")
+    header, table = read_wrdata(path, MeasureError)
+    if [name.lower() for name in header[1:]] != [name.lower() for name in names]:
+        raise MeasureError(f"{path}: columns {' '.join(header)} are not {header[0]} {' '.join(names)}")
     return table[:, 0], {name: table[:, index + 1] for index, name in enumerate(names)}
 
 
