@@ -6,7 +6,7 @@ VDD ?=
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: bench tables layout rules extract substrate counter model datasheet pytest signoff test crossings
+.PHONY: bench tables layout rules extract substrate counter model datasheet counter-bench counter-flow pytest signoff test crossings
 
 # Python packages, installed once per requirements.txt
 build/.requirements: requirements.txt
@@ -29,10 +29,21 @@ rules: layout
 extract: layout
 	$(PYTHON) -m wacbiasguard.extracted -o build/core_extracted.spice
 
-# The model and the datasheet are not built yet, so these stop with a plain message.
-model datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# the model fitted to block runs at tt, against the whole reference over temperature
+model: build/.requirements extract
+	$(PYTHON) -m wacbiasguard.model_bench --corner $(CORNER) --out build/model
+
+# doc/datasheet.md and its plots, from the model and the last signoff runs of this tree
+datasheet: build/.requirements
+	$(PYTHON) -m wacbiasguard.datasheet --build build --doc doc
+
+# the counter's self-checking bench and reset test in Icarus, RTL and gates
+counter-bench: counter
+	$(PYTHON) -m wacbiasguard.counter_bench
+
+# the counter through the stock OpenROAD flow, slow and fast timing
+counter-flow: build/.requirements
+	$(PYTHON) -m wacbiasguard.counter_flow
 
 substrate: build/core.gds
 	$(PYTHON) -m wacbiasguard.substrate build/core.gds --aggressor-um 200 -o build/substrate_ring.spice

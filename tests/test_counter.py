@@ -1,4 +1,5 @@
 import copy
+import re
 import subprocess
 
 import numpy as np
@@ -29,6 +30,16 @@ def test_netlist_has_a_flip_flop_on_every_bit(mapped):
         if line.startswith("X"):
             words = line.split()
             assert words[-1] in ports and len(words) - 2 == len(ports[words[-1]])
+
+
+def test_gate_level_verilog_comes_from_the_same_run(mapped):
+    design, _, folder = mapped
+    gates = (folder / counter.GATES).read_text()
+    assert "module counter(clk, rst_n, count);" in gates
+    cells = re.findall(r"^\s*(sg13g2_\w+) \S+ \(", gates, re.M)
+    mapped_cells = [cell["type"] for cell in design["modules"]["counter"]["cells"].values()]
+    assert sorted(cells) == sorted(mapped_cells)
+    assert cells.count("sg13g2_dfrbpq_1") == 8
 
 
 def test_unknown_cell_and_missing_bit_fail(mapped):

@@ -20,6 +20,7 @@ RTL = ROOT / "rtl" / "counter.sv"
 TOP = "counter"
 WIDTH = 8
 LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+GATES = "counter_gates.v"
 
 # Each flip-flop's slave latch: the node that equals Q and the node that holds its complement.
 STATE_NODES = {
@@ -35,6 +36,7 @@ opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 write_json {json}
+write_verilog -noattr -noexpr {verilog}
 """
 
 
@@ -63,7 +65,7 @@ def synthesise(folder):
     liberty = cell_library() / "lib" / LIBERTY
     mapped = folder / "counter.json"
     script = folder / "counter.ys"
-    script.write_text(SCRIPT.format(rtl=RTL, top=TOP, liberty=liberty, json=mapped))
+    script.write_text(SCRIPT.format(rtl=RTL, top=TOP, liberty=liberty, json=mapped, verilog=folder / GATES))
     # abc writes its scratch files under TMPDIR
     environment = dict(os.environ, TMPDIR=tempfile.gettempdir())
     result = subprocess.run(["yosys", "-q", "-s", str(script)], capture_output=True, text=True, env=environment)

@@ -83,3 +83,17 @@ Failures met while designing the blocks and benches, each with its cause and the
 **With the ring the transient peak came out slightly larger than without it** (0.0174% against 0.0159% at tt, extracted core). The peak comes 0.3 to 0.5 ns after reset is released, is the same on all eight outputs and rides on a ringing of avss near 1 GHz that the ring does not reduce. Averaged over a clock period the ring cuts the response by about 2.5 times, and the AC transfer from the counter's ground by 2.7 times. This is why the no-ring row compares the AC transfer.
 
 **The substrate transient found no operating point at the slow corner.** At ss and worst-case passives, 2.7 V and -40 C, with 1.08 V on the counter, the transient stopped with "timestep too small" at an npn13G2 of Q2 whenever the counter was present, and gmin stepping, source stepping and ngspice's own transient fallback all failed. A 60 us start-up from zero (optran, as in the loop and line benches) solves the reference alone. With the counter powered, though, its latches fail the first 100 ns step with NaN on every node, so the npn13G2 in the message is only the first device checked. Steps of 10 ns let the counter through, but then the reference stalls in the start-up detector at tt. We now hold the counter's supply at 0 V through the start-up and ramp it up from 20 to 70 ns into the quiet phase. optran ignores .ic, so the preset to 255 is made by two 200 uA current pulses on each flip-flop's slave latch from 100 to 110 ns, exactly zero afterwards, and the bench fails unless the count bits read 255 when the clock starts. At slow the reference settles to 9.104 uA, as in the AC run, and each transient takes about 4 minutes.
+
+## Counter's logic and flow
+
+**The stock power grid stopped with PDN-0185.** Its TopMetal straps need a core wider than about 54 um, and a core sized by utilisation for the 35 cells of the counter came out 46 um wide. The floorplan is now fixed: a 120 um die with the core from 20 to 100 um.
+
+**The flow's platform carries an older copy of the sg13g2 Liberty** (revision 0.1.3 against the kit's 0.1.4, with other footprint names and sdf_cond). The flow and our own timing both read the kit's files under $PDK_ROOT.
+
+**ABC got a target delay of zero.** The platform takes the synthesis clock from an SDC line that sets clk_period, and under any other name ABC ran with -D 0. The SDC keeps that name.
+
+**Hold at the fast corner was 0.093 ns before repair,** against the 0.1 ns margin, because rst_n has 0.1 ns of input minimum delay against about 0.28 ns of clock latency. The repair after the clock tree puts one hold buffer on rst_n, and the routed counter holds 0.147 ns at fast with the 5% derate.
+
+**The gate-level bench failed when started from a relative folder,** because vvp ran in the run folder with a relative path to its image. The bench now makes the folder absolute, and a test starts it from a relative one.
+
+**Icarus ignores the specify blocks of the kit's cell models** (it warns that ifnone with an edge-sensitive path is not supported). Their delays are all zero, so nothing is lost, and the flip-flops still start unknown: the reset test sees 8 unknown bits before reset on every run.
