@@ -51,6 +51,30 @@ def test_positive_feedback_and_bad_data_fail():
         phase_margin(frequency, bad)
 
 
+def test_printed_figures_tell_negative_from_positive_feedback():
+    frequency = np.logspace(1, 9, 801)
+    figures = dict(line.split(" = ") for line in loop.figures(frequency, two_pole(frequency)) if " = " in line)
+    assert float(figures["low_phase_deg"]) == pytest.approx(-math.degrees(math.atan(10 / 1e3)), abs=0.01)
+    assert float(figures["phase_margin_deg"]) == pytest.approx(phase_margin(frequency, two_pole(frequency))[0], abs=1e-3)
+    assert float(figures["dc_loop_gain_db"]) == pytest.approx(60.0, abs=0.01)
+
+    lines = loop.figures(frequency, -two_pole(frequency))
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert abs(float(figures["low_phase_deg"])) == pytest.approx(180 - math.degrees(math.atan(10 / 1e3)), abs=0.01)
+    assert "phase_margin_deg" not in figures and "crossover_mhz" not in figures
+    assert any(line.startswith("no phase margin") for line in lines)
+
+    # a loop that lags by a quarter turn at the lowest point still counts as negative feedback
+    lagging = two_pole(frequency) * np.exp(-1j * math.radians(80))
+    assert "phase_margin_deg" in " ".join(loop.figures(frequency, lagging))
+    with pytest.raises(LoopError):
+        loop.figures(frequency[:1], two_pole(frequency[:1]))
+    bad = two_pole(frequency)
+    bad[0] = np.nan
+    with pytest.raises(LoopError):
+        loop.figures(frequency, bad)
+
+
 def test_probe_on_a_known_loop(tmp_path):
     run_known_loop(tmp_path)
     frequency, vectors = read_probe(tmp_path / "tian.data")

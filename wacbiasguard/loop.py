@@ -68,19 +68,46 @@ def read_probe(path):
     return table[:, 0], vectors
 
 
+def low_phase(frequency, loop_gain):
+    """Phase of the return ratio at the lowest frequency, in degrees from -180 to 180.
+
+    Near 0 for negative feedback, near 180 where the opened loop regenerates.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.size < 2 or frequency.shape != loop_gain.shape or not np.isfinite(loop_gain[0]):
+        raise LoopError("loop data is empty, uneven or not finite at its first point")
+    return math.degrees(np.angle(loop_gain[0]))
+
+
+def figures(frequency, loop_gain):
+    """The lines that the bench prints for one probe run."""
+    phase = low_phase(frequency, loop_gain)
+    lines = [f"low_phase_deg = {phase:.2f}"]
+    # A regenerating loop has no phase margin, so the margin row goes without a
+    # figure and fails, and the low-frequency phase row says why.
+    if abs(phase) > 90.0:
+        lines.append(f"no phase margin: the return ratio is at {phase:.1f} deg at {frequency[0]:.3g} Hz, positive feedback")
+        return lines
+    margin, crossing = phase_margin(frequency, loop_gain)
+    lines += [
+        f"phase_margin_deg = {margin:.3f}",
+        f"crossover_mhz = {crossing / 1e6:.4f}",
+        f"dc_loop_gain_db = {20 * math.log10(abs(loop_gain[0])):.2f}",
+    ]
+    return lines
+
+
 def main(argv=None):
     """Read tian.data in the run folder and print the loop's figures."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         frequency, (vx1, ivi1, vx2, ivi2) = read_probe(folder / "tian.data")
-        gain = return_ratio(vx1, ivi1, vx2, ivi2)
-        margin, crossing = phase_margin(frequency, gain)
+        lines = figures(frequency, return_ratio(vx1, ivi1, vx2, ivi2))
     except LoopError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"phase_margin_deg = {margin:.3f}")
-    print(f"crossover_mhz = {crossing / 1e6:.4f}")
-    print(f"dc_loop_gain_db = {20 * math.log10(abs(gain[0])):.2f}")
+    print("\n".join(lines))
     return 0
 
 

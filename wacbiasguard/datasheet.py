@@ -1,0 +1,814 @@
+"""doc/datasheet.md and its plots, from the last signoff runs of this tree, the model and short runs at tt.
+
+python -m wacbiasguard.datasheet --build build --doc doc
+"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+
+from . import plots
+from .loop import LoopError, phase_margin, read_probe, return_ratio
+from .spice import SpiceError, corner, model_lines, read_wrdata, spiceinit
+from .substrate_bench import AGGRESSOR_UM, BASELINE, FIRST_EDGE, PERIOD, PRESET_VALUE, QUIET, WINDOW
+from .trim import complete, without_includes
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNER = "tt"
+CODE = 18
+TARGET_UA = 10.0
+OUTPUTS = 8
+CURRENTS = [f"i(vs{index})" for index in range(1, OUTPUTS + 1)]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+MODEL_FILES = ("parameters.json", "curves.csv", "noise.csv")
+CURVES_HEADER = ["temp_c", "transistors_ua", "model_ua"]
+NOISE_HEADER = ["freq_hz", "noise_a_rthz"]
+NOISE_WHITE = "noise_white_pa_rthz"
+NOISE_CORNER = "noise_corner_hz"
+RUN_TIMEOUT = 900
+
+PINS = {
+    "avdd": ("supply", "2.7 to 3.6 V"),
+    "avss": ("ground", "ground of the reference and the core's own substrate ties"),
+    "ring": ("ground", "P+ guard ring around the core, bonded to ground on its own pad"),
+    "trim0": ("input", "trim code, least significant bit; tie to avdd for 1 or avss for 0"),
+    "trim1": ("input", "trim code"),
+    "trim2": ("input", "trim code"),
+    "trim3": ("input", "trim code"),
+    "trim4": ("input", "trim code, most significant bit"),
+}
+PINS.update({f"out{index}": ("output", "10 uA sourced into a load near 1 V") for index in range(1, OUTPUTS + 1)})
+
+STATUS = {"pass": "met", "fail": "not met", "error": "not run"}
+
+
+class DatasheetError(Exception):
+    """An input that is missing, garbled or inconsistent, or a run that failed."""
+
+
+# readers
+
+def read_json(path, what):
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing: {what}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is not valid JSON: {error}") from None
+
+
+def read_report(path):
+    """A signoff report.json with its spec items, figures, version and the time it was written."""
+    path = Path(path)
+    report = read_json(path, f"run signoff run signoff/{path.parent.name}.toml first")
+    if not isinstance(report, dict) or not {"name", "verdict", "version", "figures", "checks"} <= report.keys():
+        raise DatasheetError(f"{path} is not a signoff report (name, verdict, version, figures, checks)")
+    spec = report["checks"].get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise DatasheetError(f"{path} holds no spec check")
+    items = {}
+    for item in spec["items"]:
+        if not isinstance(item, dict) or not {"name", "status", "text"} <= item.keys() or item["status"] not in STATUS:
+            raise DatasheetError(f"{path}: a spec item is garbled: {item!r}")
+        items[item["name"]] = item
+    report["items"] = items
+    report["date"] = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return report
+
+
+def read_values(path):
+    """{row: [(where, value, unit, netlist)]} from signoff's spec/values.csv, duplicates dropped."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing: run signoff run first")
+    with path.open(newline="") as file:
+        lines = list(csv.reader(file))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    rows = {}
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}, line {number}: {len(fields)} fields, not {len(VALUES_HEADER)}")
+        name, where, text, unit, netlist = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}, line {number}: {text!r} is not a number") from None
+        if not math.isfinite(value) or not name or not where:
+            raise DatasheetError(f"{path}, line {number}: an empty or non-finite entry")
+        entry = (where, value, unit, netlist)
+        if entry not in rows.setdefault(name, []):
+            rows[name].append(entry)
+    return rows
+
+
+def read_limits(path):
+    """The [[spec]] rows of a limits or configuration file, in order."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    rows = data.get("spec", [])
+    for row in rows:
+        if "name" not in row or "figure" not in row or ("min" not in row and "max" not in row):
+            raise DatasheetError(f"{path}: a [[spec]] row lacks its name, figure or limit: {row!r}")
+    return rows, data.get("corner", [])
+
+
+def read_figures(text, names, where):
+    """The 'name = number' lines of a log, each name required."""
+    found = {}
+    for match in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, re.M):
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise DatasheetError(f"{where} prints no number for {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def read_table(path, header):
+    """The named columns of a small CSV, which may hold more; '#' lines are comments."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    comments = [line.lstrip("#").strip() for line in lines if line.startswith("#")]
+    rows = list(csv.reader(line for line in lines if not line.startswith("#")))
+    names = [name.strip() for name in rows[0]] if rows else []
+    if not set(header) <= set(names) or len(set(names)) != len(names):
+        raise DatasheetError(f"{path}: the header does not hold {','.join(header)} once each")
+    if len(rows) < 3:
+        raise DatasheetError(f"{path} holds fewer than two rows of data")
+    if any(len(row) != len(names) for row in rows[1:]):
+        raise DatasheetError(f"{path}: rows differ in length")
+    try:
+        table = np.array([[float(value) for value in row] for row in rows[1:]])
+    except ValueError:
+        raise DatasheetError(f"{path}: a line is not numbers") from None
+    if not np.all(np.isfinite(table)):
+        raise DatasheetError(f"{path}: non-finite values")
+    return {name: table[:, names.index(name)] for name in header}, comments
+
+
+def parameter(parameters, name):
+    """A number from parameters.json, given bare or as {"value": ...}, at the top or one level down."""
+    places = [parameters] + [value for value in parameters.values() if isinstance(value, dict)]
+    for place in places:
+        if name in place:
+            value = place[name]
+            if isinstance(value, dict):
+                value = value.get("value")
+            if isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+                return float(value)
+            raise DatasheetError(f"parameters.json: {name} is not a number: {place[name]!r}")
+    raise DatasheetError(f"parameters.json has no {name}")
+
+
+def read_model(folder):
+    folder = Path(folder)
+    missing = [name for name in MODEL_FILES if not (folder / name).exists()]
+    if missing:
+        raise DatasheetError(f"{folder} lacks {', '.join(missing)}: run make model first")
+    parameters = read_json(folder / "parameters.json", "run make model first")
+    if not isinstance(parameters, dict):
+        raise DatasheetError(f"{folder / 'parameters.json'} is not an object")
+    curves, comments = read_table(folder / "curves.csv", CURVES_HEADER)
+    noise, _ = read_table(folder / "noise.csv", NOISE_HEADER)
+    if np.any(noise["freq_hz"] <= 0) or np.any(np.diff(noise["freq_hz"]) <= 0) or np.any(noise["noise_a_rthz"] <= 0):
+        raise DatasheetError(f"{folder / 'noise.csv'}: frequencies must rise and densities be positive")
+    return {
+        "parameters": parameters,
+        "curves": curves,
+        "what": " ".join(comments),
+        "noise": noise,
+        "white": parameter(parameters, NOISE_WHITE),
+        "corner_hz": parameter(parameters, NOISE_CORNER),
+    }
+
+
+def ports(path):
+    """The ports of .subckt wacbiasguard, continuation lines included."""
+    text = Path(path).read_text()
+    match = re.search(r"^\.subckt\s+wacbiasguard\s+(.*(?:\n\+.*)*)", text, re.M | re.I)
+    if not match:
+        raise DatasheetError(f"{path} holds no .subckt wacbiasguard")
+    return match.group(1).replace("\n+", " ").split()
+
+
+# rows and their figures
+
+def worst(values, row):
+    """The (where, value) of the value nearest its limit or furthest past it."""
+    if not values:
+        raise DatasheetError(f"row {row['name']} has no values")
+
+    def margin(entry):
+        value = entry[1]
+        room = []
+        if "max" in row:
+            room.append(row["max"] - value)
+        if "min" in row:
+            room.append(value - row["min"])
+        return min(room)
+
+    return min(values, key=margin)[:2]
+
+
+def within(row, value):
+    return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {number(row['min'])}{unit}")
+    if "max" in row:
+        parts.append(f"at most {number(row['max'])}{unit}")
+    return " and ".join(parts)
+
+
+def conditions(row, corners):
+    # mismatch samples are drawn at the typical corner unless the row names its own
+    names = row.get("corners") or (["tt"] if row.get("samples") else [entry["name"] for entry in corners])
+    text = ", ".join(names)
+    at = row.get("at", {})
+    if "temp" in at:
+        temps = at["temp"] if isinstance(at["temp"], list) else [at["temp"]]
+        text += "; " + ", ".join(number(value) for value in temps) + " C"
+    if "vdd" in at:
+        supplies = at["vdd"] if isinstance(at["vdd"], list) else [at["vdd"]]
+        text += "; " + ", ".join(number(value) for value in supplies) + " V"
+    if row.get("samples"):
+        text += f"; {row['samples']} mismatch seeds"
+    if row.get("statistic") and row["statistic"] != "worst":
+        text += f", {row['statistic']}"
+    return text
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    if abs(value) >= 0.01:
+        return f"{value:.4g}"
+    return f"{value:.2e}"
+
+
+def place(where):
+    """signoff's 'slow temp=-40 vdd=2.7' as 'slow, -40 C, 2.7 V'."""
+    where = re.sub(r"\s*\btemp=(\S+)", r", \1 C", where)
+    where = re.sub(r"\s*\bvdd=(\S+)", r", \1 V", where)
+    return re.sub(r"\s+sample\s+(\d+)", r", sample \1", where)
+
+
+def netlist_of(spec_folder, bench):
+    """Which blocks a bench simulated from their extraction, read from the header of its cells.spice."""
+    runs = sorted(Path(spec_folder, bench).glob("*/cells.spice"))
+    if not runs:
+        raise DatasheetError(f"{spec_folder}/{bench} holds no run with a cells.spice")
+    lines = runs[0].read_text().splitlines()
+    if not lines or not lines[0].startswith("* The cells of bench"):
+        raise DatasheetError(f"{runs[0]} does not start with signoff's header")
+    header = []
+    for line in lines[1:]:
+        if not line.startswith("*"):
+            break
+        header.append(line[1:].strip())
+    extracted = [line.split(",")[0] for line in header if line.endswith("extracted by the project")]
+    if extracted:
+        return f"extracted {', '.join(extracted)}, other blocks schematic"
+    if header:
+        return "schematic"
+    return "no netlist of the IP"
+
+
+def figure_rows(limits, values, report, spec_folder):
+    """One entry a row: its figure, where, status and netlist, checked against the report."""
+    entries = []
+    for row in limits:
+        bench = row["figure"].split(".")[0]
+        item = report["items"].get(row["name"])
+        entry = {"row": row, "value": None, "where": "", "netlist": "", "status": "", "pending": ""}
+        if row["name"] in values:
+            entry["where"], entry["value"] = worst(values[row["name"]], row)
+            entry["netlist"] = "Python model against transistors" if bench == "model" else netlist_of(spec_folder, bench)
+            reported = report["figures"].get(f"spec.{row['name']}")
+            if reported is not None and not math.isclose(reported, entry["value"], rel_tol=1e-4, abs_tol=1e-12):
+                raise DatasheetError(f"row {row['name']}: values.csv gives {entry['value']}, report.json {reported}")
+        if row.get("stretch"):
+            entry["status"] = "not measured" if entry["value"] is None else "met" if within(row, entry["value"]) else "not met"
+        elif item is None:
+            raise DatasheetError(f"report.json has no spec item for row {row['name']}")
+        else:
+            entry["pending"] = item.get("pending", "")
+            if entry["value"] is None and item["status"] == "pass":
+                raise DatasheetError(f"row {row['name']} passed but values.csv holds no value for it")
+            if entry["value"] is not None and item["status"] == "pass" and not within(row, entry["value"]):
+                raise DatasheetError(f"row {row['name']} passed with {entry['value']}, outside {limit_text(row)}")
+            if entry["pending"]:
+                entry["status"] = "pending"
+            elif entry["value"] is None:
+                entry["status"] = "not measured"
+            else:
+                entry["status"] = STATUS[item["status"]]
+        entries.append(entry)
+    return entries
+
+
+def startup_peaks(spec_folder):
+    """Peak output and supply current of each nominal start-up run, from its log."""
+    peaks = []
+    folders = sorted(path for path in Path(spec_folder, "startup").glob("*") if path.is_dir() and "sample" not in path.name)
+    if not folders:
+        raise DatasheetError(f"{spec_folder}/startup holds no run")
+    for folder in folders:
+        match = re.fullmatch(r"(\w+?)(?:_temp_(-?[\d.]+))?", folder.name)
+        if not match:
+            raise DatasheetError(f"{folder}: not a corner folder")
+        log = folder / "run.log"
+        if not log.exists():
+            raise DatasheetError(f"{log} is missing")
+        figures = read_figures(log.read_text(), ["out_peak_ua", "idd_peak_ua"], log)
+        temp = float(match.group(2)) if match.group(2) else corner(match.group(1))["temp"]
+        peaks.append((match.group(1), temp, figures["out_peak_ua"], figures["idd_peak_ua"]))
+    return sorted(peaks, key=lambda peak: (list(("tt", "slow", "fast")).index(peak[0]), peak[1]))
+
+
+SUBSTRATE_FIGURES = [
+    "peak_dev_pct", "peak_dev_no_ring_pct", "below_resolution", "below_resolution_no_ring",
+    "transfer_pct_per_v", "transfer_no_ring_pct_per_v", "ring_benefit",
+]
+
+
+def substrate_figures(spec_folder):
+    figures = {}
+    for name in ("tt", "slow", "fast"):
+        log = Path(spec_folder, "substrate", name, "command.log")
+        if not log.exists():
+            raise DatasheetError(f"{log} is missing")
+        figures[name] = read_figures(log.read_text(), SUBSTRATE_FIGURES, log)
+    return figures
+
+
+def substrate_curves(folder):
+    """Worst output's deviation over the clocked window and the output transfer, ring and no ring."""
+    transient, transfer = {}, {}
+    for label, title in (("ring", "with ring"), ("no_ring", "without ring")):
+        where = Path(folder, label)
+        try:
+            header, table = read_wrdata(where / "transient.data", DatasheetError, rows=2)
+            names = [name.lower() for name in header]
+            if names[0] != "time" or not set(CURRENTS) <= set(names):
+                raise DatasheetError(f"{where / 'transient.data'} lacks time or an output current")
+            time_s = table[:, 0]
+            quiet = (time_s >= QUIET - BASELINE) & (time_s <= QUIET)
+            shown = (time_s >= QUIET - 0.05e-6) & (time_s <= QUIET + WINDOW)
+            if not quiet.any() or not shown.any():
+                raise DatasheetError(f"{where / 'transient.data'} does not reach the clocked window")
+            deviations = []
+            for name in CURRENTS:
+                current = table[:, names.index(name)]
+                base = current[quiet].mean()
+                deviations.append((current[shown] / base - 1.0) * 100.0)
+            index = int(np.argmax([np.max(np.abs(deviation)) for deviation in deviations]))
+            transient[f"{title}, out{index + 1}"] = (time_s[shown] - QUIET - FIRST_EDGE, deviations[index])
+
+            header, operating = read_wrdata(where / "operating.data", DatasheetError)
+            header_ac, table_ac = read_wrdata(where / "transfer.data", DatasheetError, rows=2)
+            if header[1].lower() != "i(vs1)" or header_ac[1].lower() != "mag(i(vs1))":
+                raise DatasheetError(f"{where}: operating.data or transfer.data does not start with out1")
+            transfer[f"{title}, out1"] = (table_ac[:, 0], table_ac[:, 1] / abs(operating[0, 1]) * 100.0)
+        except SpiceError as error:
+            raise DatasheetError(str(error)) from None
+    return transient, transfer
+
+
+def loop_curves(spec_folder, values):
+    """Loop gain at each corner from the loop bench's tian.data, its margin checked against the run's."""
+    curves = {}
+    reported = {where: value for where, value, _, _ in values.get("phase_margin", [])}
+    for name in ("tt", "slow", "fast"):
+        path = Path(spec_folder, "loop", name, "tian.data")
+        try:
+            frequency, vectors = read_probe(path)
+            gain = return_ratio(*vectors)
+            margin, crossing = phase_margin(frequency, gain)
+        except (LoopError, SpiceError) as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        if name in reported and abs(reported[name] - margin) > 0.1:
+            raise DatasheetError(f"{path} gives {margin:.2f} deg, the run printed {reported[name]:.2f}")
+        curves[name] = (frequency, gain, margin, crossing)
+    return curves
+
+
+# short runs at tt
+
+def deck(bench, netlist, name=CORNER):
+    settings = corner(name)
+    text = (ROOT / "benches" / bench).read_text().splitlines()
+    return "\n".join(
+        [
+            text[0],
+            model_lines(name),
+            f".temp {settings['temp']}",
+            f".param vdd={settings['vdd']}",
+            complete(netlist),
+            without_includes(ROOT / "cells" / "wacbiasguard.spice"),
+            (ROOT / "benches" / "fixture.spice").read_text(),
+            "\n".join(line for line in text[1:] if not line.lower().startswith(".include")),
+        ]
+    )
+
+
+def simulate(folder, name, text):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=RUN_TIMEOUT
+        )
+    except subprocess.TimeoutExpired:
+        raise DatasheetError(f"ngspice ran past {RUN_TIMEOUT} s in {folder}") from None
+    except FileNotFoundError:
+        raise DatasheetError("ngspice is not installed") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log, re.I | re.M):
+        raise DatasheetError(f"ngspice failed; see {folder / f'{name}.log'}")
+    return log
+
+
+def supply_sweep(log, points=10):
+    """Supply and the eight currents of each point, from the deck's print lines."""
+    rows = []
+    names = ["supply"] + [f"current{index}" for index in range(1, OUTPUTS + 1)]
+    for match in re.finditer(r"^(?:\w+\.)?(supply|current\d)\s*=\s*(\S+)\s*$", log, re.M):
+        name, text = match.groups()
+        if name == "supply":
+            rows.append({})
+        if not rows or name in rows[-1]:
+            raise DatasheetError(f"supply sweep: {name} printed out of order")
+        try:
+            rows[-1][name] = float(text)
+        except ValueError:
+            raise DatasheetError(f"supply sweep: {match.group(0)!r} is not a number") from None
+    if len(rows) != points or any(sorted(row) != sorted(names) for row in rows):
+        raise DatasheetError(f"the supply sweep printed {len(rows)} of {points} complete points")
+    table = np.array([[row[name] for name in names] for row in rows])
+    if not np.all(np.isfinite(table)):
+        raise DatasheetError("the supply sweep printed non-finite values")
+    return table[:, 0], table[:, 1:] * 1e6
+
+
+def own_runs(work, netlist):
+    """Supply sweep, trim codes and start-up waveform at tt, two runs at a time."""
+    work = Path(work)
+    jobs = {
+        "supply": ("datasheet_supply.sp", work / "supply"),
+        "trim": ("datasheet_trim.sp", work / "trim"),
+        "startup": ("datasheet_startup.sp", work / "startup"),
+    }
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {key: pool.submit(simulate, folder, key, deck(bench, netlist)) for key, (bench, folder) in jobs.items()}
+        logs = {key: future.result() for key, future in futures.items()}
+
+    supply_v, supply_ua = supply_sweep(logs["supply"])
+    try:
+        header, table = read_wrdata(jobs["trim"][1] / "trim.data", DatasheetError, rows=32)
+        if [name.lower() for name in header[1:]] != CURRENTS:
+            raise DatasheetError(f"trim.data: columns {' '.join(header)}")
+        codes, trim_ua = np.rint(table[:, 0]).astype(int), table[:, 1:] * 1e6
+        if list(codes) != list(range(32)):
+            raise DatasheetError("trim.data does not hold codes 0 to 31")
+        header, wave = read_wrdata(jobs["startup"][1] / "startup.data", DatasheetError, rows=100)
+    except SpiceError as error:
+        raise DatasheetError(str(error)) from None
+    if [name.lower() for name in header[1:]] != ["v(avdd)", "i(vsup)"] + CURRENTS:
+        raise DatasheetError(f"startup.data: columns {' '.join(header)}")
+    outputs = wave[:, 3:]
+    return {
+        "supply": (supply_v, supply_ua),
+        "trim": (codes, trim_ua),
+        "startup": (wave[:, 0], wave[:, 1], outputs[:, 0] * 1e6, (-wave[:, 2] - outputs.sum(axis=1)) * 1e6),
+    }
+
+
+def line_pct_per_v(supply_v, currents_ua):
+    """Worst output's (max - min) / (mean x span), as the line bench takes it."""
+    span = float(np.max(supply_v) - np.min(supply_v))
+    if span <= 0:
+        raise DatasheetError("the supply sweep spans no voltage")
+    currents = np.asarray(currents_ua)
+    return float(np.max((currents.max(axis=0) - currents.min(axis=0)) / currents.mean(axis=0) / span * 100.0))
+
+
+# the document
+
+def run_line(report, config):
+    return (f"`signoff run signoff/{config}.toml` (signoff {report['version']}, report.json of {report['date']}, "
+            f"verdict {report['verdict']})")
+
+
+def characteristics_table(entries, corners):
+    lines = [
+        "| Parameter | Conditions | Limit | Figure | Worst at | Netlist | Status |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for entry in entries:
+        row = entry["row"]
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        figure = "not measured" if entry["value"] is None else f"{number(entry['value'])}{unit}"
+        status = entry["status"]
+        if entry["pending"]:
+            status += f" ({entry['pending']})"
+        lines.append(
+            f"| {row.get('about', row['name'])} | {conditions(row, corners)} | {limit_text(row)} | {figure} "
+            f"| {place(entry['where'])} | {entry['netlist']} | {status} |"
+        )
+    return "\n".join(lines)
+
+
+def corner_table(corners):
+    lines = ["| Corner | Process | Supply | Temperature | Resistors, capacitors, bipolars |", "|---|---|---|---|---|"]
+    for entry in corners:
+        passives = ", ".join(entry.get(key, "typical") for key in ("res", "cap", "hbt"))
+        supply, temp = number(entry["vdd"]), number(entry["temp"])
+        lines.append(f"| {entry['name']} | {entry['process']} | {supply} V | {temp} C | {passives} |")
+    return "\n".join(lines)
+
+
+def pin_table(names):
+    if set(names) != set(PINS) or len(names) != len(PINS):
+        raise DatasheetError(f"the ports of wacbiasguard ({' '.join(names)}) differ from the datasheet's pin list")
+    lines = ["| Pin | Direction | Use |", "|---|---|---|"]
+    lines += [f"| {name} | {PINS[name][0]} | {PINS[name][1]} |" for name in names]
+    return "\n".join(lines)
+
+
+def entry_of(entries, name):
+    for entry in entries:
+        if entry["row"]["name"] == name:
+            return entry
+    raise DatasheetError(f"no row {name}")
+
+
+def substrate_sentences(substrate):
+    benefits = [values["ring_benefit"] for values in substrate.values()]
+    larger = [name for name, values in substrate.items() if values["peak_dev_pct"] > values["peak_dev_no_ring_pct"]]
+    unresolved = [name for name, values in substrate.items() if values["below_resolution"] or values["below_resolution_no_ring"]]
+    low, high = f"{min(benefits):.2f}", f"{max(benefits):.2f}"
+    text = f"The ring cuts the AC transfer by {low} times at every corner." if low == high else (
+        f"The ring cuts the AC transfer by {low} to {high} times.")
+    if larger:
+        where = "every corner" if len(larger) == len(substrate) else ", ".join(larger)
+        text += (f" The transient peak is slightly larger with the ring at {where}, so the ring is judged on the "
+                 "AC transfer, which is linear and well resolved.")
+    else:
+        text += " The transient peak is smaller with the ring at every corner."
+    if unresolved:
+        text += (f" At {', '.join(unresolved)} a peak lies within three times the quiet phase's noise floor, "
+                 "so it is below resolution.")
+    return text
+
+
+def write_document(path, facts):
+    f = facts
+    entries = f["entries"]
+    locked = [entry for entry in entries if entry["row"]["name"] in f["locked"] and not entry["row"].get("stretch")]
+    stretch = [entry for entry in entries if entry["row"].get("stretch")]
+    own = [entry for entry in entries if entry["row"]["name"] not in f["locked"]]
+    substrate = f["substrate"]
+    codes = {where: int(value) for where, value, _, _ in f["values"].get("trim_reach_low", [])}
+    peaks = f["peaks"]
+    out_peak = max(peaks, key=lambda peak: peak[2])
+    idd_peak = max(peaks, key=lambda peak: peak[3])
+    trim_mean = f["runs"]["trim"][1].mean(axis=1)
+    model = f["model"]
+    agreement = entry_of(entries, "model_agreement")
+    transistors = f["own_netlist"]
+    agreement_text = (
+        f"The model_agreement row reads {number(agreement['value'])}% against its 1% limit ({agreement['status']})."
+        if agreement["value"] is not None
+        else f"The model_agreement row has no figure in this run ({agreement['status']})."
+    )
+    what_text = f" Its curves file notes: {model['what'].rstrip('.')}." if model["what"] else ""
+    line = entry_of(entries, "line_sensitivity")
+    line_tt = [value for where, value, _, _ in f["values"].get("line_sensitivity", []) if where == CORNER]
+    line_text = (
+        f"The line bench gives {number(line_tt[0])} %/V at tt and {number(line['value'])} %/V "
+        f"at {place(line['where'])}, its worst corner."
+        if line_tt and line["value"] is not None
+        else "The line bench has no figure at tt in this run."
+    )
+    substrate_text = substrate_sentences(substrate)
+    overshoot_text = (
+        "During the ramp the start-up drives the outputs above their final value."
+        if out_peak[2] > 1.05 * TARGET_UA
+        else "During the ramp no output rises more than 5% above 10 uA."
+    )
+    steps = np.diff(trim_mean)
+    monotonic_text = (
+        "A higher code raises the current at every step."
+        if np.all(steps > 0)
+        else f"The current is not monotonic in the code: it falls at {int(np.sum(steps <= 0))} steps."
+    )
+    loop_text = "The phase margin is " + ", ".join(
+        f"{margin:.1f} deg at {name} (crossover {crossing / 1e6:.2f} MHz)" for name, (_, _, margin, crossing) in f["loops"].items()
+    ) + "."
+
+    text = f"""<!-- generated by make datasheet from the runs named below; edit wacbiasguard/datasheet.py instead -->
+# wacbiasguard datasheet
+
+wacbiasguard is a 10 uA current reference with eight cascoded outputs and a P+ guard ring, built on IHP SG13G2 with sg13_hv MOS devices, npn13G2 bipolars and rppd resistors. It runs from one supply of 2.7 to 3.6 V over -40 to 125 C. A current-mode bandgap sets the current, a two-stage op-amp closes its loop, a start-up circuit gets it going and a cascoded PMOS mirror copies it to the outputs. The current is trimmed once at 27 C and 3.3 V by a 5-bit code on pins, and the specification asks that every output then stay within 5% of 10 uA over supply, temperature and process.
+
+## Pins
+
+{pin_table(f["ports"])}
+
+Each output is meant for a diode-connected NMOS column load near 1 V. The testbenches load every output with a diode-connected sg13_hv_nmos (W/L 4 um / 4 um) behind 1 pF of line, and drive each trim pin from avdd or avss through 10 kOhm.
+
+## Electrical characteristics
+
+The figures come from {run_line(f["report"], "wacbiasguard")}. A row must hold at every corner and point listed under its conditions, and its figure is the worst value over them. The netlist column says which blocks the bench simulated from their extracted layout.
+
+{corner_table(f["corners"])}
+
+{characteristics_table(locked, f["corners"])}
+
+A pending row is not yet signed off, whatever its figure. The stretch rows gate nothing:
+
+{characteristics_table(stretch, f["corners"])}
+
+The same run holds our own rows on start-up from every state, over mismatch and on the trim's reach:
+
+{characteristics_table(own, f["corners"])}
+
+## Area
+
+The core (generator, op-amp and guard ring) is {number(f["area"])} um2 (core.area_um2), from {run_line(f["core_report"], "core")}, in which the kit's DRC deck finds {f["drc"]} and LVS reports {f["lvs"]}. The start-up, mirror and trim blocks have no layout yet and are simulated as schematics.
+
+![The drawn core](core_layout.png)
+
+## Output current
+
+The model of `make model` and the transistors agree over temperature as below, at tt and code 18.{what_text} {agreement_text}
+
+![Output current against temperature](plots/temperature.png)
+
+Against supply the outputs move by {f["line"]:.3g} %/V in our own sweep at tt ({transistors}). {line_text}
+
+![Output current against supply](plots/supply.png)
+
+A trim code counts from trim4 (MSB) to trim0, and a bit at avdd shorts its segment in each trim section. {monotonic_text} At tt the current runs from {trim_mean[0]:.3g} uA at code 0 to {trim_mean[-1]:.3g} uA at code 31, about {(trim_mean[-1] - trim_mean[0]) / (len(trim_mean) - 1) / 10.0 * 100:.2f}% of 10 uA a step ({transistors}). The trim search picks the code that brings the worst output nearest 10 uA at 27 C and 3.3 V, which came out {", ".join(f"{code} at {where}" for where, code in codes.items())}.
+
+![Output current against trim code](plots/trim.png)
+
+The trim switches are sg13_hv_nmos devices whose gates are driven from avdd through the trim pins, so at the fast corner they see the full 3.6 V supply on their gates.
+
+## Start-up
+
+The settling row above asks every output to be within 1% of its final value 20 us after a 10 us supply ramp. {overshoot_text} The peaks below come from the startup bench of the same run, and no limit applies to them:
+
+| Corner | Temperature | Peak output current | Peak supply current, outputs included |
+|---|---|---|---|
+""" + "\n".join(f"| {name} | {number(temp)} C | {out:.1f} uA | {idd:.0f} uA |" for name, temp, out, idd in peaks) + f"""
+
+The largest peaks are {out_peak[2]:.1f} uA on an output ({out_peak[0]}, {number(out_peak[1])} C) and {idd_peak[3]:.0f} uA from the supply ({idd_peak[0]}, {number(idd_peak[1])} C). The waveform below comes from our own run at tt ({transistors}).
+
+![Start-up](plots/startup.png)
+
+## Loop stability
+
+The loop bench breaks the loop between amp_out and pgate with Tian's probe, in the whole reference at its working point. The curves are the bench's own data from the signoff run ({f["loop_netlist"]}). {loop_text}
+
+![Loop gain and phase](plots/loop.png)
+
+## Substrate coupling
+
+The substrate bench runs the reference beside an 8-bit counter clocked at {1e-6 / PERIOD:.0f} MHz, {AGGRESSOR_UM} um away, with the extracted core's device bodies on a method-of-images substrate network. The counter is preset to {PRESET_VALUE} so that its first edge toggles every bit. The peak output deviation and the AC transfer from the counter's ground to an output are, with and without the ring:
+
+| Corner | Peak deviation, ring | Peak deviation, no ring | Transfer, ring | Transfer, no ring | Ring benefit |
+|---|---|---|---|---|---|
+""" + "\n".join(
+        f"| {name} | {number(values['peak_dev_pct'])} % | {number(values['peak_dev_no_ring_pct'])} % "
+        f"| {number(values['transfer_pct_per_v'])} %/V | {number(values['transfer_no_ring_pct_per_v'])} %/V "
+        f"| {number(values['ring_benefit'])} |"
+        for name, values in substrate.items()
+    ) + f"""
+
+{substrate_text} The plot shows both at tt (extracted core with the substrate network).
+
+![Substrate deviation](plots/substrate.png)
+
+## Noise
+
+The output current noise of one output comes from the model's .noise run of the whole reference at tt. It is a small-signal estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The white level is {number(model["white"])} pA/rtHz and the 1/f corner {number(model["corner_hz"])} Hz.
+
+![Output noise](plots/noise.png)
+"""
+    Path(path).write_text(text)
+
+
+def generate(build, doc, model_folder, work):
+    build, doc = Path(build), Path(doc)
+    signoff = build / "signoff"
+    spec = signoff / "wacbiasguard" / "spec"
+
+    # inputs, all checked before anything runs
+    report = read_report(signoff / "wacbiasguard" / "report.json")
+    core_report = read_report(signoff / "core" / "report.json")
+    values = read_values(spec / "values.csv")
+    locked_rows, corners = read_limits(ROOT / "signoff" / "wacbiasguard.limits.toml")
+    own_rows, _ = read_limits(ROOT / "signoff" / "wacbiasguard.toml")
+    model = read_model(Path(model_folder) / CORNER)
+    layout_png = ROOT / "doc" / "core_layout.png"
+    if not layout_png.exists():
+        raise DatasheetError(f"{layout_png} is missing: run python3 layout/core.py build/core.gds --png doc/core_layout.png")
+    area = core_report["figures"].get("core.area_um2")
+    if not isinstance(area, (int, float)) or area <= 0:
+        raise DatasheetError(f"{signoff / 'core' / 'report.json'} holds no core.area_um2")
+    checks = core_report["checks"]
+    drc = "; ".join(item["text"] for item in checks.get("drc", {}).get("items", [])) or "nothing (not run)"
+    lvs = "; ".join(item["text"] for item in checks.get("lvs", {}).get("items", [])) or "nothing (not run)"
+
+    entries = figure_rows(locked_rows + own_rows, values, report, spec)
+    peaks = startup_peaks(spec)
+    substrate = substrate_figures(spec)
+    transient, transfer = substrate_curves(spec / "substrate" / CORNER)
+    loops = loop_curves(spec, values)
+
+    extracted = build / "core_extracted.spice"
+    netlist = extracted.read_text() if extracted.exists() else ""
+    own_netlist = "extracted core, other blocks schematic" if netlist else "all blocks schematic"
+    runs = own_runs(work, netlist)
+
+    # plots
+    plot_folder = doc / "plots"
+    run_name = f"signoff run {report['date']}"
+    plots.temperature(plot_folder / "temperature.png", model["curves"]["temp_c"], model["curves"]["transistors_ua"],
+                      model["curves"]["model_ua"], "make model at tt, transistors with the extracted core")
+    plots.supply(plot_folder / "supply.png", *runs["supply"], f"datasheet run at tt, {own_netlist}")
+    chosen = {where: int(value) for where, value, _, _ in values.get("trim_reach_low", [])}.get(CORNER, CODE)
+    plots.trim(plot_folder / "trim.png", *runs["trim"], chosen, f"datasheet run at tt, {own_netlist}")
+    plots.startup(plot_folder / "startup.png", *runs["startup"], f"datasheet run at tt, {own_netlist}")
+    loop_netlist = netlist_of(spec, "loop")
+    plots.loop(plot_folder / "loop.png", loops, f"loop bench, {run_name}, {loop_netlist}")
+    plots.substrate(plot_folder / "substrate.png", transient, transfer,
+                    f"substrate bench, {run_name}, extracted core on the network")
+    plots.noise(plot_folder / "noise.png", model["noise"]["freq_hz"], model["noise"]["noise_a_rthz"], model["white"],
+                model["corner_hz"], "make model at tt, .noise of the whole reference (small-signal estimate)")
+    if layout_png.resolve() != (doc / "core_layout.png").resolve():
+        shutil.copyfile(layout_png, doc / "core_layout.png")
+
+    facts = {
+        "report": report, "core_report": core_report, "values": values, "corners": corners, "entries": entries,
+        "locked": {row["name"] for row in locked_rows}, "ports": ports(ROOT / "cells" / "wacbiasguard.spice"),
+        "area": float(area), "drc": drc, "lvs": lvs, "peaks": peaks, "substrate": substrate, "runs": runs,
+        "model": model, "own_netlist": own_netlist, "loop_netlist": loop_netlist,
+        "line": line_pct_per_v(*runs["supply"]), "loops": loops,
+    }
+    write_document(doc / "datasheet.md", facts)
+    return doc / "datasheet.md"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wacbiasguard.datasheet", description=__doc__)
+    parser.add_argument("--build", default="build", help="the build folder with signoff's runs")
+    parser.add_argument("--doc", default="doc", help="where datasheet.md and plots/ go")
+    parser.add_argument("--model", help="the model's folder (default: BUILD/model)")
+    parser.add_argument("--work", help="folder of the datasheet's own runs (default: BUILD/datasheet)")
+    arguments = parser.parse_args(argv)
+    build = Path(arguments.build)
+    try:
+        path = generate(build, Path(arguments.doc), arguments.model or build / "model", arguments.work or build / "datasheet")
+    except (DatasheetError, SpiceError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

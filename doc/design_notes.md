@@ -97,3 +97,9 @@ Failures met while designing the blocks and benches, each with its cause and the
 **The gate-level bench failed when started from a relative folder,** because vvp ran in the run folder with a relative path to its image. The bench now makes the folder absolute, and a test starts it from a relative one.
 
 **Icarus ignores the specify blocks of the kit's cell models** (it warns that ifnone with an edge-sensitive path is not supported). Their delays are all zero, so nothing is lost, and the flip-flops still start unknown: the reset test sees 8 unknown bits before reset on every run.
+
+## Planted faults
+
+**A circuit slip in the drawn core must be planted in the schematic as well.** make extract runs signoff extract, whose LVS refuses a layout that differs from the schematic, so a layout-only patch writes no netlist. The op-amp fault therefore moves the tail gate onto amp_out in cells/opamp.spice and in layout/core.py alike.
+
+**The tail gate on amp_out does not show in the closed reference,** because amp_out and pgate are one net at the top level: the loop bench's operating currents moved by 0.0005 uA at tt. Only the loop break sees it. The tail's own loop stays closed behind the break, so the return ratio at 10 Hz sits at -179.7 deg (-40.6 deg without the fault), and loop.py refused the data with an error, which is no catch. The loop bench now prints the return ratio's phase at its lowest frequency (low_phase_deg) and, when the opened loop regenerates, no phase margin. The own row loop_negative_feedback holds that phase within 90 deg of zero.
