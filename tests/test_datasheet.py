@@ -223,6 +223,8 @@ def test_generator_stops_at_a_missing_model_before_any_run(tmp_path):
     with pytest.raises(DatasheetError, match="make model"):
         datasheet.generate(build, tmp_path / "doc", build / "model", tmp_path / "work")
     assert not (tmp_path / "work").exists() and not (tmp_path / "doc").exists()
+    with pytest.raises(DatasheetError, match="spec/model/tt lacks"):
+        datasheet.generate(build, tmp_path / "doc", None, tmp_path / "work")
 
 
 # logs of the runs

@@ -186,8 +186,8 @@ def read_model(folder):
     folder = Path(folder)
     missing = [name for name in MODEL_FILES if not (folder / name).exists()]
     if missing:
-        raise DatasheetError(f"{folder} lacks {', '.join(missing)}: run make model first")
-    parameters = read_json(folder / "parameters.json", "run make model first")
+        raise DatasheetError(f"{folder} lacks {', '.join(missing)}: run signoff on signoff/wacbiasguard.toml, or make model and --model build/model")
+    parameters = read_json(folder / "parameters.json", "run the model bench first")
     if not isinstance(parameters, dict):
         raise DatasheetError(f"{folder / 'parameters.json'} is not an object")
     curves, comments = read_table(folder / "curves.csv", CURVES_HEADER)
@@ -614,6 +614,7 @@ def write_document(path, facts):
         else f"The model_agreement row has no figure in this run ({agreement['status']})."
     )
     what_text = f" Its curves file notes: {model['what'].rstrip('.')}." if model["what"] else ""
+    model_text = f["model_text"]
     line = entry_of(entries, "line_sensitivity")
     line_tt = [value for where, value, _, _ in f["values"].get("line_sensitivity", []) if where == CORNER]
     line_text = (
@@ -673,7 +674,7 @@ The core (generator, op-amp and guard ring) is {number(f["area"])} um2 (core.are
 
 ## Output current
 
-The model of `make model` and the transistors agree over temperature as below, at tt and code 18.{what_text} {agreement_text}
+{model_text}, and the model and the transistors agree over temperature as below, at tt and code 18.{what_text} {agreement_text}
 
 ![Output current against temperature](plots/temperature.png)
 
@@ -742,7 +743,8 @@ def generate(build, doc, model_folder, work):
     values = read_values(spec / "values.csv")
     locked_rows, corners = read_limits(ROOT / "signoff" / "wacbiasguard.limits.toml")
     own_rows, _ = read_limits(ROOT / "signoff" / "wacbiasguard.toml")
-    model = read_model(Path(model_folder) / CORNER)
+    model = read_model(Path(model_folder) / CORNER if model_folder else spec / "model" / CORNER)
+    model_run = "make model" if model_folder else "model bench"
     layout_png = ROOT / "doc" / "core_layout.png"
     if not layout_png.exists():
         raise DatasheetError(f"{layout_png} is missing: run python3 layout/core.py build/core.gds --png doc/core_layout.png")
@@ -768,7 +770,7 @@ def generate(build, doc, model_folder, work):
     plot_folder = doc / "plots"
     run_name = f"signoff run {report['date']}"
     plots.temperature(plot_folder / "temperature.png", model["curves"]["temp_c"], model["curves"]["transistors_ua"],
-                      model["curves"]["model_ua"], "make model at tt, transistors with the extracted core")
+                      model["curves"]["model_ua"], f"{model_run} at tt, transistors with the extracted core")
     plots.supply(plot_folder / "supply.png", *runs["supply"], f"datasheet run at tt, {own_netlist}")
     chosen = {where: int(value) for where, value, _, _ in values.get("trim_reach_low", [])}.get(CORNER, CODE)
     plots.trim(plot_folder / "trim.png", *runs["trim"], chosen, f"datasheet run at tt, {own_netlist}")
@@ -778,7 +780,7 @@ def generate(build, doc, model_folder, work):
     plots.substrate(plot_folder / "substrate.png", transient, transfer,
                     f"substrate bench, {run_name}, extracted core on the network")
     plots.noise(plot_folder / "noise.png", model["noise"]["freq_hz"], model["noise"]["noise_a_rthz"], model["white"],
-                model["corner_hz"], "make model at tt, .noise of the whole reference (small-signal estimate)")
+                model["corner_hz"], f"{model_run} at tt, .noise of the whole reference (small-signal estimate)")
     if layout_png.resolve() != (doc / "core_layout.png").resolve():
         shutil.copyfile(layout_png, doc / "core_layout.png")
 
@@ -788,6 +790,8 @@ def generate(build, doc, model_folder, work):
         "area": float(area), "drc": drc, "lvs": lvs, "peaks": peaks, "substrate": substrate, "runs": runs,
         "model": model, "own_netlist": own_netlist, "loop_netlist": loop_netlist,
         "line": line_pct_per_v(*runs["supply"]), "loops": loops,
+        "model_text": "The model bench of the same signoff run fits the model to its block runs" if model_run == "model bench"
+        else "make model fits the model to its block runs",
     }
     write_document(doc / "datasheet.md", facts)
     return doc / "datasheet.md"
@@ -797,12 +801,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wacbiasguard.datasheet", description=__doc__)
     parser.add_argument("--build", default="build", help="the build folder with signoff's runs")
     parser.add_argument("--doc", default="doc", help="where datasheet.md and plots/ go")
-    parser.add_argument("--model", help="the model's folder (default: BUILD/model)")
+    parser.add_argument("--model", help="a folder of make model (default: the model bench of the signoff run)")
     parser.add_argument("--work", help="folder of the datasheet's own runs (default: BUILD/datasheet)")
     arguments = parser.parse_args(argv)
     build = Path(arguments.build)
     try:
-        path = generate(build, Path(arguments.doc), arguments.model or build / "model", arguments.work or build / "datasheet")
+        path = generate(build, Path(arguments.doc), arguments.model, arguments.work or build / "datasheet")
     except (DatasheetError, SpiceError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

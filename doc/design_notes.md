@@ -103,3 +103,17 @@ Failures met while designing the blocks and benches, each with its cause and the
 **A circuit slip in the drawn core must be planted in the schematic as well.** make extract runs signoff extract, whose LVS refuses a layout that differs from the schematic, so a layout-only patch writes no netlist. The op-amp fault therefore moves the tail gate onto amp_out in cells/opamp.spice and in layout/core.py alike.
 
 **The tail gate on amp_out does not show in the closed reference,** because amp_out and pgate are one net at the top level: the loop bench's operating currents moved by 0.0005 uA at tt. Only the loop break sees it. The tail's own loop stays closed behind the break, so the return ratio at 10 Hz sits at -179.7 deg (-40.6 deg without the fault), and loop.py refused the data with an error, which is no catch. The loop bench now prints the return ratio's phase at its lowest frequency (low_phase_deg) and, when the opened loop regenerates, no phase margin. The own row loop_negative_feedback holds that phase within 90 deg of zero.
+
+## Model
+
+**One ideality factor missed delta VBE by 0.7 mV,** about 0.7% of the current at -40 C. The VBE law now has an ideality that varies with temperature and a series-resistance term, and its worst residual over the device sweep is 0.02 mV.
+
+**ngspice's default tolerances left kinks near 1 mV in the npn13G2 current sweep.** The device runs now use reltol 1e-7.
+
+**The mirror sweep from 0.4 V of VSG stopped with "timestep too small" at 0.435 V** and ran into its time-out. It now starts at 0.6 V with reltol 1e-6.
+
+**The mismatch run of eight core copies fell back to dynamic gmin stepping** and took 91 s at slow. Started at the working point through .nodeset, it takes 44 s.
+
+**A negative op-amp offset gives the leg equation a second root at a few nanoamps,** the model's own image of the reference's off state. The solver takes the highest crossing.
+
+**A slip in the Q2 array moves the outputs but not the temperature row.** With seven emitters in place of eight the tempco reads 72.4 ppm/C at tt, within its 150 ppm/C, while the model, which keeps the design's eight emitters, misses the transistors by 3.6% at every corner. The planted fault q2_dropped is caught by model_agreement.
