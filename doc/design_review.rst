@@ -39,8 +39,9 @@ that carries the check is not built yet and stands in ``signoff/pending``.
      - The npn13G2 array, the op-amp NMOS and the rppd field are contact
        groups of the substrate network, and the substrate bench moves their
        bulk terminals onto those nodes after extraction.
-     - The substrate tool already finds the three groups (pytest
-       ``test_groups_found``). The bench is pending.
+     - The substrate tool finds the three groups (pytest
+       ``test_groups_found``), and bench ``substrate`` moves the bodies
+       (pytest ``test_extracted_bodies_move_by_model``).
    * - 3
      - R2/R1 = 10.7 came from a VBE slope of -1.9 mV/K. The npn13G2 gives
        about -1.36 mV/K, and that ratio lands near +280 ppm/C.
@@ -63,8 +64,10 @@ that carries the check is not built yet and stands in ``signoff/pending``.
      - serious
      - The tail gate is a port. amp_out meets pgate only in the top level,
        and the loop bench breaks the loop there, ahead of every branch.
-     - Loop bench. The planted fault that ties the tail to amp_out is
-       pending.
+     - Loop bench, row ``loop_negative_feedback`` at every corner: with the
+       tail on amp_out the opened loop regenerates (-179.7 deg at 10 Hz) and
+       the bench prints no margin. The planted fault opamp_tail_on_output
+       must fail that row.
    * - 6
      - A four-contact test passed by fitting eta to the published values, and
        would have passed an eta of the wrong sign.
@@ -106,9 +109,10 @@ that carries the check is not built yet and stands in ``signoff/pending``.
      - A substrate run that left reset after 50 ns counted start-up drift as
        deviation, and reltol 1e-4 resolves only 1 nA of 10 uA.
      - lesser
-     - Reset held 5 us, the baseline taken over its last microsecond, then
-       2.7 us of counting at reltol 1e-5.
-     - Pending with the substrate bench.
+     - Reset is held through a 3 us quiet phase with the clock still, the
+       baseline and the floor are taken over its end, and the clocked
+       window of 0.15 us after the all-bits toggle runs at reltol 1e-5.
+     - Bench ``substrate``: the floor printed beside each peak.
    * - 12
      - With code 16 nominal, the fast corner keeps under 5% of trim range.
      - lesser
@@ -120,7 +124,7 @@ that carries the check is not built yet and stands in ``signoff/pending``.
      - lesser
      - None. 3.6 V is the specification's supply, within the thick-oxide
        devices' 3.3 V and 10%.
-     - To be stated in the datasheet (pending).
+     - Stated in the datasheet's output current section.
    * - 14
      - The CI budget left out the reruns without the ring, the core
        configuration, the model and the faults.

@@ -34,7 +34,7 @@ The generator is a current-mode bandgap. The op-amp forces node A (Q1 beside R2a
 
 ## Results
 
-The figures below come from `signoff run signoff/wacbiasguard.toml` on this tree, with the core (generator, op-amp and ring) simulated from its extracted layout and the start-up, mirror and trim as schematics. The core's extraction is Magic's, through `make extract`, which puts the schematic's selft=0 back on the npn13G2 (see the `tool:` rows in `signoff/pending`). Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, worst-case resistors, capacitors and bipolars) and fast (ff, 3.6 V, 125 C, best-case).
+The figures below come from `signoff run signoff/wacbiasguard.toml` on this tree, which ends SIGNOFF PASS, with the core (generator, op-amp and ring) simulated from its extracted layout and the start-up, mirror and trim as schematics. The core's extraction is Magic's, through `make extract`, which puts the schematic's selft=0 back on the npn13G2 (see the `tool:` rows in `signoff/pending`). Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, worst-case resistors, capacitors and bipolars) and fast (ff, 3.6 V, 125 C, best-case).
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -52,8 +52,12 @@ The figures below come from `signoff run signoff/wacbiasguard.toml` on this tree
 | npn_vce | at most 1 V | 0.77 V | slow | extracted core |
 | substrate | at most 1% | 0.017% | tt | extracted core with the substrate network |
 | substrate_stretch | 0.3% | 0.017% | tt | extracted core with the substrate network |
-| model_agreement | 1% | not measured | | pending: model |
-| counter rows | | not measured | | pending: the counter's bench, reset test and flow |
+| model_agreement | at most 1% | 0.012% | slow | model against the extracted core |
+| counter_bench | no failures | 0 failures over 613 cycles, RTL and gates | | Icarus |
+| counter_reset | no unknown output | 0 unknown bits after reset | | Icarus, gates |
+| counter_setup_slack | at least 0 ns | 6.84 ns | slow library, 5% derate | routed counter |
+| counter_hold_slack | at least 0 ns | 0.147 ns | fast library, 5% derate | routed counter |
+| counter_route | no violation | 0 | | routed counter |
 
 `signoff run signoff/core.toml` judges the drawn core alone: the kit's DRC deck finds no error, LVS matches, and output_after_trim on the extracted core is 0.92% at slow (code 26), 0.10% at tt and 0.11% at fast. The core is 17954 um2 (core.area_um2), about 191 um by 95 um with its ring. `make rules` measures two of the kit's rules with our own script: every N+ area outside a well lies within 13.5 um of a substrate tie (LU.b asks for 20 um), and no space beside a wide line is below the wide-metal rules.
 
@@ -89,6 +93,29 @@ The ring cuts the AC transfer by 2.70 times at every corner (own row substrate_n
 
 The crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, and slow MOS against best-case passives and the reverse) are run outside CI by `make crossings`, and doc/crossings.md gives their figures. Every row was met at all eight.
 
+The loop bench also prints the return ratio's phase at 10 Hz (own row loop_negative_feedback, within 90 deg of zero): -40.6, -43.3 and -29.8 deg at tt, slow and fast.
+
+## Model
+
+`wacbiasguard.model` solves the generator from its own equations, I_leg = (VBE(Q1) - VBE(Q2) + offset) / R1 + VBE(Q1) / R2, with the design's counts (eight emitters, 5 and 38 rppd units, the trim weights) as constants and every device law taken from block runs at the corner: the npn13G2 VBE against current and temperature, the rppd unit and the trim sections against temperature, the mirror's ratio, output conductance and line term, and the op-amp's offset and gain measured on the extracted core with its inputs forced. The model bench (`python3 -m wacbiasguard.model_bench`, which `make model` runs by hand) makes those runs, fits the model, runs the whole reference over -40 to 125 C at code 18 and prints the worst distance between the two. In the signoff run above it reads 0.006%, 0.012% and 0.011% at tt, slow and fast against the 1% limit. The same bench runs .noise on the whole reference and checks that the rppd resistors make noise there: one output carries 4.3 pA/rtHz of white noise at tt with a 1/f corner near 5.6 kHz, a small-signal estimate because ngspice has no periodic noise analysis. The model also gives each contributor's mismatch as a sigma: 0.42% output to output at tt, against the 0.34% of the 30-seed mismatch run on the transistors.
+
+## Counter
+
+The aggressor counter has a self-checking testbench (`tb/counter_tb.sv`) around a reference model, run in Icarus on the RTL and on the Yosys netlist with the kit's cell models through reset, free counting, two wraps from 255 to 0 and resets in mid-count, and a reset test (`tb/counter_reset_tb.sv`) that fails on any unknown output after reset. One short script (`flow/counter/`, run by `python3 -m wacbiasguard.counter_flow`) takes the counter through the stock OpenROAD flow on the ihp-sg13g2 platform at 100 MHz, repairing at the slow and fast libraries, and then times the routed design at each with a 5% derate: setup slack 6.84 ns at slow and 7.40 ns at fast, hold slack 0.425 ns at slow and 0.147 ns at fast, no routing or antenna violation, 6024 um2 of core area. The flow takes under a minute.
+
+## Planted faults
+
+Each configuration carries slips a designer could make, as patches that signoff applies to a copy of the project. Every one was caught in the runs above, with the figures that signoff's faults check printed:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| one unit of R2b wired into R2a in the layout | `r2b_unit_in_r2a.patch` | LVS of the core |
+| seven Q2 emitters in place of eight, in schematic and layout | `q2_dropped.patch` | model_agreement (3.54 to 3.59% at the three corners) |
+| the op-amp's tail gate on amp_out, in schematic and layout | `opamp_tail_on_output.patch` | loop_negative_feedback (-179.6 to -179.8 deg at the three corners) |
+| the counter holds at 255 instead of wrapping | `counter_stops_at_255.patch` | counter_bench (120 failures) |
+
+The datasheet, doc/datasheet.md, gathers the figures of these runs with its plots, from `make datasheet`.
+
 ## Use
 
 Two commands do all the set-up and work:
@@ -98,7 +125,7 @@ Two commands do all the set-up and work:
 | `make bench` | the whole reference at the typical corner: trim search at 27 C and 3.3 V, then the eight output currents and the code |
 | `make test` | what CI runs: the device tables, pytest, then `signoff run` on every configuration in `signoff/`, and the pending list |
 
-`make bench CORNER=slow TEMP=-40 VDD=2.7` runs another point (corners tt, slow and fast). Both commands first install the Python packages of `requirements.txt` (numpy, klayout, gdstk, pytest) into the Python that runs them. The other targets are:
+`make bench CORNER=slow TEMP=-40 VDD=2.7` runs another point (corners tt, slow and fast). Both commands first install the Python packages of `requirements.txt` (numpy, scipy, matplotlib, klayout, gdstk, pytest) into the Python that runs them. The other targets are:
 
 | Target | Does |
 |---|---|
@@ -109,10 +136,12 @@ Two commands do all the set-up and work:
 | `make substrate` | the substrate networks of the drawn core for the counter 200 um away, with and without the ring |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, written to doc/crossings.md |
 | `make tables` | sg13_hv gm/ID, intrinsic gain and transit frequency against current density at four lengths and the three corners, in build/tables |
+| `make model` | the model bench at tt (`CORNER=slow` for another corner): block runs, the fit, the whole reference over temperature and the .noise run, into build/model/tt (parameters.json, curves.csv, noise.csv) |
+| `make datasheet` | doc/datasheet.md and doc/plots/, from the last `signoff run` of both configurations in build/signoff and three short runs of its own at tt |
+| `make counter-bench` | the counter's self-checking bench and reset test in Icarus, on the RTL and on the Yosys netlist with the kit's cell models |
+| `make counter-flow` | the counter through the stock OpenROAD flow into build/counter_flow, then its timing at the slow and fast libraries with a 5% derate |
 
-`make model` and `make datasheet` stop with a message until their parts are built.
-
-The tools needed are the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with the kit's OSDI models, Yosys, Python 3 with pip, and `signoff`, the sign-off command installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, `signoff run` ends SIGNOFF OPEN. `.ci/run` installs make if it is missing, checks the tools and calls `make test`, which installs the Python packages itself. It took 674 s on 8 cores in a clean clone, most of it the substrate bench.
+The tools needed are the IHP SG13G2 kit under `$PDK_ROOT`, ngspice with the kit's OSDI models, Yosys, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Python 3 with pip, and `signoff`, the sign-off command installed on the build machine. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, `signoff run` ends SIGNOFF OPEN. `.ci/run` installs make and Icarus Verilog from the distribution's packages if they are missing, checks the other tools and calls `make test`, which installs the Python packages itself. It took 943 s on 8 cores in a clean clone, most of it the substrate bench and the planted faults' reruns.
 
 ## Layout
 
@@ -138,7 +167,9 @@ The tests check the published cases of "Modeling and Simulation of Substrate Noi
 | `benches/` | ngspice testbenches and their shared fixture |
 | `layout/` | the gdstk script that draws the core from the kit's devices |
 | `rtl/` | the counter that stands beside the reference as the substrate aggressor |
-| `wacbiasguard/` | the substrate model and bench, the trim search, the loop measurement, the rule script, the counter's netlist writer, the crossings run and the device tables |
+| `tb/` | the counter's SystemVerilog testbenches |
+| `flow/` | the counter's configuration for the stock OpenROAD flow, its constraints and timing script |
+| `wacbiasguard/` | the model and its bench, the substrate model and bench, the trim search, the loop measurement, the rule script, the counter's netlist writer, bench and flow script, the datasheet, the crossings run and the device tables |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | pytest, with test inputs and the planted layout fault in `tests/cases/` |
-| `doc/` | design review, design notes, the crossings and a picture of the layout |
+| `tests/` | pytest, with test inputs and the planted faults in `tests/cases/` |
+| `doc/` | the datasheet and its plots, design review, design notes, the crossings and a picture of the layout |
