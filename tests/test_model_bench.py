@@ -75,7 +75,7 @@ def test_read_table_takes_named_columns(tmp_path):
     "text, names, rows, message",
     [
         (None, ["a"], 1, "missing"),
-        ("", ["a"], 1, "empty"),
+        ("", ["a"], 1, "no data"),
         ("x a\n1 2\n", ["b"], 1, "lacks b"),
         ("x a\n1 2\n", ["a"], 2, "rows"),
         ("x a\n1 oops\n", ["a"], 1, "not numbers"),

@@ -17,7 +17,7 @@ import numpy as np
 
 from . import model
 from .model import Parameters, Poly, Section, Vbe
-from .spice import SpiceError, corner, model_lines, spiceinit
+from .spice import SpiceError, corner, model_lines, read_wrdata, spiceinit
 from .trim import MISMATCH_FILES, complete, without_includes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -129,27 +129,14 @@ def run(folder, name, text, timeout=300):
 
 
 def read_table(path, names, rows):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
-    path = Path(path)
-    if not path.exists():
-        raise BenchError(f"{path.name} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise BenchError(f"{path.name} is empty")
-    header = [word.lower() for word in lines[0]]
+    """Named columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    header, table = read_wrdata(path, BenchError)
+    header = [word.lower() for word in header]
     missing = [name for name in names if name.lower() not in header]
     if missing:
-        raise BenchError(f"{path.name} lacks {', '.join(missing)}")
-    if any(len(fields) != len(header) for fields in lines[1:]):
-        raise BenchError(f"{path.name}: rows differ in length")
-    try:
-        table = np.array([[float(value) for value in fields] for fields in lines[1:]])
-    except ValueError:
-        raise BenchError(f"{path.name}: a line is not numbers") from None
-    if table.ndim != 2 or table.shape != (rows, len(header)):
-        raise BenchError(f"{path.name}: {table.shape} where {rows} rows of {len(header)} were expected")
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path.name}: non-finite values")
+        raise BenchError(f"{Path(path).name} lacks {', '.join(missing)}")
+    if table.shape[0] != rows:
+        raise BenchError(f"{Path(path).name}: {table.shape[0]} rows where {rows} were expected")
     return {name: table[:, header.index(name.lower())] for name in names}
 
 
