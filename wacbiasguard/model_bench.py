@@ -9,7 +9,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +16,7 @@ import numpy as np
 
 from . import model
 from .model import Parameters, Poly, Section, Vbe
-from .spice import SpiceError, corner, model_lines, read_wrdata, spiceinit
+from .spice import SpiceError, corner, model_lines, read_wrdata, run_ngspice
 from .trim import MISMATCH_FILES, complete, without_includes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,7 +54,6 @@ OFFSET_DEGREE = 3
 # leave kinks near 1 mV in a current sweep of the npn13G2.
 DEVICE_TOLERANCES = ".option reltol=1e-7 abstol=1e-16 vntol=1e-10"
 TOLERANCES = ".option reltol=1e-6 abstol=1e-14 vntol=1e-9"
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|unable to open", re.I | re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NOISE_POINTS, NOISE_START, NOISE_STOP = 10, 1.0, 10e6
 UNIT_NOISE_FREQ = 1e6
@@ -111,21 +109,7 @@ def with_mismatch(header, seed):
 
 
 def run(folder, name, text, timeout=300):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    (folder / f"{name}.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or ERROR.search(log):
-        raise BenchError(f"{name}: ngspice failed; see {folder / (name + '.log')}")
-    return log
+    return run_ngspice(folder, name, text, timeout, BenchError)[0]
 
 
 def read_table(path, names, rows):
@@ -245,9 +229,9 @@ def mirror_deck(header, netlist, vdd, temp, working):
     lets += [f"let out_{index} = i(vs{index})" for index in range(1, OUTPUTS + 1)]
     lets += ["let pbias_v = v(avdd) - v(pbias)"]
     values = " ".join(["$&leg_a", "$&leg_b"] + [f"$&out_{index}" for index in range(1, OUTPUTS + 1)] + ["$&pbias_v"])
-    control = [".control"]
-    for index, (point_temp, current, voltage) in enumerate(working):
-        control += [
+
+    def at_leg_current(point_temp, current, voltage):
+        return [
             f"option temp = {point_temp:g}",
             f"alter vla dc = {voltage:.6f}",
             f"alter vlb dc = {voltage:.6f}",
@@ -255,6 +239,12 @@ def mirror_deck(header, netlist, vdd, temp, working):
             f"meas dc vsg_found when i(vla)={current:.6e}",
             "set vsg = $&vsg_found",
             "alter vgate dc = $vsg",
+        ]
+
+    control = [".control"]
+    for index, (point_temp, current, voltage) in enumerate(working):
+        control += [
+            *at_leg_current(point_temp, current, voltage),
             "op",
             *lets,
             f'echo "mirror {index} $vsg {values}"',
@@ -262,13 +252,7 @@ def mirror_deck(header, netlist, vdd, temp, working):
     # line and output terms at the corner's temperature, differenced inside ngspice
     current, voltage = next((c, v) for t, c, v in working if t == temp)
     control += [
-        f"option temp = {temp:g}",
-        f"alter vla dc = {voltage:.6f}",
-        f"alter vlb dc = {voltage:.6f}",
-        f"dc vgate {low:g} {high:g} {step:g}",
-        f"meas dc vsg_found when i(vla)={current:.6e}",
-        "set vsg = $&vsg_found",
-        "alter vgate dc = $vsg",
+        *at_leg_current(temp, current, voltage),
         f"dc vsup {vdd - SUPPLY_STEP:g} {vdd + SUPPLY_STEP:g} {SUPPLY_STEP:g}",
         "let ratio = i(vs1) / i(vla)",
         f"let line = (ratio[2] - ratio[0]) / {2 * SUPPLY_STEP:g} / ratio[1]",

@@ -1,6 +1,9 @@
 """Kit model lines and ngspice set-up for the project's own runs outside signoff."""
 
 import os
+import re
+import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +16,9 @@ CORNERS = {
 }
 
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+# what voids a run, whatever the exit code
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|unable to open", re.I | re.M)
 
 
 class SpiceError(Exception):
@@ -83,3 +89,27 @@ def read_wrdata(path, error=SpiceError, rows=1):
     if not np.all(np.isfinite(table)):
         raise error(f"{path}: non-finite values")
     return header, table
+
+
+def run_ngspice(folder, name, text, timeout=None, error=SpiceError):
+    """Run NAME.sp in batch in its own folder; returns the log and the run time in seconds.
+
+    NAME.log is kept beside the deck, and an error line in it fails the run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(text)
+    start = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise error("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise error(f"{name}: ngspice ran past {timeout} s") from None
+    seconds = time.monotonic() - start
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or ERROR.search(log):
+        raise error(f"{name}: ngspice failed; see {folder / f'{name}.log'}")
+    return log, seconds

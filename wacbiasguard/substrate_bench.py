@@ -9,7 +9,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,7 +16,7 @@ import numpy as np
 
 from . import counter
 from .bodies import BODY_NODES, core_with_bodies
-from .spice import SpiceError, corner, model_lines, read_wrdata, spiceinit
+from .spice import SpiceError, corner, model_lines, read_wrdata, run_ngspice
 from .trim import complete, without_includes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -54,7 +53,6 @@ UNITS = ("_pct_per_v", "_v_per_v", "_pct", "_ua", "_mv")
 CURRENTS = [f"i(vs{index})" for index in range(1, OUTPUTS + 1)]
 COUNT = [f"v(count{index})" for index in range(counter.WIDTH)]
 BODIES = [f"mag(v({node}))" for node in BODY_NODES.values()]
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|unable to open", re.I | re.M)
 
 # The pad capacitance has 5 ohm in series, the loss of its ESD diodes. Without it
 # every analog pad is an 11 GHz tank with a Q near 700 that the substrate keeps
@@ -403,18 +401,7 @@ def ac_deck(models, cells, network):
 # runs
 
 def simulate(folder, name, text):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    (folder / f"{name}.sp").write_text(text)
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    seconds = time.monotonic() - start
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or ERROR.search(log):
-        raise SpiceError(f"ngspice failed; see {folder / f'{name}.log'}")
-    return seconds
+    return run_ngspice(folder, name, text)[1]
 
 
 def build_network(gds, folder, label):
