@@ -117,3 +117,7 @@ Failures met while designing the blocks and benches, each with its cause and the
 **A negative op-amp offset gives the leg equation a second root at a few nanoamps,** the model's own image of the reference's off state. The solver takes the highest crossing.
 
 **A slip in the Q2 array moves the outputs but not the temperature row.** With seven emitters in place of eight the tempco reads 72.4 ppm/C at tt, within its 150 ppm/C, while the model, which keeps the design's eight emitters, misses the transistors by 3.6% at every corner. The planted fault q2_dropped is caught by model_agreement.
+
+## Datasheet
+
+**signoff's report.json carries no date,** so the datasheet names each run by the file's modification time. Its spec/values.csv lists some rows twice, and the datasheet's reader drops rows that repeat exactly.
