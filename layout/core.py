@@ -10,8 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from layout.kit import (  # noqa: E402
-    DIGIBND, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, THICKGATEOX, TOPMETAL1,
-    Kit, Mos, box, ntap, pin, place, tap, topvia, via, via_array, wire,
+    ACTIV, ACTIV_NOFILL, DIGIBND, DIGISUB, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NOFILL, NWELL,
+    POLYRES, THICKGATEOX, TOPMETAL1, TRANS, Kit, KitError, Mos, box, ntap, pin, place, tap, topvia, via,
+    via_array, wire,
 )
 
 # rppd array
@@ -25,6 +26,24 @@ R1_SLOTS = (13, 27, 40, 53, 67)
 # npn13G2 array, Q1 in the middle
 Q_X0, Q_Y0 = 16.0, 44.0
 Q_PITCH_X, Q_PITCH_Y = 8.0, 9.5
+
+# op-amp rows, D a dummy: load mirror d x x d, input pair A B B A (A on nb, B on na)
+# The dummies take the well's side edges, so every matched pair device is 3 um from
+# its nearest well edge (the bottom) and every load 9 um from the pair's well. The
+# kit's HV PSP model has its well-proximity terms at zero, so no simulation would
+# show an unequal distance.
+LOAD_ORDER = "DdxxdD"
+PAIR_ORDER = "DABBAD"
+LOAD_SIZE = (10, 10)
+PAIR_SIZE = (50, 3, 4)
+LOAD_X0, LOAD_Y, LOAD_PITCH = 44.0, 40.0, 12.0
+PAIR_X0, PAIR_Y, PAIR_PITCH = 46.0, 62.0, 15.0
+WELL_MARGIN = 2.0
+TAIL_X0, TAIL_Y = 14.0, 72.0
+
+# Metal2 tracks in the channel between the rows, Metal4 above them
+D_TRACK, X_TRACK, OUT_TRACK = 53.0, 54.5, 56.5
+NA_TRACK, NB_TRACK = 84.0, 85.0
 
 TOP = 88.0
 RING_WIDTH = 2.0
@@ -144,128 +163,205 @@ def npn_array(cell, kit):
         via(cell, x, 35.75, 1, 3)
 
 
+def mos_active(x, y, w, l, ng=1):
+    """The Activ box of a kit MOS placed by Mos at (x, y)."""
+    return (x, y, x + ng * (l + 0.38) + 0.3, y + w / ng)
+
+
+def matched_rows():
+    """Activ boxes of the op-amp's load and pair rows, dummies included: {row: [(letter, box)]}."""
+    return {
+        "load": [(letter, mos_active(LOAD_X0 + LOAD_PITCH * k, LOAD_Y, *LOAD_SIZE))
+                 for k, letter in enumerate(LOAD_ORDER)],
+        "pair": [(letter, mos_active(PAIR_X0 + PAIR_PITCH * k, PAIR_Y, *PAIR_SIZE))
+                 for k, letter in enumerate(PAIR_ORDER)],
+    }
+
+
+def tie_dummy(cell, device, side):
+    """Drain and gate of a dummy onto its source bar, by a strap on its outer side."""
+    left, right = (device.x - 0.7, device.x - 0.3) if side == "left" else (device.right + 0.3, device.right + 0.7)
+    bottom = device.y - 0.9
+    for x in device.drains:
+        box(cell, METAL1, x - 0.08, bottom, x + 0.08, device.y)
+    box(cell, METAL1, min(left, device.source[0]), bottom, max(right, device.drains[-1] + 0.08), device.y - 0.5)
+    box(cell, METAL1, left, bottom, right, device.gate[3])
+    box(cell, METAL1, min(left, device.gate[0]), device.gate[1], max(right, device.gate[2]), device.gate[3])
+
+
+def stub(cell, x, top, bottom):
+    """A Metal3 stub from a Metal2 node at (x, top) to a Metal2 track at (x, bottom)."""
+    via(cell, x, top, 2, 3)
+    wire(cell, METAL3, [(x, top), (x, bottom)], 0.4)
+    via(cell, x, bottom, 2, 3)
+
+
 def opamp(cell, kit):
-    # NMOS row: load mirror d x x d, then the second stage
-    loads = [Mos(cell, kit, "nmosHV", x, 40.0, 10, 10) for x in (46.0, 58.0, 70.0, 82.0)]
-    gain = Mos(cell, kit, "nmosHV", 96.0, 40.0, 40, 2, ng=4)
-    box(cell, THICKGATEOX, 45.0, 38.4, gain.right + 0.8, 52.0)
+    # NMOS row: load mirror with a dummy at each end, then the second stage
+    loads = [Mos(cell, kit, "nmosHV", LOAD_X0 + LOAD_PITCH * k, LOAD_Y, *LOAD_SIZE) for k in range(len(LOAD_ORDER))]
+    gain = Mos(cell, kit, "nmosHV", 117.0, LOAD_Y, 40, 2, ng=4)
+    box(cell, THICKGATEOX, LOAD_X0 - 1.0, 38.4, gain.right + 0.8, 52.0)
     for device in loads + [gain]:
         box(cell, METAL1, device.source[0], 35.75, device.source[0] + 0.4, device.source[3])
-    box(cell, METAL1, 46.34, loads[0].gate[1], loads[-1].right, loads[0].gate[3])
-    for device in (loads[0], loads[3]):
-        box(cell, METAL1, device.drains[0] - 0.08, device.top, device.drains[0] + 0.08, device.gate[1])
-    wire(cell, METAL2, [(loads[1].drains[0], 45.0), (loads[2].drains[0], 45.0)], 0.6)
-    via(cell, loads[2].drains[0], 45.0, 2, 3)
-    wire(cell, METAL3, [(loads[2].drains[0], 45.0), (94.5, 45.0)], 0.6)
+    tie_dummy(cell, loads[0], "left")
+    tie_dummy(cell, loads[-1], "right")
+    mirror = loads[1:-1]
+    box(cell, METAL1, mirror[0].gate[0], mirror[0].gate[1], mirror[-1].gate[2], mirror[0].gate[3])
 
-    # PMOS well on avdd: tail, then the two second-stage sources on pbias
-    tail = Mos(cell, kit, "pmosHV", 46.0, 62.0, 8, 4)
-    sources = [Mos(cell, kit, "pmosHV", x, 62.0, 8, 4) for x in (54.0, 62.0)]
-    well(cell, 44.0, 59.0, 69.0, 74.0, tail.source, 46.0, 67.0, 71.8)
-    box(cell, METAL1, 54.34, sources[0].gate[1], sources[1].gate[2], sources[0].gate[3])
-    wire(cell, METAL2, [(sources[0].drains[0], 66.0), (sources[1].drains[0], 66.0)], 0.6)
+    # input pair in its own well on src, a dummy at each end
+    pair = [Mos(cell, kit, "pmosHV", PAIR_X0 + PAIR_PITCH * k, PAIR_Y, *PAIR_SIZE) for k in range(len(PAIR_ORDER))]
+    pair_well = (PAIR_X0 - WELL_MARGIN, PAIR_Y - 3.0, pair[-1].right + WELL_MARGIN, PAIR_Y + 16.5)
+    well(cell, *pair_well, pair[0].source, PAIR_Y + 14.3)
+    tie_dummy(cell, pair[0], "left")
+    tie_dummy(cell, pair[-1], "right")
 
-    # input pair in its own well on src, A B B A (A on nb drains x, B on na drains d)
-    pair = [Mos(cell, kit, "pmosHV", x, 62.0, 50, 3, ng=4) for x in (76.0, 92.0, 108.0, 124.0)]
-    well(cell, 74.0, 59.0, 140.0, 78.5, pair[0].source, 76.0, 137.8, 76.3, right_strap=138.2)
-    box(cell, METAL1, pair[1].gate[0], pair[1].gate[1], pair[2].gate[2], pair[2].gate[3])
-    wire(cell, METAL2, [(pair[1].drain[0], pair[1].middle), (pair[2].drain[2], pair[2].middle)], 0.6)
-    for device in (pair[0], pair[3]):
-        via_array(cell, device.drain[0], device.middle - 0.3, device.drain[2], device.middle + 0.3, 2, 3)
-    wire(cell, METAL3, [(pair[0].drain[0], pair[0].middle), (pair[3].drain[2], pair[3].middle)], 0.6)
+    # Every matched device gets the same stubs at the same place: its gate from the
+    # na or nb track above, its drain down to the x or d track in the channel below.
+    # Nothing else crosses the two rows, so each device sees the same wiring.
+    d_stubs, x_stubs, gates = [], [], {"A": [], "B": []}
+    gate_y = 0.5 * (pair[0].gate[1] + pair[0].gate[3])
+    for device, letter in zip(pair[1:-1], PAIR_ORDER[1:-1]):
+        centre = device.x + 0.15 + 2 * device.pitch
+        track = NB_TRACK if letter == "A" else NA_TRACK
+        gates[letter].append(centre)
+        via(cell, centre, gate_y, 1, 3)
+        wire(cell, METAL3, [(centre, gate_y), (centre, track)], 0.4)
+        via(cell, centre, track, 3, 4)
+        stub(cell, centre, device.middle, X_TRACK if letter == "A" else D_TRACK)
+        (x_stubs if letter == "A" else d_stubs).append(centre)
+    for device, letter in zip(mirror, LOAD_ORDER[1:-1]):
+        drain = device.drains[0]
+        stub(cell, drain, device.middle, X_TRACK if letter == "x" else D_TRACK)
+        (x_stubs if letter == "x" else d_stubs).append(drain)
+
+    # mirror gates onto d, between the two x devices
+    middle = len(loads) // 2
+    gap = 0.5 * (loads[middle - 1].right + loads[middle].x)
+    load_gate_y = 0.5 * (mirror[0].gate[1] + mirror[0].gate[3])
+    via(cell, gap, load_gate_y, 1, 2)
+    wire(cell, METAL2, [(gap, load_gate_y), (gap, D_TRACK)], 0.4)
+    d_stubs.append(gap)
+
+    # x on to the second-stage gate and the nulling resistor
+    x_end = 129.0
+    via(cell, 118.3, load_gate_y, 1, 2)
+    wire(cell, METAL2, [(118.3, load_gate_y), (118.3, X_TRACK)], 0.4)
+    wire(cell, METAL2, [(min(d_stubs), D_TRACK), (max(d_stubs), D_TRACK)], 0.4)
+    wire(cell, METAL2, [(min(x_stubs), X_TRACK), (x_end, X_TRACK)], 0.4)
+    via(cell, x_end, X_TRACK, 2, 3)
+    wire(cell, METAL3, [(x_end, X_TRACK), (x_end, 38.3)], 0.4)
+    via(cell, x_end, 38.3, 2, 3)
 
     # nulling resistor, four rppd in series, and the Miller cap
     segment = kit.pcell("rppd", w="1u", l="18u")
-    columns = [110.0 + 2.0 * k for k in range(4)]
+    columns = [131.0 + 2.0 * k for k in range(4)]
     for x in columns:
-        place(cell, segment, x, 40.0)
+        place(cell, segment, x, LOAD_Y)
     for k, (xa, xb) in enumerate(zip(columns, columns[1:])):
-        y = 40.0 + 18.0 + 0.28 if k % 2 == 0 else 40.0 - 0.28
+        y = LOAD_Y + 18.0 + 0.28 if k % 2 == 0 else LOAD_Y - 0.28
         box(cell, METAL1, xa + 0.02, y - 0.15, xb + 0.98, y + 0.15)
+    wire(cell, METAL2, [(x_end, 38.3), (columns[0] + 0.5, 38.3)], 0.4)
+    via(cell, columns[0] + 0.5, 38.3, 1, 2)
+    box(cell, METAL1, columns[0] + 0.25, 38.1, columns[0] + 0.75, LOAD_Y - 0.13)
     miller = kit.pcell("cmim", w="41u", l="41u")
     place(cell, miller, 145.0, 38.0)
 
-    # x: pair A drains, mirror output, second-stage gate, nulling resistor
-    wire(cell, METAL3, [(94.5, 38.3), (94.5, pair[0].middle)], 0.4)
-    via(cell, 94.5, 50.72, 1, 3)
-    box(cell, METAL1, 94.3, gain.gate[1], gain.gate[0], gain.gate[3])
-    via(cell, 94.5, 38.3, 2, 3)
-    wire(cell, METAL2, [(94.5, 38.3), (110.5, 38.3)], 0.4)
-    box(cell, METAL1, 110.25, 38.1, 110.75, 40.0 - 0.13)
-    via(cell, 110.5, 38.3, 1, 2)
-
     # zero: last resistor segment to the top plate
-    box(cell, METAL1, 116.3, 37.8, 116.7, 40.0 - 0.13)
-    box(cell, METAL1, 116.3, 37.8, 117.7, 38.2)
-    via(cell, 117.5, 38.0, 1, 5)
-    topvia(cell, 117.5, 38.0)
-    box(cell, TOPMETAL1, 116.6, 37.0, 145.5, 40.34)
+    last = columns[-1]
+    box(cell, METAL1, last + 0.3, 37.8, last + 0.7, LOAD_Y - 0.13)
+    box(cell, METAL1, last + 0.3, 37.8, last + 1.7, 38.2)
+    via(cell, last + 1.5, 38.0, 1, 5)
+    topvia(cell, last + 1.5, 38.0)
+    box(cell, TOPMETAL1, last + 0.6, 37.0, 145.5, 40.34)
 
-    # d: pair B drains to the mirror gates
-    wire(cell, METAL2, [(pair[1].drain[0], pair[1].middle), (90.0, pair[1].middle), (90.0, 50.72)], 0.4)
-    via(cell, 90.0, 50.72, 1, 2)
+    # PMOS well on avdd above the npn array: tail, then the two second-stage sources on pbias
+    tail = Mos(cell, kit, "pmosHV", TAIL_X0, TAIL_Y, 8, 4)
+    sources = [Mos(cell, kit, "pmosHV", TAIL_X0 + 8.0 * k, TAIL_Y, 8, 4) for k in (1, 2)]
+    well(cell, TAIL_X0 - 2.0, TAIL_Y - 3.0, sources[-1].right + 2.32, TAIL_Y + 12.0, tail.source, TAIL_Y + 9.8)
+    box(cell, METAL1, sources[0].gate[0], sources[0].gate[1], sources[1].gate[2], sources[0].gate[3])
+    wire(cell, METAL2, [(sources[0].drains[0], tail.middle), (sources[1].drains[0], tail.middle)], 0.6)
 
-    # src: tail drain to the pair sources and their well
-    via(cell, tail.drains[0], 66.0, 2, 4)
-    wire(cell, METAL4, [(tail.drains[0], 66.0), (tail.drains[0], 74.5)], 0.4)
-    wire(cell, METAL4, [(tail.drains[0], 74.5), (75.4, 74.5)], 0.4)
-    via(cell, 75.4, 74.5, 1, 4)
+    # src: tail drain to the pair's well strap
+    src_x = pair_well[0] + 1.4
+    via(cell, tail.drains[0], tail.middle, 2, 5)
+    wire(cell, METAL5, [(tail.drains[0], tail.middle), (src_x, tail.middle)], 0.4)
+    via(cell, src_x, tail.middle, 1, 5)
 
-    # out: second stage, current sources and the bottom plate
-    via(cell, 101.0, 45.0, 2, 4)
-    via(cell, 62.5, 66.0, 2, 4)
-    wire(cell, METAL4, [(62.5, 66.0), (62.5, 56.0), (140.5, 56.0)], 0.4)
-    box(cell, METAL5, 140.0, 55.4, 145.0, 56.6)
-    via(cell, 140.5, 56.0, 4, 5)
-    wire(cell, METAL4, [(101.0, 45.0), (101.0, 56.0)], 0.4)
-    pin(cell, 4, "amp_out", 120.0, 55.8, 121.0, 56.2)
+    # out: second-stage sources down the gap left of the rows, along the channel to the
+    # second stage and the bottom plate
+    out_x = LOAD_X0 - 3.0
+    via(cell, sources[1].drains[0], tail.middle, 2, 4)
+    wire(cell, METAL4, [(sources[1].drains[0], tail.middle), (sources[1].drains[0], TAIL_Y + 2.5),
+                        (out_x, TAIL_Y + 2.5), (out_x, OUT_TRACK), (140.5, OUT_TRACK)], 0.4)
+    via(cell, 122.0, gain.middle, 2, 4)
+    wire(cell, METAL4, [(122.0, gain.middle), (122.0, OUT_TRACK)], 0.4)
+    box(cell, METAL5, 140.0, OUT_TRACK - 0.6, 145.0, OUT_TRACK + 0.6)
+    via(cell, 140.5, OUT_TRACK, 4, 5)
+    pin(cell, 4, "amp_out", 125.0, OUT_TRACK - 0.2, 126.0, OUT_TRACK + 0.2)
 
-    # gates to their pins
-    via(cell, 46.8, 70.72, 1, 3)
-    wire(cell, METAL3, [(46.8, 70.72), (46.8, TOP)], 0.4)
-    pin(cell, 3, "pgate", 46.6, TOP - 1.0, 47.0, TOP)
-    via(cell, 60.0, 70.72, 1, 3)
-    wire(cell, METAL3, [(60.0, 70.72), (60.0, TOP)], 0.4)
-    pin(cell, 3, "pbias", 59.8, TOP - 1.0, 60.2, TOP)
-    via(cell, 56.0, 72.3, 1, 3)
-    wire(cell, METAL3, [(56.0, 72.3), (56.0, TOP)], 0.4)
-    pin(cell, 3, "avdd", 55.8, TOP - 1.0, 56.2, TOP)
+    # gates and supply to their pins
+    tail_gate_y = 0.5 * (tail.gate[1] + tail.gate[3])
+    pbias_x = 0.5 * (sources[0].right + sources[1].x)
+    for name, x, y in (("pgate", tail.x + 0.8, tail_gate_y), ("pbias", pbias_x, tail_gate_y),
+                       ("avdd", TAIL_X0 + 10.0, TAIL_Y + 10.3)):
+        via(cell, x, y, 1, 3)
+        wire(cell, METAL3, [(x, y), (x, TOP)], 0.4)
+        pin(cell, 3, name, x - 0.2, TOP - 1.0, x + 0.2, TOP)
 
     # na and nb from the resistor array, over the top to the pair gates
-    gate_y = 0.5 * (pair[0].gate[1] + pair[0].gate[3])
     wire(cell, METAL3, [(5.0, R_Y0 - 1.2 - 3), (5.0, TOP)], 0.4)
     wire(cell, METAL3, [(4.0, R_Y0 - 1.2 - 4), (4.0, TOP)], 0.4)
     via(cell, 5.0, R_Y0 - 1.2 - 3, 2, 3)
     via(cell, 4.0, R_Y0 - 1.2 - 4, 2, 3)
     pin(cell, 3, "na", 4.8, TOP - 1.0, 5.2, TOP)
     pin(cell, 3, "nb", 3.8, TOP - 1.0, 4.2, TOP)
-    via(cell, 5.0, 84.0, 3, 4)
-    via(cell, 4.0, 85.0, 3, 4)
-    wire(cell, METAL4, [(5.0, 84.0), (100.0, 84.0)], 0.4)
-    wire(cell, METAL4, [(4.0, 85.0), (130.0, 85.0)], 0.4)
-    for x, y in ((100.0, 84.0), (80.0, 85.0), (130.0, 85.0)):
-        via(cell, x, y, 3, 4)
-        wire(cell, METAL3, [(x, y), (x, gate_y)], 0.4)
-        via(cell, x, gate_y, 1, 3)
+    via(cell, 5.0, NA_TRACK, 3, 4)
+    via(cell, 4.0, NB_TRACK, 3, 4)
+    wire(cell, METAL4, [(5.0, NA_TRACK), (max(gates["B"]), NA_TRACK)], 0.4)
+    wire(cell, METAL4, [(4.0, NB_TRACK), (max(gates["A"]), NB_TRACK)], 0.4)
+
+    # fill-exclusion areas over both rows
+    return [
+        (loads[0].x - 1.0, LOAD_Y - 1.0, loads[-1].right + 1.0, mirror[0].gate[3] + 1.0),
+        (pair_well[0] - 1.0, pair_well[1] - 1.0, pair_well[2] + 1.0, pair_well[3] + 1.0),
+    ]
 
 
-def well(cell, x0, y0, x1, y1, source_bar, tap_x0, tap_x1, tap_y, right_strap=None):
-    """An n-well with its tap along the top, joined to the source bar by straps."""
+def well(cell, x0, y0, x1, y1, source_bar, tap_y):
+    """An n-well with its tap along the top, joined to the source bar by a strap at each side."""
     box(cell, NWELL, x0, y0, x1, y1)
     box(cell, THICKGATEOX, x0, y0, x1, y1)
-    ntap(cell, tap_x0, tap_y, tap_x1, tap_y + 1.0)
+    ntap(cell, x0 + 2.0, tap_y, x1 - 2.0, tap_y + 1.0)
     box(cell, METAL1, x0 + 1.2, tap_y, x1 - 1.2, tap_y + 1.0)
     box(cell, METAL1, x0 + 1.2, source_bar[1], x1 - 1.2, source_bar[3])
-    for x in (x0 + 1.2, right_strap):
-        if x is not None:
-            box(cell, METAL1, x, source_bar[1], x + 0.4, tap_y + 1.0)
+    for x in (x0 + 1.2, x1 - 1.6):
+        box(cell, METAL1, x, source_bar[1], x + 0.4, tap_y + 1.0)
+
+
+def fill_exclusion(cell, areas):
+    """The kit's nofill layers and NoMetFiller over each area.
+
+    Magic reads Activ.nofill onto its diffusion plane, where it replaces the devices
+    under it, so that one layer keeps 0.3 um off every Activ, GatPoly, PolyRes and TRANS
+    shape. The kit's Activ filler keeps farther than that from them by itself.
+    """
+    for x0, y0, x1, y1 in areas:
+        for layer in NOFILL:
+            if layer != ACTIV_NOFILL:
+                box(cell, layer, x0, y0, x1, y1)
+    devices = [polygon for layer in (ACTIV, GATPOLY, POLYRES, TRANS)
+               for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
+    keep_off = gdstk.offset(devices, 0.3, join="miter")
+    areas = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in areas]
+    for polygon in gdstk.boolean(areas, keep_off, "not", layer=ACTIV_NOFILL[0], datatype=ACTIV_NOFILL[1]):
+        cell.add(polygon)
 
 
 def ties(cell, right):
     """Inner P+ ties on avss: a row under the upper blocks and columns at the sides."""
     tap(cell, 7.5, 2.5, 9.0, 80.0)
     tap(cell, 9.0, 35.0, right, 36.5)
-    tap(cell, 37.0, 36.5, 38.5, 75.0)
+    tap(cell, 37.0, 36.5, 38.5, 66.5)
     tap(cell, right - 1.5, 2.5, right, 35.0)
     pin(cell, 1, "avss", 7.5, 40.0, 9.0, 41.0)
 
@@ -286,13 +382,22 @@ def build(path):
 
     columns = resistor_array(cell, kit)
     npn_array(cell, kit)
-    opamp(cell, kit)
+    rows = opamp(cell, kit)
     ties(cell, columns[-1] + 5.0)
 
-    # Magic takes an isolated substrate region from 16/0, not from 60/0. Under it the
-    # inner bodies extract onto avss, and the ring outside stays a net of its own.
+    # fill exclusion over the npn13G2 array, the rppd array and the op-amp's rows
+    fill_exclusion(cell, [
+        (Q_X0 - 4.35, Q_Y0 - 4.33, Q_X0 + 2 * Q_PITCH_X + 4.35, Q_Y0 + 2 * Q_PITCH_Y + 4.78),
+        (columns[0] - 1.2, R_Y0 - 1.61, columns[-1] + 2.2, R_Y0 + UNIT_L + 1.61),
+        *rows,
+    ])
+
+    # Magic reads the isolated substrate from 16/0 and the kit's KLayout LVS deck from
+    # 60/0, so the inner region carries both. Under them the inner bodies extract onto
+    # avss, and the ring outside stays a net of its own.
     (x0, y0), (x1, y1) = cell.bounding_box()
-    box(cell, DIGIBND, x0 - 1.0, y0 - 1.0, x1 + 1.0, y1 + 1.0)
+    for marker in (DIGIBND, DIGISUB):
+        box(cell, marker, x0 - 1.0, y0 - 1.0, x1 + 1.0, y1 + 1.0)
     guard_ring(cell, x0 - 2.0 - RING_WIDTH, y0 - 2.0 - RING_WIDTH, x1 + 2.0 + RING_WIDTH, y1 + 2.0 + RING_WIDTH)
 
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -301,7 +406,7 @@ def build(path):
 
 
 def render(gds, png, width=1600, height=800):
-    """A picture of the layout for the docs, with the 16/0 marker hidden."""
+    """A picture of the layout for the docs, with the substrate markers and fill exclusion hidden."""
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -311,7 +416,7 @@ def render(gds, png, width=1600, height=800):
     layers = view.begin_layers()
     while not layers.at_end():
         node = layers.current()
-        if (node.source_layer, node.source_datatype) == DIGIBND:
+        if (node.source_layer, node.source_datatype) in [DIGIBND, DIGISUB, *NOFILL]:
             node.visible = False
             view.set_layer_properties(layers, node)
         layers.next()
@@ -324,6 +429,9 @@ if __name__ == "__main__":
     parser.add_argument("gds", nargs="?", type=Path, default=ROOT / "build/core.gds")
     parser.add_argument("--png", type=Path, help="also write a picture of the layout")
     args = parser.parse_args()
-    build(args.gds)
+    try:
+        build(args.gds)
+    except KitError as error:
+        sys.exit(f"error: {error}")
     if args.png:
         render(args.gds, args.png)

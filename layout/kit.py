@@ -9,8 +9,7 @@ from pathlib import Path
 import gdstk
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-FIXED_CELLS = KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+FIXED_CELLS = "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
 # drawing layers (layer, datatype)
 ACTIV = (1, 0)
@@ -22,24 +21,66 @@ PSD = (14, 0)
 DIGIBND = (16, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
+TRANS = (26, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+DIGISUB = (60, 0)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
+POLYRES = (128, 0)
 
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
 VIAS = [VIA1, VIA2, VIA3, VIA4]
+
+# fill exclusion, as the kit's filler scripts read it (sg13g2_filler_*.lym)
+ACTIV_NOFILL = (1, 23)
+GATPOLY_NOFILL = (5, 23)
+METAL1_NOFILL = (8, 23)
+METAL2_NOFILL = (10, 23)
+METAL3_NOFILL = (30, 23)
+METAL4_NOFILL = (50, 23)
+METAL5_NOFILL = (67, 23)
+TOPMETAL1_NOFILL = (126, 23)
+TOPMETAL2_NOFILL = (134, 23)
+NOMETFILLER = (160, 0)
+NOFILL = [
+    ACTIV_NOFILL, GATPOLY_NOFILL, METAL1_NOFILL, METAL2_NOFILL, METAL3_NOFILL,
+    METAL4_NOFILL, METAL5_NOFILL, TOPMETAL1_NOFILL, TOPMETAL2_NOFILL, NOMETFILLER,
+]
+
+
+class KitError(Exception):
+    """The SG13G2 kit is not where PDK_ROOT points."""
+
+
+def kit_folder():
+    """The ihp-sg13g2 folder under $PDK_ROOT; there is no default location."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: set it to the folder that holds ihp-sg13g2")
+    folder = Path(root) / "ihp-sg13g2"
+    if not folder.is_dir():
+        raise KitError(f"PDK_ROOT={root} holds no ihp-sg13g2 folder: set PDK_ROOT to the folder that holds ihp-sg13g2")
+    return folder
+
+
+def kit_file(relative):
+    path = kit_folder() / relative
+    if not path.exists():
+        raise KitError(f"{path} is missing: PDK_ROOT must hold a complete ihp-sg13g2 kit")
+    return path
 
 
 class Kit:
     """Kit cells for one layout: PCells are made once per parameter set and cached in build/."""
 
     def __init__(self, library, cache=ROOT / "build/layout/pcells"):
+        self.fixed_cells = kit_file(FIXED_CELLS)
         self.library = library
         self.cache = Path(cache)
         self.cells = {}
@@ -48,10 +89,10 @@ class Kit:
     def fixed(self, name):
         if name not in self.cells:
             if self.fixed_library is None:
-                self.fixed_library = gdstk.read_gds(str(FIXED_CELLS))
+                self.fixed_library = gdstk.read_gds(str(self.fixed_cells))
             found = {cell.name: cell for cell in self.fixed_library.cells}
             if name not in found:
-                raise KeyError(f"{name} is not in {FIXED_CELLS}")
+                raise KeyError(f"{name} is not in {self.fixed_cells}")
             cell = found[name]
             for part in [cell] + list(cell.dependencies(True)):
                 if part.name not in {c.name for c in self.library.cells}:
@@ -206,3 +247,11 @@ class Mos:
         self.drains = drains
         self.sources = sources
         self.middle = middle
+
+
+if __name__ == "__main__":
+    try:
+        print(kit_folder())
+        print(kit_file(FIXED_CELLS))
+    except KitError as error:
+        sys.exit(f"error: {error}")

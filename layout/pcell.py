@@ -2,9 +2,13 @@
 
 import os
 import sys
-from pathlib import Path
 
-tech = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+from kit import KitError, kit_file
+
+try:
+    tech = kit_file("libs.tech/klayout")
+except KitError as error:
+    sys.exit(f"error: {error}")
 os.environ.setdefault("KLAYOUT_PATH", str(tech))
 sys.path.append(str(tech / "python"))
 sys.path.append(str(tech / "python/pycell4klayout-api/source/python"))

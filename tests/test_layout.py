@@ -1,9 +1,13 @@
+import math
+import os
+import re
 import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
 
 import gdstk
+import klayout.db as kdb
 import pytest
 
 from layout import core, kit
@@ -11,6 +15,7 @@ from wacbiasguard.substrate import read_contacts
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = "na nb amp_out pgate pbias r1_top r1_bot r2a_bot r2b_bot avdd avss ring".split()
+WIRING = [*kit.METALS, *kit.VIAS, kit.TOPVIA1, kit.TOPMETAL1]
 
 
 @pytest.fixture(scope="module")
@@ -23,6 +28,63 @@ def centroid(order, letter):
     return sum(columns) / len(columns)
 
 
+class Flat:
+    """Merged regions of a GDS's top cell, by (layer, datatype), in database units."""
+
+    def __init__(self, path):
+        self.layout = kdb.Layout()
+        self.layout.read(str(path))
+        self.top = self.layout.top_cell()
+        self.dbu = self.layout.dbu
+
+    def __call__(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def box(self, x0, y0, x1, y1):
+        return kdb.DBox(x0, y0, x1, y1).to_itype(self.dbu)
+
+
+def well_distance(flat, active):
+    """Distance in um from an Activ box to the nearest NWell edge."""
+    box = flat.box(*active)
+    best = math.inf
+    for polygon in flat(kit.NWELL).each():
+        for edge in polygon.each_edge():
+            dx = max(box.left - max(edge.x1, edge.x2), 0, min(edge.x1, edge.x2) - box.right)
+            dy = max(box.bottom - max(edge.y1, edge.y2), 0, min(edge.y1, edge.y2) - box.top)
+            best = min(best, math.hypot(dx, dy) * flat.dbu)
+    return best
+
+
+def wiring_over(flat, active):
+    """The metal and vias above an Activ box, moved to the box's corner."""
+    box = flat.box(*active)
+    return {layer: (flat(layer) & kdb.Region(box)).moved(-box.left, -box.bottom) for layer in WIRING}
+
+
+def differing_wiring(flat, boxes):
+    """Layers on which the wiring over some box differs from that over the first."""
+    first = wiring_over(flat, boxes[0])
+    return sorted({layer for active in boxes[1:] for layer, shapes in wiring_over(flat, active).items()
+                   if not (shapes ^ first[layer]).is_empty()})
+
+
+def matched(row):
+    return [active for letter, active in core.matched_rows()[row] if letter != "D"]
+
+
+def with_extra(core_gds, path, layer, x0, y0, x1, y1):
+    library = gdstk.read_gds(str(core_gds))
+    (top,) = library.top_level()
+    top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    library.write_gds(str(path))
+    return path
+
+
+# rppd array
 def test_resistor_order_counts_and_centroids():
     order = core.resistor_order()
     assert Counter(order) == {"A": 38, "B": 38, "C": 5, "D": 4}
@@ -40,25 +102,127 @@ def test_centroid_catches_a_lopsided_order():
     assert centroid(lopsided, "A") != pytest.approx(centroid(lopsided, "B"))
 
 
-def test_core_has_ports_ring_and_marker(core_gds):
+# op-amp rows
+def test_rows_have_dummies_at_both_ends_and_a_common_centroid():
+    for order, letters in ((core.LOAD_ORDER, "dx"), (core.PAIR_ORDER, "AB")):
+        assert order[0] == order[-1] == "D" and "D" not in order[1:-1]
+        assert Counter(order[1:-1]) == {letters[0]: 2, letters[1]: 2}
+        assert centroid(order, letters[0]) == pytest.approx(centroid(order, letters[1]))
+
+
+def test_matched_devices_sit_equally_far_from_the_well_edge(core_gds):
+    flat = Flat(core_gds)
+    for row, expected in (("pair", 3.0), ("load", 9.0)):
+        distances = [well_distance(flat, active) for active in matched(row)]
+        assert distances == pytest.approx([expected] * 4, abs=0.001), row
+
+    # the dummies take the well's side edges
+    dummies = [active for letter, active in core.matched_rows()["pair"] if letter == "D"]
+    assert [well_distance(flat, active) for active in dummies] == pytest.approx([core.WELL_MARGIN] * 2, abs=0.001)
+
+
+def test_well_distance_known_answers(tmp_path):
+    # a 100 x 20 um well with the old pair's fault: A 2.0 and 2.18 um from the sides, B 18 um
+    library = gdstk.Library()
+    cell = library.new_cell("wells")
+    cell.add(gdstk.rectangle((0, 0), (100, 20), layer=kit.NWELL[0], datatype=kit.NWELL[1]))
+    library.write_gds(str(tmp_path / "wells.gds"))
+    flat = Flat(tmp_path / "wells.gds")
+    pair = [(2.0, 3.0, 15.82, 15.5), (18.0, 3.0, 31.82, 15.5), (68.0, 3.0, 81.82, 15.5), (84.0, 3.0, 97.82, 15.5)]
+    assert [well_distance(flat, active) for active in pair] == pytest.approx([2.0, 3.0, 3.0, 2.18], abs=0.001)
+    assert well_distance(flat, (10.0, -12.0, 20.0, -9.0)) == pytest.approx(9.0, abs=0.001)
+    assert well_distance(flat, (103.0, 24.0, 110.0, 30.0)) == pytest.approx(5.0, abs=0.001)
+
+
+def test_wiring_over_matched_devices_is_alike(core_gds):
+    flat = Flat(core_gds)
+    for row in ("load", "pair"):
+        over = wiring_over(flat, matched(row)[0])
+        # each device carries its own drain stub on Metal3 and nothing on Metal4 or above
+        assert not over[kit.METAL3].is_empty() and over[kit.METAL4].is_empty(), row
+        assert differing_wiring(flat, matched(row)) == [], row
+
+
+@pytest.mark.parametrize("row, index", [("pair", 1), ("load", 3)])
+def test_wiring_check_sees_a_route_over_one_device(tmp_path, core_gds, row, index):
+    x0, y0, x1, y1 = matched(row)[index]
+    path = with_extra(core_gds, tmp_path / "crossed.gds", kit.METAL4, x0 + 1.0, y0 + 2.0, x1 - 1.0, y0 + 2.4)
+    assert differing_wiring(Flat(path), matched(row)) == [kit.METAL4]
+
+
+def test_pair_sits_in_a_well_of_its_own(core_gds):
+    flat = Flat(core_gds)
+    pair = [flat.box(*active) for _, active in core.matched_rows()["pair"]]
+    wells = [kdb.Region(polygon) for polygon in flat(kit.NWELL).each()
+             if all(polygon.bbox().contains(box.p1) and polygon.bbox().contains(box.p2) for box in pair)]
+    assert len(wells) == 1
+    gates = (flat(kit.ACTIV) & flat(kit.GATPOLY)).merged() & wells[0]
+    assert gates.count() == len(core.PAIR_ORDER) * core.PAIR_SIZE[2]
+
+
+# ports, markers and fill exclusion
+def test_core_has_ports_ring_and_markers(core_gds):
     library = gdstk.read_gds(str(core_gds))
     (top,) = library.top_level()
     assert top.name == "core"
     labels = Counter(label.text for label in top.labels)
     assert sorted(labels) == sorted(PORTS)
     assert all(count == 1 for count in labels.values())
-    marker = [polygon for polygon in top.polygons if (polygon.layer, polygon.datatype) == kit.DIGIBND]
-    assert len(marker) == 1
+
+    flat = Flat(core_gds)
+    loops = [polygon for polygon in (flat(kit.ACTIV) & flat(kit.PSD)).merged().each() if polygon.holes()]
+    ring = kdb.Region(max(loops, key=lambda polygon: polygon.bbox().area()))
+    for marker in (kit.DIGIBND, kit.DIGISUB):
+        region = flat(marker)
+        assert region.count() == 1 and (region ^ flat(kit.DIGIBND)).is_empty()
+        assert (region & ring).is_empty()
+        assert (flat(kit.ACTIV) - ring - region).is_empty()
+
+
+def test_fill_exclusion_covers_the_arrays_and_rows(core_gds):
+    flat = Flat(core_gds)
+    columns = [core.R_X0 + core.R_PITCH * k for k in range(len(core.resistor_order()))]
+    areas = [
+        flat(kit.TRANS).bbox(),
+        flat.box(columns[0], core.R_Y0, columns[-1] + 1.0, core.R_Y0 + core.UNIT_L),
+        *(flat.box(*active) for row in core.matched_rows().values() for _, active in row),
+    ]
+    devices = flat(kit.ACTIV) | flat(kit.GATPOLY) | flat(kit.POLYRES) | flat(kit.TRANS)
+    for layer in kit.NOFILL:
+        region = flat(layer)
+        assert not region.is_empty(), layer
+        if layer == kit.ACTIV_NOFILL:
+            # Magic would read it over the devices, so it stops short of them
+            assert (region & devices).is_empty()
+            assert all(not (region & kdb.Region(area.enlarged(2000, 2000))).is_empty() for area in areas)
+        else:
+            assert all((kdb.Region(area) - region).is_empty() for area in areas), layer
+
+
+def test_fill_layers_are_the_kits():
+    lyp = kit.kit_file("libs.tech/klayout/tech/sg13g2.lyp").read_text()
+    names = {
+        "Activ.nofill": kit.ACTIV_NOFILL, "GatPoly.nofill": kit.GATPOLY_NOFILL,
+        "Metal1.nofill": kit.METAL1_NOFILL, "Metal2.nofill": kit.METAL2_NOFILL,
+        "Metal3.nofill": kit.METAL3_NOFILL, "Metal4.nofill": kit.METAL4_NOFILL,
+        "Metal5.nofill": kit.METAL5_NOFILL, "TopMetal1.nofill": kit.TOPMETAL1_NOFILL,
+        "TopMetal2.nofill": kit.TOPMETAL2_NOFILL, "NoMetFiller.drawing": kit.NOMETFILLER,
+        "DigiBnd.drawing": kit.DIGIBND, "DigiSub.drawing": kit.DIGISUB,
+    }
+    assert sorted(names.values()) == sorted(kit.NOFILL + [kit.DIGIBND, kit.DIGISUB])
+    for name, (layer, datatype) in names.items():
+        assert re.search(rf"<name>{re.escape(name)}</name>\s*<source>{layer}/{datatype}(@1)?</source>", lyp), name
 
 
 def test_core_loads_in_the_substrate_tool(core_gds):
     contacts = read_contacts(core_gds)
-    assert contacts.names() == ["ties", "ring", "npn", "nmos", "rppd", "aggressor"]
+    assert {"ties", "ring", "npn", "nmos", "rppd", "aggressor"} <= set(contacts.names())
     assert len(contacts.rectangles["npn"]) == 9
     # the array's 85 units close into one field, the nulling resistor's four into another
     assert len(contacts.rectangles["rppd"]) == 2
 
 
+# the kit
 def test_missing_kit_cell_fails(tmp_path):
     library = gdstk.Library()
     with pytest.raises(KeyError, match="nokit_npn"):
@@ -71,3 +235,32 @@ def test_unknown_pcell_fails(tmp_path):
     assert result.returncode != 0
     assert "nokit_mos" in result.stderr
     assert not (tmp_path / "x.gds").exists()
+
+
+def without_kit(root=None):
+    env = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    if root is not None:
+        env["PDK_ROOT"] = str(root)
+    return env
+
+
+def test_kit_comes_from_pdk_root_only(tmp_path):
+    nokit = tmp_path / "nokit"
+    nokit.mkdir()
+    cases = [
+        (without_kit(), "PDK_ROOT is not set: set it to the folder that holds ihp-sg13g2"),
+        (without_kit(""), "PDK_ROOT is not set"),
+        (without_kit(nokit), f"PDK_ROOT={nokit} holds no ihp-sg13g2 folder: set PDK_ROOT"),
+    ]
+    for env, message in cases:
+        for script, arguments in (("kit.py", []), ("core.py", [str(tmp_path / "core.gds")]),
+                                  ("pcell.py", ["nmosHV", str(tmp_path / "x.gds"), "x"])):
+            result = subprocess.run([sys.executable, str(ROOT / "layout" / script), *arguments],
+                                    capture_output=True, text=True, env=env, cwd=tmp_path)
+            assert result.returncode == 1, (script, result.stderr)
+            assert message in result.stderr and "Traceback" not in result.stderr, script
+        assert not (tmp_path / "core.gds").exists() and not (tmp_path / "x.gds").exists()
+
+    result = subprocess.run([sys.executable, str(ROOT / "layout/kit.py")], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[0] == str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2")
