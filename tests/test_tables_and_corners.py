@@ -28,17 +28,43 @@ def test_rows_from_data_refuses_garbled_lines(text):
 def test_corners_and_bad_corner_names():
     assert spice.corner("slow") == spice.CORNERS["slow"]
     assert spice.CORNERS["slow"]["temp"] == -40 and spice.CORNERS["fast"]["vdd"] == 3.6
-    with pytest.raises(SpiceError, match="unknown corner 'hot'"):
-        spice.corner("hot")
+    for name in ("hot", "typical", "TT", ""):
+        with pytest.raises(SpiceError, match=f"unknown corner '{name}'"):
+            spice.corner(name)
 
 
 def test_model_lines_need_the_kit(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    root = tmp_path / "nokit"
+    root.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    with pytest.raises(SpiceError, match="holds no ihp-sg13g2 folder"):
+        spice.model_lines("tt")
+
+    ngspice = root / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    ngspice.mkdir(parents=True)
     with pytest.raises(SpiceError, match="models are not under"):
         spice.model_lines("tt")
+
+    (ngspice / "models").mkdir()
+    (ngspice / "models" / "cornerMOShv.lib").write_text("* stand-in\n")
+    (ngspice / "osdi").mkdir()
+    (ngspice / "osdi" / "psp103.osdi").write_text("")
+    with pytest.raises(SpiceError, match="OSDI models mosvar.osdi, psp103_nqs.osdi, r3_cmc.osdi are not under"):
+        spice.spiceinit(tmp_path)
+    assert not (tmp_path / ".spiceinit").exists()
+
+    for name in spice.OSDI:
+        (ngspice / "osdi" / name).write_text("")
+    assert spice.model_lines("tt").startswith(f".lib {ngspice / 'models'}/cornerMOSlv.lib mos_tt")
+    spice.spiceinit(tmp_path)
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
+
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
         spice.model_lines("tt")
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        spice.kit_folder()
 
 
 def test_complete_adds_only_the_blocks_that_are_missing():

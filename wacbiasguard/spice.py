@@ -28,14 +28,20 @@ class SpiceError(Exception):
 def kit_folder():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2"
+        raise SpiceError("PDK_ROOT is not set (it must name the folder that holds ihp-sg13g2)")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SpiceError(f"PDK_ROOT={root} holds no ihp-sg13g2 folder")
+    return kit
 
 
 def kit_root():
     kit = kit_folder() / "libs.tech" / "ngspice"
     if not (kit / "models" / "cornerMOShv.lib").exists():
         raise SpiceError(f"the ihp-sg13g2 models are not under {kit}")
+    missing = [name for name in OSDI if not (kit / "osdi" / name).exists()]
+    if missing:
+        raise SpiceError(f"the OSDI models {', '.join(missing)} are not under {kit / 'osdi'}")
     return kit
 
 

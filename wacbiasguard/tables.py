@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .spice import CORNERS, SpiceError, model_lines, spiceinit
+from .spice import CORNERS, SpiceError, kit_root, model_lines, spiceinit
 
 LENGTHS_UM = (0.45, 1.0, 2.0, 4.0)
 WIDTH_UM = 10.0
@@ -82,9 +82,14 @@ def run_table(folder, corner, device, length):
         data=data.name,
     )
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(
-        ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=300
-    )
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=300
+        )
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{name}: ngspice ran past 300 s") from None
     if result.returncode != 0 or not data.exists():
         raise SpiceError(f"ngspice failed on {name}: {result.stdout[-400:]}{result.stderr[-400:]}")
     rows = rows_from_data(data.read_text(), corner, device, length, str(data))
@@ -98,15 +103,18 @@ def main(argv=None):
     parser.add_argument("--out", default="build/tables")
     parser.add_argument("--jobs", type=int, default=3)
     arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error(f"--jobs must be 1 or more, not {arguments.jobs}")
 
     folder = Path(arguments.out).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
     jobs = [(corner, device, length) for corner in CORNERS for device in ("nmos", "pmos") for length in LENGTHS_UM]
     try:
+        kit_root()
+        folder.mkdir(parents=True, exist_ok=True)
+        spiceinit(folder)
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             results = list(pool.map(lambda job: run_table(folder, *job), jobs))
-    except SpiceError as error:
+    except (SpiceError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -1,10 +1,11 @@
 """Trim search at 27 C and 3.3 V, then the output currents at one point, in one ngspice run.
 
 Run by signoff as a command bench (SIGNOFF_* in the environment), or by hand:
-python -m wacbiasguard.trim --corner slow --temp -40 --vdd 2.7 [--seed 3]
+python -m wacbiasguard.trim --corner slow --temp -40 --vdd 2.7 [--seed 3] [--netlist build/core_extracted.spice]
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -19,6 +20,11 @@ OUTPUTS = 8
 CODES = 32
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
+
+# the specification's supply and temperature ranges
+SUPPLY_RANGE_V = (2.7, 3.6)
+TEMPERATURE_RANGE_C = (-40.0, 125.0)
+ABSOLUTE_ZERO_C = -273.15
 
 CONTROL = """
 .control
@@ -189,44 +195,152 @@ def run(folder, text, timeout=900):
     return parse(log)
 
 
+def number(text):
+    """A finite number from the command line."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"not a finite number: {text!r}")
+    return value
+
+
+def outside_range(temp, vdd):
+    """Why a point lies outside the specification's ranges; empty inside them."""
+    reasons = []
+    low, high = SUPPLY_RANGE_V
+    if not low <= vdd <= high:
+        reasons.append(f"the supply of {vdd:g} V lies outside the specification's range of {low:g} to {high:g} V")
+    low, high = TEMPERATURE_RANGE_C
+    if not low <= temp <= high:
+        reasons.append(f"the temperature of {temp:g} C lies outside the specification's range of {low:g} to {high:g} C")
+    return reasons
+
+
+def point_folder(parent, name, temp, vdd, netlist=None, seed=None):
+    """Own run folder of a point, such as build/bench/slow_-40C_2.7V."""
+    label = f"{name}_{temp + 0.0:.10g}C_{vdd + 0.0:.10g}V"
+    if netlist is not None:
+        label += f"_{Path(netlist).stem}"
+    folder = Path(parent) / label
+    if seed is not None:
+        folder = folder / f"seed{seed}"
+    return folder
+
+
+def user_netlist(path):
+    """Text of a netlist given on the command line and the blocks it replaces."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"netlist {path} does not exist")
+    text = path.read_text()
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+    blocks = [block for block in BLOCKS if block in defined]
+    if not blocks:
+        raise SpiceError(f"netlist {path} defines none of the blocks {', '.join(BLOCKS)}")
+    return text, blocks
+
+
+def user_point(arguments):
+    """Corner, temperature, supply, netlist and folder of a run asked for by hand.
+
+    Every check is made here, before any simulation. A point outside the
+    specification's ranges is refused unless --outside is given.
+    """
+    name = arguments.corner or "tt"
+    settings = corner(name)
+    temp = settings["temp"] if arguments.temp is None else arguments.temp
+    vdd = settings["vdd"] if arguments.vdd is None else arguments.vdd
+
+    if temp <= ABSOLUTE_ZERO_C:
+        raise SpiceError(f"a temperature of {temp:g} C lies below absolute zero")
+    reasons = outside_range(temp, vdd)
+    if reasons and not arguments.outside:
+        raise SpiceError(
+            f"{' and '.join(reasons)}. Give --outside (OUTSIDE=1 to make) to run the point anyway."
+        )
+
+    if arguments.netlist is None:
+        netlist, shown = "", "schematic cells of cells/"
+    else:
+        netlist, blocks = user_netlist(arguments.netlist)
+        shown = f"{arguments.netlist} ({', '.join(blocks)}), schematic cells of cells/ for the rest"
+    models = model_lines(name)
+    if arguments.seed is not None:
+        models = with_mismatch(models, arguments.seed)
+    folder = point_folder(arguments.folder, name, temp, vdd, arguments.netlist, arguments.seed)
+    return {
+        "corner": name,
+        "temp": temp,
+        "vdd": vdd,
+        "models": models,
+        "netlist": netlist,
+        "shown": shown,
+        "folder": folder,
+        "outside": reasons,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wacbiasguard.trim", description=__doc__)
     parser.add_argument("--corner", help=f"one of {', '.join(CORNERS)} (default: signoff's, else tt)")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=number, help="temperature in C, -40 to 125 (default: the corner's)")
+    parser.add_argument("--vdd", type=number, help="supply in V, 2.7 to 3.6 (default: the corner's)")
+    parser.add_argument("--outside", action="store_true", help="run a point outside the ranges above")
+    parser.add_argument("--netlist", help="SPICE file whose blocks replace the schematics (build/core_extracted.spice)")
     parser.add_argument("--seed", type=int, help="draw one mismatch sample with this seed (1 or more)")
-    parser.add_argument("--folder", default="build/bench")
+    parser.add_argument("--folder", default="build/bench", help="parent of the point's own run folder")
     arguments = parser.parse_args(argv)
 
-    try:
-        if "SIGNOFF_NETLIST" in os.environ and arguments.corner is None:
+    # signoff's command bench, which takes its point as given
+    if "SIGNOFF_NETLIST" in os.environ and arguments.corner is None:
+        try:
             folder = Path(os.environ["SIGNOFF_DIR"])
             models = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             check_seed(models, os.environ.get("SIGNOFF_SEED", ""))
             netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             temp = float(os.environ["SIGNOFF_TEMP"])
             vdd = float(os.environ["SIGNOFF_VDD"])
-        else:
-            name = arguments.corner or "tt"
-            settings = corner(name)
-            folder = Path(arguments.folder) / name
-            models = model_lines(name)
-            if arguments.seed is not None:
-                models = with_mismatch(models, arguments.seed)
-                folder = folder / f"seed{arguments.seed}"
-            netlist = ""
-            temp = settings["temp"] if arguments.temp is None else arguments.temp
-            vdd = settings["vdd"] if arguments.vdd is None else arguments.vdd
-        search, code, currents = run(folder, deck(models, netlist, temp, vdd))
-    except (SpiceError, OSError, KeyError, ValueError) as error:
+            search, code, currents = run(folder, deck(models, netlist, temp, vdd))
+        except (SpiceError, OSError, KeyError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        report(currents, code)
+        return 0
+
+    # a point asked for by hand
+    try:
+        point = user_point(arguments)
+    except (SpiceError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    warning = f"warning: {' and '.join(point['outside'])}"
+    print(f"corner = {point['corner']}")
+    print(f"temp_c = {point['temp']:g}")
+    print(f"vdd_v = {point['vdd']:g}")
+    print(f"netlist = {point['shown']}")
+    print(f"folder = {point['folder']}")
+    if point["outside"]:
+        print(warning)
+    sys.stdout.flush()
 
+    try:
+        search, code, currents = run(point["folder"], deck(point["models"], point["netlist"], point["temp"], point["vdd"]))
+    except (SpiceError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    report(currents, code)
+    if point["outside"]:
+        print(warning)
+    return 0
+
+
+def report(currents, code):
     for index, current in enumerate(currents, 1):
         print(f"out{index}_ua = {current * 1e6:.4f}")
     print(f"trim_code = {code}")
     print(f"out_error_pct = {worst_error_pct(currents):.4f}")
-    return 0
 
 
 if __name__ == "__main__":
