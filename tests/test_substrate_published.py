@@ -2,9 +2,12 @@
 
 Modeling and Simulation of Substrate Noise in Mixed-Signal Circuits Applied to a
 Special VCO, section 3.4, Tables 1 and 2: a uniform 10 ohm cm substrate 100 um
-thick on a grounded back plane. Contacts are cut into 16 panels a side.
+thick on a grounded back plane. Contacts are cut into 16 panels a side. Both
+routes to the plane run them: the eta = -1 image series, and two layers of one
+resistivity over the plane.
 """
 
+import numpy as np
 import pytest
 
 from wacbiasguard.substrate import Substrate, conductance_matrix, network, split_rectangle
@@ -29,23 +32,50 @@ FOUR_CONTACTS = {
 # values decay faster with distance than the image series does.
 LISTED_MISSES = {(1, 3), (2, 4), (1, 4)}
 
+# Our own figures at 16 panels a side, in ohms, as the README quotes them.
+# Either route to the plane must keep them.
+OUR_ONE_CONTACT = 331.694
+OUR_FOUR_CONTACTS = {
+    (1, 1): 2137.96,
+    (2, 2): 2205.50,
+    (1, 2): 66090.7,
+    (1, 3): 565164,
+    (1, 4): 3821401,
+    (2, 3): 66336.0,
+}
 
-@pytest.fixture(scope="module")
-def four_contacts():
+SUBSTRATES = {
+    "series": Substrate.back_plane(RHO, HEIGHT),
+    "plane": Substrate.two_layer(RHO, 3.75 * UM, RHO, bulk=HEIGHT - 3.75 * UM),
+}
+
+
+@pytest.fixture(scope="module", params=sorted(SUBSTRATES))
+def four_contacts(request):
     panels, groups = [], []
     for index in range(4):
         left = index * 100 * UM
         pieces = split_rectangle(left, 0, left + 20 * UM, 20 * UM, 20 * UM / 16)
         panels += pieces
         groups += [index] * len(pieces)
-    pair, to_far = network(conductance_matrix(panels, groups, Substrate.back_plane(RHO, HEIGHT)))
+    pair, to_far = network(conductance_matrix(panels, groups, SUBSTRATES[request.param]))
     return pair, to_far
 
 
-def test_one_contact():
+@pytest.mark.parametrize("route", sorted(SUBSTRATES))
+def test_one_contact(route):
     panels = split_rectangle(0, 0, 100 * UM, 100 * UM, 100 * UM / 16)
-    conductance = conductance_matrix(panels, [0] * len(panels), Substrate.back_plane(RHO, HEIGHT))
+    conductance = conductance_matrix(panels, [0] * len(panels), SUBSTRATES[route])
     assert 1.0 / conductance[0, 0] == pytest.approx(342.8, rel=MARGIN)
+    assert 1.0 / conductance[0, 0] == pytest.approx(OUR_ONE_CONTACT, rel=1e-5)
+
+
+def test_our_own_figures_hold(four_contacts):
+    pair, to_far = four_contacts
+    for (i, j), value in OUR_FOUR_CONTACTS.items():
+        got = to_far[i - 1] if i == j else pair[i - 1, j - 1]
+        assert got == pytest.approx(value, rel=1e-5)
+    assert np.isinf(pair[0, 0])
 
 
 @pytest.mark.parametrize(

@@ -1,5 +1,6 @@
 """Substrate contacts of a drawn core: ties, guard ring, device groups and the aggressor."""
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -16,7 +17,7 @@ LAYERS = {
 }
 
 # contact groups, in the order of the network's nodes
-GROUPS = ("ties", "ring", "npn", "nmos", "rppd", "aggressor")
+GROUPS = ("ties", "ring", "npn", "nmos", "rppd", "nwell", "aggressor")
 
 
 class LayoutError(Exception):
@@ -25,10 +26,13 @@ class LayoutError(Exception):
 
 @dataclass
 class Contacts:
-    """Rectangles of each contact group, in metres, and the core's bounding box."""
+    """Rectangles of each contact group, in metres, the core's bounding box and the
+    n-well's area (m^2) and perimeter (m)."""
 
     rectangles: dict = field(default_factory=dict)
     bbox: tuple = (0.0, 0.0, 0.0, 0.0)
+    nwell_area: float = 0.0
+    nwell_perimeter: float = 0.0
 
     def names(self):
         return [name for name in GROUPS if self.rectangles.get(name)]
@@ -74,6 +78,9 @@ def _rectangles(region, dbu):
 
 def read_contacts(path, cell_name=None, aggressor_um=200.0, aggressor_size_um=30.0, ring=True):
     """Contacts of the core in a GDS file, with the counter's tap area beside it."""
+    for value in (aggressor_um, aggressor_size_um):
+        if not (math.isfinite(value) and value > 0):
+            raise LayoutError(f"the aggressor's distance and size must be positive and finite, not {value:g} um")
     layout = kdb.Layout()
     try:
         layout.read(str(path))
@@ -141,6 +148,21 @@ def read_contacts(path, cell_name=None, aggressor_um=200.0, aggressor_size_um=30
     closing = round(1.0 / dbu)
     rppd = polyres.sized(closing).merged().sized(-closing)
 
+    # The op-amp's input pair sits in the largest well inside the ring that
+    # holds PMOS gates. The kit's npn13G2 cell draws no NWell, but a well that
+    # touches TRANS is left out all the same.
+    pmos_gates = gatpoly & (activ & psd & nwell)
+    wells = [
+        well
+        for well in nwell.merged().each()
+        if not kdb.Region(well).inside(inside).is_empty()
+        and kdb.Region(well).interacting(trans).is_empty()
+        and not kdb.Region(well).interacting(pmos_gates).is_empty()
+    ]
+    if not wells:
+        raise LayoutError(f"no n-well with PMOS gates inside the guard ring of {cell.name}")
+    well = max(wells, key=lambda polygon: polygon.area())
+
     contacts = Contacts()
     contacts.rectangles["ties"] = _rectangles(ties, dbu)
     if ring:
@@ -148,13 +170,14 @@ def read_contacts(path, cell_name=None, aggressor_um=200.0, aggressor_size_um=30
     contacts.rectangles["npn"] = _rectangles(npn, dbu)
     contacts.rectangles["nmos"] = _rectangles(nmos, dbu)
     contacts.rectangles["rppd"] = _rectangles(rppd, dbu)
+    contacts.rectangles["nwell"] = _rectangles(kdb.Region(well), dbu)
+    contacts.nwell_area = well.area() * (dbu * 1e-6) ** 2
+    contacts.nwell_perimeter = well.perimeter() * dbu * 1e-6
 
     # The counter's tap area sits to the right of the core, ring included,
     # at aggressor_um edge to edge and centred in height.
     box = cell.bbox().to_dtype(dbu)
     contacts.bbox = tuple(value * 1e-6 for value in (box.left, box.bottom, box.right, box.top))
-    if aggressor_um <= 0 or aggressor_size_um <= 0:
-        raise LayoutError("the aggressor's distance and size must be positive")
     left = box.right + aggressor_um
     middle = 0.5 * (box.bottom + box.top)
     half = 0.5 * aggressor_size_um
