@@ -2,19 +2,25 @@
 PYTHON ?= python3
 CORNER ?= tt
 TEMP ?=
+# Many systems keep a temporary folder in TEMP, so the bench's temperature comes from the command line only.
+ifeq ($(origin TEMP),environment)
+TEMP :=
+endif
 VDD ?=
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: bench tables layout rules extract substrate counter model datasheet counter-bench counter-flow pytest signoff test crossings
+.PHONY: bench tables layout rules extract substrate substrate-compare counter model datasheet counter-bench counter-flow pytest signoff test crossings
 
 # Python packages, installed once per requirements.txt
 build/.requirements: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
+# one point of the whole reference
+# OUTSIDE=1 runs a point outside the specification's ranges, and NETLIST=build/core_extracted.spice the drawn core
 bench: build/.requirements
-	$(PYTHON) -m wacbiasguard.trim --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
+	$(PYTHON) -m wacbiasguard.trim --corner='$(CORNER)' $(if $(TEMP),--temp='$(TEMP)') $(if $(VDD),--vdd='$(VDD)') $(if $(filter 1,$(OUTSIDE)),--outside) $(if $(NETLIST),--netlist='$(NETLIST)')
 
 tables: build/.requirements
 	$(PYTHON) -m wacbiasguard.tables --out build/tables
@@ -45,9 +51,26 @@ counter-bench: counter
 counter-flow: build/.requirements
 	$(PYTHON) -m wacbiasguard.counter_flow
 
+# the substrate networks of the drawn core, built once ahead of signoff (about 2 minutes each, in parallel)
+NETWORKS := ring no_ring no_ring_2000 no_ring_plane ring_plane no_ring_plane_deep
+NETWORK_ring := --aggressor-um 200
+NETWORK_no_ring := --aggressor-um 200 --no-ring
+NETWORK_no_ring_2000 := --aggressor-um 2000 --no-ring
+NETWORK_no_ring_plane := --aggressor-um 200 --no-ring --back-plane
+NETWORK_ring_plane := --aggressor-um 200 --back-plane
+NETWORK_no_ring_plane_deep := --aggressor-um 200 --no-ring --back-plane --plane-depth-um 7500
+
 substrate: build/core.gds
-	$(PYTHON) -m wacbiasguard.substrate build/core.gds --aggressor-um 200 -o build/substrate_ring.spice
-	$(PYTHON) -m wacbiasguard.substrate build/core.gds --aggressor-um 200 --no-ring -o build/substrate_no_ring.spice
+	@mkdir -p build/substrate
+	$(MAKE) -j $(words $(NETWORKS)) $(NETWORKS:%=build/substrate/%.spice)
+
+build/substrate/%.spice: build/core.gds $(wildcard wacbiasguard/substrate/*.py)
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m wacbiasguard.substrate build/core.gds $(NETWORK_$*) -o $@
+
+# the six configurations of the back-plane comparison at tt, transients included, outside CI
+substrate-compare: build/.requirements extract counter substrate
+	$(PYTHON) -m wacbiasguard.substrate_compare --corner tt --netlist build/core_extracted.spice \
+		--folder build/substrate_compare --doc doc/substrate_comparison.md --plot doc/plots/substrate_comparison.png
 
 counter: build/counter.spice
 
@@ -65,7 +88,7 @@ crossings:
 pytest: build/.requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff: extract counter
+signoff: extract counter substrate
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -73,4 +96,4 @@ signoff: extract counter
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: tables rules extract counter pytest signoff
+test: tables rules extract counter substrate pytest signoff

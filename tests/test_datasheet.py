@@ -311,7 +311,7 @@ def substrate_case(folder, bump_output=3, bump_pct=1.0):
     from wacbiasguard.substrate_bench import QUIET
 
     time = np.linspace(0, QUIET + 0.2e-6, 3201)
-    for label in ("ring", "no_ring"):
+    for label in ("ring_floating", "no_ring_floating"):
         currents = []
         for index in range(1, 9):
             current = np.full_like(time, 10e-6)
@@ -338,7 +338,7 @@ def test_substrate_curves_pick_the_deviating_output(tmp_path):
 
 def test_substrate_without_transfer_fails(tmp_path):
     substrate_case(tmp_path)
-    (tmp_path / "no_ring" / "transfer.data").unlink()
+    (tmp_path / "no_ring_floating" / "transfer.data").unlink()
     with pytest.raises(DatasheetError, match="transfer.data"):
         datasheet.substrate_curves(tmp_path)
 
@@ -368,10 +368,18 @@ def test_netlist_of_a_run_without_header_fails(tmp_path):
 
 
 def test_substrate_sentences_follow_the_figures():
-    common = {"below_resolution": 0, "below_resolution_no_ring": 0, "transfer_pct_per_v": 3, "transfer_no_ring_pct_per_v": 8}
-    larger = {"tt": dict(common, peak_dev_pct=0.02, peak_dev_no_ring_pct=0.01, ring_benefit=2.7),
-              "slow": dict(common, peak_dev_pct=0.01, peak_dev_no_ring_pct=0.02, ring_benefit=2.5)}
-    text = datasheet.substrate_sentences(larger)
-    assert "2.50 to 2.70 times" in text and "larger with the ring at tt," in text
-    smaller = {name: dict(values, peak_dev_pct=0.001) for name, values in larger.items()}
-    assert "smaller with the ring at every corner" in datasheet.substrate_sentences(smaller)
+    common = {"transfer_pct_per_v": 3, "transfer_no_ring_pct_per_v": 8, "residual_pct": 0.001}
+    figures = {"tt": dict(common, peak_dev_pct=0.02, peak_dev_no_ring_pct=0.01, ring_benefit=2.7, period_benefit=3.1),
+               "slow": dict(common, peak_dev_pct=0.0025, peak_dev_no_ring_pct=0.02, ring_benefit=2.5, period_benefit=2.2)}
+    text = datasheet.substrate_sentences(figures)
+    assert "2.20 to 3.10 times" in text and "2.50 to 2.70 times" in text
+    assert "At slow a transient peak lies within 3 times the residual" in text
+    resolved = {name: dict(values, residual_pct=1e-4) for name, values in figures.items()}
+    assert "below resolution" not in datasheet.substrate_sentences(resolved)
+
+def test_ring_return_sentence_follows_the_bench():
+    text = datasheet.ring_return_sentence("four_wires")
+    assert "4 bond wires" in text and "about 0.48 nH" in text and "0.87 nH" in text
+    assert "2 bond wires" in datasheet.ring_return_sentence("two_wires")
+    with pytest.raises(DatasheetError, match="not a set of bond wires"):
+        datasheet.ring_return_sentence("down_bond")

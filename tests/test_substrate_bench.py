@@ -3,9 +3,9 @@ import re
 import numpy as np
 import pytest
 
-from tests.cases import core_layout
 from wacbiasguard import substrate_bench as bench
 from wacbiasguard.bodies import BODY_NODES, core_with_bodies, parse
+from wacbiasguard.spice import run_ngspice
 from wacbiasguard.spice import SpiceError
 from wacbiasguard.substrate_bench import MeasureError
 from wacbiasguard.trim import complete
@@ -37,18 +37,37 @@ def test_peak_deviation_keeps_size_and_either_sign():
     for height in (0.2e-6, -0.3e-6):
         current = 10e-6 + pulse(times, 3.1e-6, 5e-9, height)
         (row,) = bench.output_deviations(times, [current], QUIET, CLOCKED)
-        assert row["baseline"] == pytest.approx(10e-6)
         assert row["peak_pct"] == pytest.approx(abs(height) / 10e-6 * 100)
-        assert row["floor_pct"] == 0
 
 
-def test_floor_is_the_quiet_spread():
+def test_period_mean_of_a_pulse_in_one_period():
     times = uneven_times()
-    ripple = 1e-9 * np.sign(np.sin(2 * np.pi * times / 0.1e-6 + 0.3))
-    current = 10e-6 + ripple + pulse(times, 3.2e-6, 5e-9, 50e-9)
-    (row,) = bench.output_deviations(times, [current], QUIET, CLOCKED)
-    assert row["floor_pct"] == pytest.approx(2e-9 / 10e-6 * 100, rel=1e-6)
-    assert row["peak_pct"] == pytest.approx(0.5, abs=0.011)
+    edge = bench.QUIET + bench.FIRST_EDGE
+    # 2 ns of 50 nA inside the fourth period: a mean of 10 nA over 10 ns
+    for height in (50e-9, -50e-9):
+        current = 10e-6 + pulse(times, edge + 3 * bench.PERIOD + 4e-9, 2e-9, height)
+        (row,) = bench.output_deviations(times, [current], QUIET, CLOCKED)
+        assert row["period_pct"] == pytest.approx(0.1, rel=0.01)
+        assert row["peak_pct"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_period_mean_of_a_ripple_that_averages_out():
+    times = uneven_times()
+    edge = bench.QUIET + bench.FIRST_EDGE
+    ripple = 100e-9 * np.sin(2 * np.pi * (times - edge) / bench.PERIOD)
+    step = np.where(times >= edge + 5 * bench.PERIOD, 2e-9, 0.0)
+    (row,) = bench.output_deviations(times, [10e-6 + ripple + step], QUIET, CLOCKED)
+    assert row["peak_pct"] == pytest.approx(1.02, rel=0.01)
+    assert row["period_pct"] == pytest.approx(0.02, rel=0.05)
+
+
+def test_clock_edges_start_whole_periods():
+    edges = bench.clock_edges(3e-6, 3e-6 + 0.15e-6)
+    assert edges[0] == pytest.approx(3e-6 + bench.FIRST_EDGE)
+    assert len(edges) == 14
+    assert edges[-1] + bench.PERIOD <= 3e-6 + 0.15e-6 + 1e-15
+    with pytest.raises(MeasureError, match="no whole clock period"):
+        bench.clock_edges(3e-6, 3e-6 + 12e-9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -74,6 +93,9 @@ def test_below_resolution():
     assert bench.below_resolution(0.05, 0.02)
     assert not bench.below_resolution(0.07, 0.02)
     assert bench.below_resolution(0.0, 0.0) is False
+    for bad in (np.nan, -1.0):
+        with pytest.raises(MeasureError, match="residual"):
+            bench.below_resolution(0.05, bad)
 
 
 @pytest.mark.parametrize(
@@ -139,10 +161,11 @@ def count_columns(times, value, vdd_logic, settle=20e-9):
 
 def test_transient_figures_with_ring():
     times, columns = transient_columns()
-    figures = bench.transient_figures(times, columns, ring=True, vdd_logic=1.08)
+    figures = bench.transient_figures(times, columns, vdd_logic=1.08)
     assert figures["peak_dev_pct"] == pytest.approx(0.3)
     assert figures["worst_output"] == 3
-    assert figures["below_resolution"] == 0
+    assert figures["period_mean_pct"] == pytest.approx(0.15, rel=0.01)
+    assert figures["period_worst_output"] == 3
     assert figures["peak_tie_ua"] == pytest.approx(4.0)
     assert figures["peak_ring_ua"] == pytest.approx(25.0)
     assert figures["peak_avss_bounce_mv"] == pytest.approx(2.0)
@@ -150,12 +173,13 @@ def test_transient_figures_with_ring():
     assert figures["supply_ringing_pct"] < 1
 
 
-def test_transient_figures_mark_a_tiny_deviation():
+def test_transient_figures_without_ring_or_clock():
     times, columns = transient_columns(ring=False, peak_output=7, dip=1e-11)
-    figures = bench.transient_figures(times, columns, ring=False, vdd_logic=1.08)
-    assert figures["below_resolution"] == 1
+    del columns["i(vtie)"]
+    figures = bench.transient_figures(times, columns, vdd_logic=1.08, clocked=False)
     assert figures["peak_dev_pct"] == pytest.approx(1e-4)
-    assert "peak_ring_ua" not in figures
+    assert "peak_ring_ua" not in figures and "peak_tie_ua" not in figures
+    assert "supply_ringing_pct" not in figures
 
 
 @pytest.mark.parametrize("value", [0xA5, 0x5A, 0, 255])
@@ -171,7 +195,7 @@ def test_a_lost_preset_fails():
     times, columns = transient_columns()
     columns.update(count_columns(times, 127, 1.08))
     with pytest.raises(MeasureError, match="holds 127, not 255"):
-        bench.transient_figures(times, columns, ring=True, vdd_logic=1.08)
+        bench.transient_figures(times, columns, vdd_logic=1.08)
 
 
 def test_a_bit_between_the_rails_fails():
@@ -194,32 +218,70 @@ def test_transfer_in_percent_per_volt():
         bench.transfer_pct_per_v([1e-9, np.inf], 10e-6)
 
 
+def ac_curves(peaks, dc, order):
+    """Transfers that peak at 1 GHz, rising tenfold a decade from 1 MHz, and flat contact potentials."""
+    frequencies = np.logspace(6, 10, 9)
+    shape = np.array([1e-3, 1e-2, 0.1, 0.3, 0.6, 0.9, 1.0, 0.5, 0.2])
+    peaks, dc = peaks[::order], dc[::order]
+    transfer = {f"mag({name})": peak * shape for name, peak in zip(bench.CURRENTS, peaks)}
+    for index, node in enumerate(bench.CONTACTS.values()):
+        transfer[f"mag(v({node}))"] = np.full(9, 0.01 * (index + 1))
+    operating = {name: np.array([current]) for name, current in zip(bench.CURRENTS, dc)}
+    return frequencies, operating, transfer
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_ac_figures_pick_the_worst_output(order):
-    peaks = [0.2e-6, 0.45e-6] + [0.1e-6] * 6
-    dc = [10e-6, 9e-6] + [10e-6] * 6
-    peaks, dc = peaks[::order], dc[::order]
-    transfer = {f"mag({name})": np.array([0.0, peak, peak / 2]) for name, peak in zip(bench.CURRENTS, peaks)}
-    for group, node in BODY_NODES.items():
-        transfer[f"mag(v({node}))"] = np.array([0.07, 0.05, 0.01])
-    operating = {name: np.array([current]) for name, current in zip(bench.CURRENTS, dc)}
-    figures = bench.ac_figures(operating, transfer)
+    frequencies, operating, transfer = ac_curves([0.2e-6, 0.45e-6] + [0.1e-6] * 6, [10e-6, 9e-6] + [10e-6] * 6, order)
+    figures = bench.ac_figures(frequencies, operating, transfer)
     assert figures["transfer_pct_per_v"] == pytest.approx(5.0)
-    assert figures["body_nmos_v_per_v"] == pytest.approx(0.07)
+    assert figures["transfer_peak_ghz"] == pytest.approx(1.0)
+    # 0.6 of the peak at 1e8 Hz, the worst output again
+    assert figures["transfer_100mhz_pct_per_v"] == pytest.approx(3.0)
+    assert figures["body_npn_v_per_v"] == pytest.approx(0.01)
+    assert figures["body_nwell_100mhz_v_per_v"] == pytest.approx(0.04)
 
 
-def test_ring_benefit():
-    assert bench.ring_benefit(42.0, 7.0) == pytest.approx(6.0)
-    assert bench.ring_benefit(7.0, 42.0) == pytest.approx(1 / 6)
+def test_value_at_interpolates_on_a_log_scale():
+    frequencies = np.array([1e6, 1e7, 1e8])
+    assert bench.value_at(frequencies, [1.0, 2.0, 3.0], np.sqrt(1e7 * 1e8)) == pytest.approx(2.5)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        bench.value_at(frequencies, [1.0, 2.0, 3.0], 1e9)
+    with pytest.raises(MeasureError, match="rising sweep"):
+        bench.value_at(frequencies[::-1], [1.0, 2.0, 3.0], 1e7)
+
+
+def test_benefit():
+    assert bench.benefit(42.0, 7.0) == pytest.approx(6.0)
+    assert bench.benefit(7.0, 42.0) == pytest.approx(1 / 6)
     for bad in (0.0, -1.0, np.nan):
         with pytest.raises(MeasureError):
-            bench.ring_benefit(bad, 7.0)
+            bench.benefit(bad, 7.0)
+        with pytest.raises(MeasureError):
+            bench.benefit(7.0, bad)
 
 
-def test_no_ring_names_keep_the_unit_last():
-    assert bench.no_ring_name("peak_dev_pct") == "peak_dev_no_ring_pct"
-    assert bench.no_ring_name("transfer_pct_per_v") == "transfer_no_ring_pct_per_v"
-    assert bench.no_ring_name("below_resolution") == "below_resolution_no_ring"
+def test_names_keep_the_unit_last():
+    assert bench.named("peak_dev_pct", "_no_ring") == "peak_dev_no_ring_pct"
+    assert bench.named("transfer_pct_per_v", "_tied") == "transfer_tied_pct_per_v"
+    assert bench.named("transfer_peak_ghz", "_no_ring_tied") == "transfer_peak_no_ring_tied_ghz"
+    assert bench.named("worst_output", "_tied") == "worst_output_tied"
+
+
+# ring return
+
+def test_two_wires_are_not_half_of_one():
+    one = bench.wire_inductance(1000)
+    mutual = bench.mutual_inductance(100, 1000)
+    # a 1 mm wire of 25 um is about 0.87 nH, and two at 100 um pitch about 0.64 nH
+    assert one == pytest.approx(0.865e-9, rel=0.01)
+    assert (one + mutual) / 2 == pytest.approx(0.64e-9, rel=0.01)
+    assert bench.mutual_inductance(200, 1000) < mutual
+    with pytest.raises(SpiceError):
+        bench.mutual_inductance(0, 1000)
+    text = bench.bond_wires(4)
+    assert text.count("\nLwire") == 4 and text.count("\nK") == 6
+    assert "K0_1 Lwire0 Lwire1 0.4840" in text
 
 
 # simulator output files
@@ -255,7 +317,7 @@ def test_read_table_refuses_missing_or_garbled_files(tmp_path, text, message):
 def test_simulator_errors_fail(tmp_path, monkeypatch):
     deck = "* garbled\nV1 a 0 1\nR1 a 0 1k\n.control\nmeas tran oops bogus v(a)\nnonsense_command\n.endc\n.end\n"
     with pytest.raises(SpiceError, match="ngspice failed"):
-        bench.simulate(tmp_path, "garbled", deck)
+        run_ngspice(tmp_path, "garbled", deck)
 
 
 # body regrouping
@@ -271,7 +333,7 @@ def test_schematic_bodies_move_by_model():
         assert all(words[terminal] == BODY_NODES[group] for words in devices)
     assert counts["npn"] == 9
     assert all(line.split()[4] == "substrate_npn" for line in core if line.endswith("selft=0"))
-    assert sum(" substrate_nmos sg13_hv_nmos " in line for line in core) == 3
+    assert sum(" substrate_nmos sg13_hv_nmos " in line for line in core) == 5
     assert not any(" substrate_" in line for line in subcircuits["mirror"].lines + subcircuits["trim"].lines)
     # PMOS bodies stay in their wells
     assert all(line.split()[4] != "substrate_nmos" for line in core if "sg13_hv_pmos" in line)
@@ -325,66 +387,132 @@ def test_bad_core_netlists_fail(edit, message):
         core_with_bodies(edit(EXTRACTED))
 
 
+# bodies and the n-well's net brought out
+
+def test_the_wells_net_is_brought_out():
+    text, _ = core_with_bodies(complete(""), exposed={bench.NWELL_SOURCE: bench.NWELL_NET})
+    core = parse(text)[0]["core"].lines
+    assert text.startswith(".global substrate_npn substrate_nmos substrate_rppd substrate_nwell_net")
+    devices = {line.split()[0]: line.split() for line in core}
+    # the pair's sources and well, and the tail's drain
+    for name in ("xxamp_in_p", "xxamp_in_n"):
+        assert devices[name][3:5] == [bench.NWELL_NET, bench.NWELL_NET]
+    assert devices["xxamp_tail"][1] == bench.NWELL_NET
+    assert not any(" xamp_src " in f" {line} " for line in core)
+    with pytest.raises(SpiceError, match="no net xamp_gone"):
+        core_with_bodies(complete(""), exposed={"xamp_gone": bench.NWELL_NET})
+
+
 # network and decks
 
+PORTS = ["ties", "ring", "npn", "nmos", "rppd", "aggressor", "nwell", "nwell_net", "far"]
+
+
 def test_network_nodes():
-    ports = ["ties", "ring", "npn", "nmos", "rppd", "aggressor", "far"]
-    assert bench.network_nodes(ports, "counter_vss") == (
-        "ties ring_tap substrate_npn substrate_nmos substrate_rppd counter_vss far"
+    assert bench.network_nodes(PORTS, "counter_vss") == (
+        "ties ring_tap substrate_npn substrate_nmos substrate_rppd counter_vss substrate_nwell substrate_nwell_net far"
     )
+    plane = PORTS[:-1] + ["plane"]
+    assert bench.network_nodes(plane, "aggressor").endswith("substrate_nwell_net plane")
     with pytest.raises(SpiceError, match="no node npn"):
-        bench.network_nodes(["ties", "nmos", "rppd", "aggressor", "far"], "aggressor")
+        bench.network_nodes([port for port in PORTS if port != "npn"], "aggressor")
+    with pytest.raises(SpiceError, match="no node nwell_net"):
+        bench.network_nodes([port for port in PORTS if port != "nwell_net"], "aggressor")
     with pytest.raises(SpiceError, match="does not know: wells"):
-        bench.network_nodes(ports + ["wells"], "aggressor")
+        bench.network_nodes(PORTS + ["wells"], "aggressor")
+    with pytest.raises(SpiceError, match="exactly one of the nodes far and plane"):
+        bench.network_nodes(PORTS + ["plane"], "aggressor")
     with pytest.raises(SpiceError, match="no subcircuit substrate"):
         bench.network_ports("* empty\n")
 
 
-def test_missing_layout_fails(tmp_path):
-    with pytest.raises(SpiceError, match="is missing"):
-        bench.build_network(tmp_path / "core.gds", tmp_path, "ring")
+def test_boundaries():
+    assert bench.boundary(PORTS, "floating") == ""
+    tied = bench.boundary(PORTS, "tied")
+    assert "Rfar_ties far far_ties 10" in tied and "Lfar_ties far_ties 0 5e-10" in tied
+    plane = bench.boundary(PORTS[:-1] + ["plane"], "tied")
+    assert "Rfar_ties plane far_ties 10" in plane and "Rpaddle plane paddle 0.1" in plane
+    assert "Lpaddle paddle 0 5e-10" in plane
+    with pytest.raises(SpiceError, match="can't float"):
+        bench.boundary(PORTS[:-1] + ["plane"], "floating")
+    with pytest.raises(SpiceError, match="unknown far boundary"):
+        bench.boundary(PORTS, "grounded")
 
 
-def test_network_without_ring(tmp_path):
-    # the ring network takes far more panels, so only this one is solved here
-    no_ring = bench.build_network(core_layout.write(tmp_path / "core.gds"), tmp_path, "no_ring")
-    assert bench.network_ports(no_ring.read_text()) == ["ties", "npn", "nmos", "rppd", "aggressor", "far"]
-    assert "aggressor 200 um away, no ring" in no_ring.read_text()
+def test_fixture_returns_to_the_on_chip_avss():
+    fixture = (bench.ROOT / "benches" / "fixture.spice").read_text()
+    moved = bench.on_chip(fixture)
+    assert not re.search(r"(?m)^(Xload\d+ line\d+|Cline\d+ out\d+|Bbit\d+ bit\d+) 0 ", moved)
+    assert moved.count(" avss column_load") == 8
+    assert "Bbit4 bit4 avss V = (v(avdd) - v(avss)) *" in moved
+    with pytest.raises(SpiceError, match="not 8"):
+        bench.on_chip(fixture.replace("Cline8 out8 0 1p\n", ""))
+
+
+def test_missing_network_fails(tmp_path):
+    with pytest.raises(SpiceError, match="make substrate builds the networks"):
+        bench.network_file("ring", tmp_path)
 
 
 @pytest.fixture
 def networks(tmp_path):
     files = {}
-    for label, ports in (("ring", "ties ring npn nmos rppd aggressor far"), ("no_ring", "ties npn nmos rppd aggressor far")):
-        files[label] = tmp_path / f"substrate_{label}.spice"
+    for label, ports in (("ring", " ".join(PORTS)), ("no_ring", " ".join(port for port in PORTS if port != "ring"))):
+        files[label] = tmp_path / f"{label}.spice"
         files[label].write_text(f".subckt substrate {ports}\nR_ties_far ties far 1k\n.ends substrate\n")
     return files
 
 
-def test_transient_deck_presets_and_times(networks, tmp_path):
+def counter_netlist(tmp_path):
     counter_text = "".join(f"Xflop{index} q clk d r VDD VSS sg13g2_dfrbpq_1\n" for index in range(8))
     counter_file = tmp_path / "counter.spice"
     counter_file.write_text(counter_text)
+    return counter_file
+
+
+def test_transient_deck_presets_and_times(networks, tmp_path):
+    counter_file = counter_netlist(tmp_path)
     deck, saved = bench.transient_deck("* models", ".global x", networks["ring"], counter_file)
     assert "Ipreset7_up counter_vdd xcounter.xflop7.net5 PWL" in deck
     assert "Ipreset7_down xcounter.xflop7.net2 counter_vss PWL" in deck
     assert not re.search(r"(?m)^\.ic ", deck)
     assert re.search(r"(?m)^optran 0 0 0 100n 60u 0\ntran ", deck)
-    assert "i(vring_tap)" in saved and "v(count7)" in saved
-    assert "Xsubstrate ties ring_tap substrate_npn substrate_nmos substrate_rppd counter_vss far substrate" in deck
+    assert "i(vring_tap)" in saved and "i(vtie)" in saved and "v(count7)" in saved
+    assert ("Xsubstrate ties ring_tap substrate_npn substrate_nmos substrate_rppd counter_vss substrate_nwell "
+            "substrate_nwell_net far substrate") in deck
+    assert "Xring_return 0 ring ring_return" in deck and ".subckt ring_return board chip" in deck
+    assert "Rfar_ties" not in deck
     edge = float(re.search(r"PULSE\(0 \{vdd_logic\} (\S+) 100p 100p", deck)[1])
     release = float(re.search(r"^Vreset reset_source 0 PWL\(0 0 (\S+) 0", deck, re.M)[1])
     stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M)[1])
-    assert bench.QUIET < release < edge < bench.QUIET + 10e-9
+    # reset is released in the quiet phase, at least 1 us before the baseline starts
+    assert release <= bench.QUIET - bench.BASELINE - 1e-6
+    assert bench.QUIET < edge < bench.QUIET + 10e-9
     assert stop - bench.QUIET <= 0.5e-6
-    # the counter powers up, then takes its preset, long before the baseline
+    # the counter powers up, then takes its preset, before reset is released
     power_done = float(re.search(r"^Vlogic vdd_logic_board 0 PWL\(0 0 \S+ 0 (\S+) \{vdd_logic\}\)$", deck, re.M)[1])
     pulse_start, pulse_end = map(float, re.search(r"Ipreset0_up \S+ \S+ PWL\(0 0 (\S+) .* (\S+) 0\)$", deck, re.M).groups())
-    assert 0 < power_done < pulse_start < pulse_end < bench.QUIET - bench.BASELINE
+    assert 0 < power_done < pulse_start < pulse_end < release
+    # loads and line capacitance sit on the on-chip avss
+    assert "Xload1 line1 avss column_load" in deck and "Cline8 out8 avss 1p" in deck
 
-    deck, saved = bench.transient_deck("* models", ".global x", networks["no_ring"], counter_file)
+    deck, saved = bench.transient_deck("* models", ".global x", networks["no_ring"], counter_file, "tied")
     assert "i(vring_tap)" not in saved and "Vring_tap" not in deck
-    assert "Ipreset0_up counter_vdd xcounter.xflop0.net5" in deck
+    assert "Rfar_ties far far_ties 10" in deck
+
+
+def test_transient_deck_without_network_or_clock(tmp_path):
+    deck, saved = bench.transient_deck("* models", ".global x", None, counter_netlist(tmp_path), clocked=False)
+    assert "Xsubstrate" not in deck and "Vtie" not in deck
+    assert "i(vtie)" not in saved and "i(vring_tap)" not in saved
+    assert "Vclock clock_source 0 0\n" in deck and "PULSE" not in deck
+
+
+def test_ac_deck_sweeps_past_the_pad_tanks(networks):
+    deck = bench.ac_deck("* models", ".global x", networks["ring"], "tied")
+    assert re.search(r"(?m)^ac dec 20 1k 3e\+10$", deck)
+    assert "Vaggressor aggressor 0 dc 0 ac 1" in deck
+    assert "mag(v(substrate_nwell))" in deck
 
 
 def test_preset_value():
@@ -398,24 +526,47 @@ def test_preset_value():
     assert lines[0].endswith(" 1.1e-07 0.0002 1.101e-07 0)")
 
 
-def test_report_names_both_networks():
-    ring = {name: 1.0 for name in ("peak_dev_pct", "floor_pct", "worst_output", "peak_ring_ua", "peak_tie_ua",
-                                    "peak_avss_bounce_mv", "peak_aggressor_mv", "supply_ringing_pct",
-                                    "body_npn_v_per_v", "body_nmos_v_per_v", "body_rppd_v_per_v")}
-    ring.update(below_resolution=1, transfer_pct_per_v=2.0)
-    no_ring = dict(ring, below_resolution=0, transfer_pct_per_v=7.0, peak_dev_pct=0.02)
-    del no_ring["peak_ring_ua"]
-    text = bench.report({"ring": (ring, 400.0), "no_ring": (no_ring, 390.0)}, {"npn": 9, "nmos": 3, "rppd": 86})
+def transient_run(peak, period, seconds=200.0):
+    return {"peak_dev_pct": peak, "period_mean_pct": period, "worst_output": 2, "period_worst_output": 3,
+            "peak_tie_ua": 1.0, "peak_avss_bounce_mv": 0.1, "peak_aggressor_mv": 12.0, "supply_ringing_pct": 0.2,
+            "run_seconds": seconds}
+
+
+def ac_run(transfer):
+    values = {name: 0.01 for name in bench.AC_ORDER}
+    values["transfer_pct_per_v"] = transfer
+    return values
+
+
+def test_report_names_every_run():
+    transients = {
+        "": dict(transient_run(0.004, 1e-4), peak_ring_ua=2.0),
+        "_no_ring": transient_run(0.02, 5e-4),
+        "_tied": dict(transient_run(0.001, 2e-5), peak_ring_ua=2.0),
+        "_no_ring_tied": transient_run(0.003, 6e-5),
+        "_residual": transient_run(0.0015, 1e-5),
+    }
+    transfers = {"": ac_run(2.0), "_no_ring": ac_run(7.0), "_tied": ac_run(1.0), "_no_ring_tied": ac_run(1.5)}
+    compared = {name: ac_run(3.0) for name in bench.COMPARED}
+    text = bench.report(transients, transfers, compared, {"npn": 9, "nmos": 3, "rppd": 86})
     figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
-    assert figures["ring_benefit"] == "3.5"
-    assert figures["peak_dev_no_ring_pct"] == "0.02" and figures["transfer_no_ring_pct_per_v"] == "7"
-    assert figures["below_resolution"] == "1" and figures["below_resolution_no_ring"] == "0"
+    assert figures["ring_benefit"] == "3.5" and figures["ring_benefit_tied"] == "1.5"
+    assert figures["period_benefit"] == "5" and figures["period_benefit_tied"] == "3"
+    assert figures["peak_dev_pct"] == "0.004" and figures["peak_dev_no_ring_pct"] == "0.02"
+    assert figures["period_mean_no_ring_tied_pct"] == "6e-05"
+    assert figures["residual_pct"] == "0.0015" and figures["residual_period_pct"] == "1e-05"
+    assert figures["transfer_no_ring_pct_per_v"] == "7" and figures["back_plane_transfer_pct_per_v"] == "3"
     assert "peak_ring_no_ring_ua" not in figures
-    assert "peak_dev_pct is below resolution" in text and "peak_dev_no_ring_pct is below" not in text
+    # within three times the residual: the ring's peak and the tied peaks, not the no-ring one
+    assert "peak_dev_pct is below resolution" in text
+    assert "peak_dev_tied_pct is below resolution" in text
+    assert "peak_dev_no_ring_pct is below" not in text
+    assert "period_mean_no_ring_pct is below" not in text
 
 
-def test_main_fails_without_the_layout(tmp_path, monkeypatch, capsys):
+def test_main_fails_without_the_networks(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert bench.main(["--corner", "tt", "--gds", str(tmp_path / "core.gds"), "--folder", str(tmp_path)]) == 1
-    assert "core.gds is missing" in capsys.readouterr().err
-
+    monkeypatch.setattr(bench.counter, "write", lambda path, folder: path.write_text("* counter\n"))
+    code = bench.main(["--corner", "tt", "--networks", str(tmp_path / "none"), "--folder", str(tmp_path)])
+    assert code == 1
+    assert "make substrate builds the networks" in capsys.readouterr().err

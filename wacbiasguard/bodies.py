@@ -172,11 +172,25 @@ def require_selft(leaves):
             raise SpiceError(f"npn13G2 {words[0]} sets no selft: use the netlist of make extract, which gives selft=0")
 
 
-def core_with_bodies(text, name="core"):
+def expose(leaves, nets):
+    """Rename inner nets of the flat core to global names, so a bench can reach them."""
+    for inner, outer in nets.items():
+        found = False
+        for words in leaves:
+            for index, word in enumerate(words[1:], start=1):
+                if word == inner:
+                    words[index] = outer
+                    found = True
+        if not found:
+            raise SpiceError(f"the core has no net {inner} to bring out as {outer}")
+
+
+def core_with_bodies(text, name="core", exposed=None):
     """The netlist with its core replaced by a flat one whose bodies sit on BODY_NODES.
 
-    Returns the new text and the count of each group. The body nodes are declared
-    .global, so the levels above keep the core's own ports.
+    Returns the new text and the count of each group. The body nodes, and the
+    inner nets that exposed maps to global names, are declared .global, so the
+    levels above keep the core's own ports.
     """
     subcircuits, outside = parse(text)
     if name not in subcircuits:
@@ -188,8 +202,10 @@ def core_with_bodies(text, name="core"):
     leaves = flatten(subcircuits, name)
     require_selft(leaves)
     counts = move_bodies(leaves)
+    exposed = exposed or {}
+    expose(leaves, exposed)
 
-    lines = [f".global {' '.join(BODY_NODES.values())}"] + outside
+    lines = [f".global {' '.join([*BODY_NODES.values(), *exposed.values()])}"] + outside
     for circuit in subcircuits.values():
         if circuit.name == name:
             body = [" ".join(words) for words in leaves]

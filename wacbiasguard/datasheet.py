@@ -21,7 +21,10 @@ import numpy as np
 from . import plots
 from .loop import LoopError, phase_margin, read_probe, return_ratio
 from .spice import SpiceError, corner, model_lines, read_wrdata, spiceinit
-from .substrate_bench import AGGRESSOR_UM, BASELINE, FIRST_EDGE, PERIOD, PRESET_VALUE, QUIET, WINDOW
+from .substrate_bench import (
+    AGGRESSOR_UM, BASELINE, FIRST_EDGE, PERIOD, PRESET_VALUE, QUIET, RESOLUTION, RING_RETURN, WINDOW, WIRES,
+    parallel_inductance,
+)
 from .trim import complete, without_includes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -355,8 +358,8 @@ def startup_peaks(spec_folder):
 
 
 SUBSTRATE_FIGURES = [
-    "peak_dev_pct", "peak_dev_no_ring_pct", "below_resolution", "below_resolution_no_ring",
-    "transfer_pct_per_v", "transfer_no_ring_pct_per_v", "ring_benefit",
+    "peak_dev_pct", "peak_dev_no_ring_pct", "period_mean_pct", "period_mean_no_ring_pct", "residual_pct",
+    "residual_period_pct", "transfer_pct_per_v", "transfer_no_ring_pct_per_v", "ring_benefit", "period_benefit",
 ]
 
 
@@ -373,7 +376,7 @@ def substrate_figures(spec_folder):
 def substrate_curves(folder):
     """Worst output's deviation over the clocked window and the output transfer, ring and no ring."""
     transient, transfer = {}, {}
-    for label, title in (("ring", "with ring"), ("no_ring", "without ring")):
+    for label, title in (("ring_floating", "with ring"), ("no_ring_floating", "without ring")):
         where = Path(folder, label)
         try:
             header, table = read_wrdata(where / "transient.data", DatasheetError, rows=2)
@@ -576,21 +579,30 @@ def entry_of(entries, name):
 
 def substrate_sentences(substrate):
     benefits = [values["ring_benefit"] for values in substrate.values()]
-    larger = [name for name, values in substrate.items() if values["peak_dev_pct"] > values["peak_dev_no_ring_pct"]]
-    unresolved = [name for name, values in substrate.items() if values["below_resolution"] or values["below_resolution_no_ring"]]
-    low, high = f"{min(benefits):.2f}", f"{max(benefits):.2f}"
-    text = f"The ring cuts the AC transfer by {low} times at every corner." if low == high else (
-        f"The ring cuts the AC transfer by {low} to {high} times.")
-    if larger:
-        where = "every corner" if len(larger) == len(substrate) else ", ".join(larger)
-        text += (f" The transient peak is slightly larger with the ring at {where}, so the ring is judged on the "
-                 "AC transfer, which is linear and well resolved.")
-    else:
-        text += " The transient peak is smaller with the ring at every corner."
+    periods = [values["period_benefit"] for values in substrate.values()]
+    unresolved = [
+        name for name, values in substrate.items()
+        if min(values["peak_dev_pct"], values["peak_dev_no_ring_pct"]) < RESOLUTION * values["residual_pct"]
+    ]
+    text = (f"Averaged over a clock period, the deviation a column integrates, the ring cuts the response by "
+            f"{min(periods):.2f} to {max(periods):.2f} times. Up to 30 GHz it cuts the peak AC transfer by "
+            f"{min(benefits):.2f} to {max(benefits):.2f} times.")
     if unresolved:
-        text += (f" At {', '.join(unresolved)} a peak lies within three times the quiet phase's noise floor, "
-                 "so it is below resolution.")
+        text += (f" At {', '.join(unresolved)} a transient peak lies within {RESOLUTION} times the residual of the run "
+                 "without network, so it is below resolution.")
     return text
+
+
+def ring_return_sentence(name):
+    """The integration requirement on the ring's return, as the substrate bench models it."""
+    if name not in WIRES:
+        raise DatasheetError(f"the substrate bench's ring return {name} is not a set of bond wires")
+    count = WIRES[name]
+    return (f"Integration requirement: the ring must return to board ground through {count} bond wires of 1 mm in "
+            f"parallel at 100 um pitch, each with its own pad (about {parallel_inductance(count) * 1e9:.2f} nH "
+            f"together with their mutual inductance), as the substrate bench models it. A single wire of "
+            f"{parallel_inductance(1) * 1e9:.2f} nH raises the transfer near 30 GHz with the bulk tied (design notes, "
+            f"section Substrate bench).")
 
 
 def write_document(path, facts):
@@ -624,6 +636,7 @@ def write_document(path, facts):
         else "The line bench has no figure at tt in this run."
     )
     substrate_text = substrate_sentences(substrate)
+    ring_return_text = ring_return_sentence(RING_RETURN)
     overshoot_text = (
         "During the ramp the start-up drives the outputs above their final value."
         if out_peak[2] > 1.05 * TARGET_UA
@@ -708,18 +721,21 @@ The loop bench breaks the loop between amp_out and pgate with Tian's probe, in t
 
 ## Substrate coupling
 
-The substrate bench runs the reference beside an 8-bit counter clocked at {1e-6 / PERIOD:.0f} MHz, {AGGRESSOR_UM} um away, with the extracted core's device bodies on a method-of-images substrate network. The counter is preset to {PRESET_VALUE} so that its first edge toggles every bit. The peak output deviation and the AC transfer from the counter's ground to an output are, with and without the ring:
+The substrate bench runs the reference beside an 8-bit counter clocked at {1e-6 / PERIOD:.0f} MHz, {AGGRESSOR_UM} um away, with the extracted core's device bodies on a method-of-images substrate network of resistors and capacitors. The counter is preset to {PRESET_VALUE} so that its first edge toggles every bit. The figures below keep the bulk floating (the worse case), with the column loads on the on-chip avss. The peak and the clock-period mean of the output deviation, the residual of the same run without network, and the AC transfer from the counter's ground to an output up to 30 GHz are, with and without the ring:
 
-| Corner | Peak deviation, ring | Peak deviation, no ring | Transfer, ring | Transfer, no ring | Ring benefit |
-|---|---|---|---|---|---|
+| Corner | Peak, ring | Peak, no ring | Period mean, ring | Period mean, no ring | Residual, peak and period mean | Transfer, ring | Transfer, no ring |
+|---|---|---|---|---|---|---|---|
 """ + "\n".join(
         f"| {name} | {number(values['peak_dev_pct'])} % | {number(values['peak_dev_no_ring_pct'])} % "
-        f"| {number(values['transfer_pct_per_v'])} %/V | {number(values['transfer_no_ring_pct_per_v'])} %/V "
-        f"| {number(values['ring_benefit'])} |"
+        f"| {number(values['period_mean_pct'])} % | {number(values['period_mean_no_ring_pct'])} % "
+        f"| {number(values['residual_pct'])} %, {number(values['residual_period_pct'])} % "
+        f"| {number(values['transfer_pct_per_v'])} %/V | {number(values['transfer_no_ring_pct_per_v'])} %/V |"
         for name, values in substrate.items()
     ) + f"""
 
 {substrate_text} The plot shows both at tt (extracted core with the substrate network).
+
+{ring_return_text}
 
 ![Substrate deviation](plots/substrate.png)
 

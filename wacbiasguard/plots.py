@@ -19,9 +19,9 @@ def new(rows=1, sharex=True):
     return figure, axes[:, 0]
 
 
-def save(figure, path, source):
+def save(figure, path, source, stamp=STAMP):
     """Write the figure with a footer naming its source, and close it."""
-    figure.text(0.01, 0.01, f"{STAMP}: {source}", fontsize=6.5, color="0.35", ha="left", va="bottom")
+    figure.text(0.01, 0.01, f"{stamp}: {source}", fontsize=6.5, color="0.35", ha="left", va="bottom")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -138,3 +138,18 @@ def noise(path, frequency, density, white, corner_hz, source):
     axis.grid(True, alpha=0.3, which="both")
     axis.legend(fontsize=8)
     return save(figure, path, source)
+
+
+def comparison(path, labels, period_pct, residual_pct, source, stamp):
+    """Bar chart of the clock-period mean deviation of each substrate configuration."""
+    figure, (axis,) = new()
+    positions = np.arange(len(labels))
+    axis.bar(positions, period_pct, color="tab:blue")
+    axis.axhline(residual_pct, color="tab:red", linestyle="--", label="residual without network")
+    axis.set_xticks(positions)
+    axis.set_xticklabels(labels, rotation=20, ha="right", fontsize=8)
+    axis.set_yscale("log")
+    axis.set_ylabel("clock-period mean deviation (%)")
+    axis.set_title("Worst output's clock-period mean, tt, counter 100 MHz")
+    axis.legend(fontsize=8)
+    return save(figure, path, source, stamp)

@@ -1,13 +1,12 @@
-"""The reference beside the clocked counter, coupled through the substrate network, with and without the ring.
+"""The reference beside the clocked counter, coupled through the substrate networks of make substrate.
 
 Run by signoff as a command bench, or by hand:
-python -m wacbiasguard.substrate_bench --corner tt --gds build/core.gds
+python -m wacbiasguard.substrate_bench --corner tt --netlist build/core_extracted.spice
 """
 
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,18 +19,19 @@ from .spice import SpiceError, corner, model_lines, read_wrdata, run_ngspice
 from .trim import complete, without_includes
 
 ROOT = Path(__file__).resolve().parents[1]
+NETWORKS = ROOT / "build" / "substrate"
 OUTPUTS = 8
 CODE = 18
 RELTOL = 1e-5
 VDD_LOGIC = {"tt": 1.2, "slow": 1.08, "fast": 1.32}
 AGGRESSOR_UM = 200
 
-# timeline: clock still with reset asserted, then a short clocked window
+# timeline: clock still, reset released early in the quiet phase, then a short clocked window
 QUIET = 3e-6
 BASELINE = 1e-6
 PERIOD = 10e-9
 FIRST_EDGE = 5e-9
-RELEASE = 2e-9
+RELEASE = 0.5e-6
 MAX_STEP = 2e-9
 
 # counter power-up and preset, long settled by the baseline
@@ -45,19 +45,33 @@ PRESET_CURRENT = 200e-6
 # response peaks 20 to 60 ns after the clock starts and has faded by 150 ns.
 WINDOW = 0.15e-6
 
-# A figure under this many times the floor is below resolution.
+# A figure under this many times the residual of the run without network is below resolution.
 RESOLUTION = 3
 
-NETWORKS = {"ring": [], "no_ring": ["--no-ring"]}
-UNITS = ("_pct_per_v", "_v_per_v", "_pct", "_ua", "_mv")
+# AC sweep, past the pad tanks near 10 to 16 GHz
+AC_STOP = 30e9
+SPOT = 100e6
+
+# The rest of the die's ties (seal ring and pad ring) return the bulk to board
+# ground through their spreading resistance and the ground wires of the pad ring.
+FAR_TIES = {"resistance": 10.0, "inductance": 0.5e-9}
+# The back plane returns through the die attach and a down-bond to the paddle.
+PADDLE = {"resistance": 0.1, "inductance": 0.5e-9}
+
+# network contacts that are no device body
+NWELL_NODE = "substrate_nwell"
+NWELL_NET = "substrate_nwell_net"
+NWELL_SOURCE = "xamp_src"
+
+BOUNDARIES = ("floating", "tied")
 CURRENTS = [f"i(vs{index})" for index in range(1, OUTPUTS + 1)]
 COUNT = [f"v(count{index})" for index in range(counter.WIDTH)]
-BODIES = [f"mag(v({node}))" for node in BODY_NODES.values()]
+CONTACTS = {**BODY_NODES, "nwell": NWELL_NODE}
+UNITS = ("_pct_per_v", "_v_per_v", "_pct", "_ua", "_mv", "_ghz")
 
 # The pad capacitance has 5 ohm in series, the loss of its ESD diodes. Without it
 # every analog pad is an 11 GHz tank with a Q near 700 that the substrate keeps
-# ringing, and the solver follows that at picosecond steps for the whole window,
-# three times slower. The AC transfer up to 1 GHz is the same with it.
+# ringing, and the solver follows that at picosecond steps for the whole window.
 PADS = """* bond wire and pad
 .subckt pad board chip
 Lwire board wire 1n
@@ -67,16 +81,81 @@ Rpad pad_loss 0 5
 .ends pad
 """
 
+
+def bond_wires(count, pitch_um=100.0, length_um=1000.0):
+    """The ring's return through count parallel wires and pads, with their mutual inductance.
+
+    Two 1 mm wires at 100 um pitch are about 0.64 nH, not half of one, so the
+    coupling of each pair is kept. Each wire has its own pad capacitance.
+    """
+    lines = [".subckt ring_return board chip"]
+    for index in range(count):
+        lines += [
+            f"Lwire{index} board wire{index} {wire_inductance(length_um):.4g}",
+            f"Rwire{index} wire{index} chip 0.1",
+            f"Cpad{index} chip pad_loss{index} 0.2p",
+            f"Rpad{index} pad_loss{index} 0 5",
+        ]
+    for first in range(count):
+        for second in range(first + 1, count):
+            spacing = (second - first) * pitch_um
+            coupling = mutual_inductance(spacing, length_um) / wire_inductance(length_um)
+            lines.append(f"K{first}_{second} Lwire{first} Lwire{second} {coupling:.4f}")
+    lines.append(".ends ring_return")
+    return "\n".join(lines) + "\n"
+
+
+def parallel_inductance(count, pitch_um=100.0, length_um=1000.0):
+    """Inductance of count wires in parallel, each carrying an equal share of the current."""
+    total = 0.0
+    for first in range(count):
+        for second in range(count):
+            spacing = abs(second - first) * pitch_um
+            total += wire_inductance(length_um) if spacing == 0 else mutual_inductance(spacing, length_um)
+    return total / count**2
+
+
+# Grover's formulas for straight round wires, in henry, lengths in um
+MU0_OVER_2PI = 2e-7
+
+
+def wire_inductance(length_um, radius_um=12.5):
+    return MU0_OVER_2PI * length_um * 1e-6 * (np.log(2 * length_um / radius_um) - 0.75)
+
+
+def mutual_inductance(spacing_um, length_um):
+    if not (spacing_um > 0 and length_um > 0):
+        raise SpiceError(f"wires {spacing_um:g} um apart and {length_um:g} um long have no mutual inductance")
+    ratio = length_um / spacing_um
+    return MU0_OVER_2PI * length_um * 1e-6 * (
+        np.log(ratio + np.sqrt(1 + ratio**2)) - np.sqrt(1 + 1 / ratio**2) + 1 / ratio
+    )
+
+
+# ring returns compared in the design notes; the bench uses RING_RETURN
+DOWN_BOND = 0.5e-9
+WIRES = {"one_wire": 1, "two_wires": 2, "four_wires": 4}
+RING_RETURNS = {name: bond_wires(count) for name, count in WIRES.items()}
+RING_RETURNS["down_bond"] = f""".subckt ring_return board chip
+Lbond board wire {DOWN_BOND:g}
+Rbond wire chip 0.1
+Cpad chip pad_loss 0.2p
+Rpad pad_loss 0 5
+.ends ring_return
+"""
+RING_RETURN = "four_wires"
+
 REFERENCE = """Vsup avdd_board 0 {{vdd}}
 Xpad_avdd avdd_board avdd pad
 Xpad_avss 0 avss pad
-Xpad_ring 0 ring pad
+Xring_return 0 ring ring_return
 Xdut avdd avss ring trim0 trim1 trim2 trim3 trim4 out1 out2 out3 out4 out5 out6 out7 out8 wacbiasguard
-
-* substrate network, with ammeters on the ties and the ring
-Vtie ties avss 0
-{ring_tap}Xsubstrate {network_nodes} substrate
 """
+
+NETWORK = """* substrate network, with ammeters on the ties and the ring
+Vtie ties avss 0
+{ring_tap}Xsubstrate {nodes} substrate
+{boundary}"""
 
 # The decap's 3 ohm and the rails' 2 ohm each damp the bond wires against the
 # decap (about 2.5 GHz) to a Q near 4. With only the wires' 0.1 ohm the ringing
@@ -91,11 +170,11 @@ Xdecap counter_vdd decap cap_cmim w=36.5u l=36.5u
 Rdecap decap counter_vss 3
 
 * clock from 50 ohm with 100 ps edges, held low until the window
-Vclock clock_source 0 PULSE(0 {{vdd_logic}} {first_edge} 100p 100p {high} {period})
+{clock}
 Rclock clock_source clock_in 50
 Xclock_buffer clock clock_in counter_vdd counter_vss sg13g2_buf_2
 
-* reset released just before the first edge
+* reset released in the quiet phase, long before the baseline
 Vreset reset_source 0 PWL(0 0 {release} 0 {release_done} {{vdd_logic}})
 Rreset reset_source reset_n 50
 
@@ -134,9 +213,10 @@ AC = """Vaggressor aggressor 0 dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
+{optran}
 op
 wrdata operating.data {currents}
-ac dec 10 1k 10g
+ac dec 20 1k {stop}
 wrdata transfer.data {magnitudes}
 .endc
 .end
@@ -181,6 +261,20 @@ def peak_deviation(times, values, reference, start, stop):
     return float(np.max(np.abs(v - reference)))
 
 
+def clock_edges(start, stop, first=FIRST_EDGE, period=PERIOD):
+    """Rising clock edges that begin a whole period inside the window."""
+    edges = start + first + period * np.arange(int(np.floor((stop - start - first) / period + 1e-9)))
+    if edges.size == 0:
+        raise MeasureError(f"no whole clock period between {start:.4g} and {stop:.4g} s")
+    return edges
+
+
+def period_mean(times, values, reference, edges, period=PERIOD):
+    """Largest deviation from reference of the mean over one clock period, with its sign kept out."""
+    means = [baseline(times, values, edge, edge + period) - reference for edge in edges]
+    return float(np.max(np.abs(means)))
+
+
 def percent(part, whole):
     if not np.isfinite(whole) or whole == 0:
         raise MeasureError(f"a baseline of {whole} can't scale a percentage")
@@ -198,16 +292,18 @@ def worst(figures):
     return index, figures[index]
 
 
-def below_resolution(peak, floor, factor=RESOLUTION):
-    return peak < factor * floor
+def below_resolution(figure, residual, factor=RESOLUTION):
+    if not (np.isfinite(residual) and residual >= 0):
+        raise MeasureError(f"a residual of {residual} can't set the resolution")
+    return figure < factor * residual
 
 
-def ring_benefit(no_ring, ring):
-    """No-ring transfer over ring transfer."""
-    for value in (no_ring, ring):
+def benefit(without, with_ring):
+    """A figure without the ring over the same with it."""
+    for value in (without, with_ring):
         if not np.isfinite(value) or value <= 0:
-            raise MeasureError(f"a transfer of {value} can't form a ratio")
-    return no_ring / ring
+            raise MeasureError(f"a figure of {value} can't form a ratio")
+    return without / with_ring
 
 
 def ringing_left_pct(times, values, edge, period, span=1e-9):
@@ -220,23 +316,31 @@ def ringing_left_pct(times, values, edge, period, span=1e-9):
 
 
 def output_deviations(times, currents, quiet, clocked):
-    """Baseline, floor and peak deviation in percent of each output current.
-
-    quiet and clocked are (start, stop) windows; the floor is the spread in the quiet one.
-    """
+    """Peak and clock-period mean deviation of each output, in percent of its quiet baseline."""
     if not currents:
         raise MeasureError("no output currents")
+    edges = clock_edges(*clocked)
     rows = []
     for current in currents:
         base = baseline(times, current, *quiet)
         rows.append(
             {
-                "baseline": base,
-                "floor_pct": percent(spread(times, current, *quiet), base),
                 "peak_pct": percent(peak_deviation(times, current, base, *clocked), base),
+                "period_pct": percent(period_mean(times, current, base, edges), base),
             }
         )
     return rows
+
+
+def value_at(frequencies, values, frequency):
+    """A curve's value at one frequency, interpolated on a log scale."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if frequencies.size < 2 or frequencies.shape != values.shape or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("the frequency axis is not a rising sweep")
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasureError(f"{frequency:.4g} Hz lies outside the sweep")
+    return float(np.interp(np.log(frequency), np.log(frequencies), values))
 
 
 def transfer_pct_per_v(magnitudes, dc):
@@ -269,29 +373,31 @@ def count_at(times, bits, at, vdd_logic):
     return value
 
 
-# figures of one network
+# figures of one run
 
-def transient_figures(times, columns, ring, vdd_logic):
+def transient_figures(times, columns, vdd_logic, clocked=True):
     held = count_at(times, [columns[name] for name in COUNT], QUIET, vdd_logic)
     if held != PRESET_VALUE:
         raise MeasureError(f"the counter holds {held}, not {PRESET_VALUE}, when the clock starts")
     quiet = (QUIET - BASELINE, QUIET)
-    clocked = (QUIET, QUIET + WINDOW)
-    rows = output_deviations(times, [columns[name] for name in CURRENTS], quiet, clocked)
+    window_ = (QUIET, QUIET + WINDOW)
+    rows = output_deviations(times, [columns[name] for name in CURRENTS], quiet, window_)
     index, peak = worst(row["peak_pct"] for row in rows)
-    floor = max(row["floor_pct"] for row in rows)
+    period_index, period = worst(row["period_pct"] for row in rows)
     figures = {
         "peak_dev_pct": peak,
         "worst_output": index + 1,
-        "floor_pct": floor,
-        "below_resolution": int(below_resolution(peak, max(floor, 100 * RELTOL))),
-        "peak_tie_ua": 1e6 * deviation(times, columns["i(vtie)"], quiet, clocked),
-        "peak_avss_bounce_mv": 1e3 * deviation(times, columns["v(avss)"], quiet, clocked),
-        "peak_aggressor_mv": 1e3 * deviation(times, columns["v(counter_vss)"], quiet, clocked),
-        "supply_ringing_pct": ringing_left_pct(times, columns["v(counter_vss)"], QUIET + FIRST_EDGE, PERIOD),
+        "period_mean_pct": period,
+        "period_worst_output": period_index + 1,
+        "peak_avss_bounce_mv": 1e3 * deviation(times, columns["v(avss)"], quiet, window_),
+        "peak_aggressor_mv": 1e3 * deviation(times, columns["v(counter_vss)"], quiet, window_),
     }
-    if ring:
-        figures["peak_ring_ua"] = 1e6 * deviation(times, columns["i(vring_tap)"], quiet, clocked)
+    if clocked:
+        figures["supply_ringing_pct"] = ringing_left_pct(times, columns["v(counter_vss)"], QUIET + FIRST_EDGE, PERIOD)
+    if "i(vtie)" in columns:
+        figures["peak_tie_ua"] = 1e6 * deviation(times, columns["i(vtie)"], quiet, window_)
+    if "i(vring_tap)" in columns:
+        figures["peak_ring_ua"] = 1e6 * deviation(times, columns["i(vring_tap)"], quiet, window_)
     return figures
 
 
@@ -299,16 +405,38 @@ def deviation(times, values, quiet, clocked):
     return peak_deviation(times, values, baseline(times, values, *quiet), *clocked)
 
 
-def ac_figures(operating, transfer):
+def ac_figures(frequencies, operating, transfer):
     peaks = [transfer_pct_per_v(transfer[f"mag({name})"], operating[name][0]) for name in CURRENTS]
-    _, peak = worst(peaks)
-    figures = {"transfer_pct_per_v": peak}
-    for group, node in BODY_NODES.items():
-        figures[f"body_{group}_v_per_v"] = float(np.max(transfer[f"mag(v({node}))"]))
+    index, peak = worst(peaks)
+    worst_curve = transfer[f"mag({CURRENTS[index]})"]
+    spot = [percent(value_at(frequencies, transfer[f"mag({name})"], SPOT), operating[name][0]) for name in CURRENTS]
+    figures = {
+        "transfer_pct_per_v": peak,
+        "transfer_peak_ghz": float(frequencies[int(np.argmax(worst_curve))]) / 1e9,
+        "transfer_100mhz_pct_per_v": worst(spot)[1],
+    }
+    for group, node in CONTACTS.items():
+        curve = transfer[f"mag(v({node}))"]
+        figures[f"body_{group}_v_per_v"] = float(np.max(curve))
+        figures[f"body_{group}_100mhz_v_per_v"] = value_at(frequencies, curve, SPOT)
     return figures
 
 
 # decks
+
+def on_chip(fixture):
+    """The fixture with its loads, line capacitance and trim sources returned to the on-chip avss."""
+    rules = [
+        (r"^(Xload\d+ line\d+) 0 (column_load)$", r"\1 avss \2", OUTPUTS),
+        (r"^(Cline\d+ out\d+) 0 (\S+)$", r"\1 avss \2", OUTPUTS),
+        (r"^(Bbit\d+ bit\d+) 0 V = v\(avdd\) \*", r"\1 avss V = (v(avdd) - v(avss)) *", 5),
+    ]
+    for pattern, replacement, expected in rules:
+        fixture, count = re.subn(pattern, replacement, fixture, flags=re.M)
+        if count != expected:
+            raise SpiceError(f"the fixture has {count} lines of the form {pattern}, not {expected}")
+    return fixture
+
 
 def network_ports(text):
     match = re.search(r"^\.subckt\s+substrate\s+(.*)$", text, re.M | re.I)
@@ -318,35 +446,60 @@ def network_ports(text):
 
 
 def network_nodes(ports, aggressor):
-    nodes = {"ties": "ties", "ring": "ring_tap", "aggressor": aggressor, "far": "far"}
-    nodes.update({group: node for group, node in BODY_NODES.items()})
+    nodes = {"ties": "ties", "ring": "ring_tap", "aggressor": aggressor, "far": "far", "plane": "plane",
+             "nwell_net": NWELL_NET}
+    nodes.update(CONTACTS)
     unknown = [port for port in ports if port not in nodes]
     if unknown:
         raise SpiceError(f"the network has ports that the bench does not know: {' '.join(unknown)}")
-    for needed in ("ties", "aggressor", *BODY_NODES):
+    for needed in ("ties", "aggressor", "nwell_net", *CONTACTS):
         if needed not in ports:
             raise SpiceError(f"the network has no node {needed}")
+    if ("far" in ports) == ("plane" in ports):
+        raise SpiceError("the network needs exactly one of the nodes far and plane")
     return " ".join(nodes[port] for port in ports)
 
 
-def common(models, cells, network, aggressor):
-    ports = network_ports(network.read_text())
-    ring = "ring" in ports
-    reference = REFERENCE.format(
-        ring_tap="Vring_tap ring_tap ring 0\n" if ring else "",
-        network_nodes=network_nodes(ports, aggressor),
-    )
+def boundary(ports, kind):
+    """How the bulk returns to board ground: far floating, far through the die's other ties, or a back plane."""
+    if kind not in BOUNDARIES:
+        raise SpiceError(f"unknown far boundary {kind!r}; the boundaries are {', '.join(BOUNDARIES)}")
+    ties = "Rfar_ties {node} far_ties {resistance:g}\nLfar_ties far_ties 0 {inductance:g}\n"
+    if "plane" in ports:
+        if kind == "floating":
+            raise SpiceError("a back plane can't float: it is the paddle")
+        paddle = "Rpaddle plane paddle {resistance:g}\nLpaddle paddle 0 {inductance:g}\n".format(**PADDLE)
+        return ties.format(node="plane", **FAR_TIES) + paddle
+    if kind == "floating":
+        return ""
+    return ties.format(node="far", **FAR_TIES)
+
+
+def common(models, cells, network, aggressor, kind, ring_return=RING_RETURN):
+    """Models, cells, fixture, pads and the reference, with the network when there is one."""
     parts = [
         models,
         f".options reltol={RELTOL:g} method=gear",
         cells,
         without_includes(ROOT / "cells" / "wacbiasguard.spice"),
-        (ROOT / "benches" / "fixture.spice").read_text(),
+        on_chip((ROOT / "benches" / "fixture.spice").read_text()),
         f".param code={CODE}",
-        f".include {network.resolve()}",
         PADS,
-        reference,
+        RING_RETURNS[ring_return],
+        REFERENCE,
     ]
+    ring = False
+    if network is not None:
+        ports = network_ports(network.read_text())
+        ring = "ring" in ports
+        parts.append(f".include {network.resolve()}")
+        parts.append(
+            NETWORK.format(
+                ring_tap="Vring_tap ring_tap ring 0\n" if ring else "",
+                nodes=network_nodes(ports, aggressor),
+                boundary=boundary(ports, kind),
+            )
+        )
     return "\n".join(parts), ring
 
 
@@ -365,158 +518,243 @@ def preset(kinds, value=PRESET_VALUE):
     return "\n".join(lines)
 
 
-def transient_deck(models, cells, network, counter_file):
-    text, ring = common(models, cells, network, "counter_vss")
+def transient_deck(models, cells, network, counter_file, kind="floating", clocked=True, ring_return=RING_RETURN):
+    """The counter beside the reference; network None leaves the substrate out (bodies on avss)."""
+    text, ring = common(models, cells, network, "counter_vss", kind, ring_return)
     kinds = counter.flop_kinds(Path(counter_file).read_text())
     bits = [f"count{index}" for index in range(counter.WIDTH)]
+    if clocked:
+        clock = (f"Vclock clock_source 0 PULSE(0 {{vdd_logic}} {QUIET + FIRST_EDGE:.6g} 100p 100p "
+                 f"{PERIOD / 2 - 100e-12:.6g} {PERIOD:.6g})")
+    else:
+        clock = "Vclock clock_source 0 0"
     aggressor = AGGRESSOR.format(
         power_start=f"{POWER_UP[0]:g}",
         power_done=f"{POWER_UP[1]:g}",
-        first_edge=f"{QUIET + FIRST_EDGE:.6g}",
-        high=f"{PERIOD / 2 - 100e-12:.6g}",
-        period=f"{PERIOD:.6g}",
-        release=f"{QUIET + RELEASE:.6g}",
-        release_done=f"{QUIET + RELEASE + 100e-12:.6g}",
+        clock=clock,
+        release=f"{RELEASE:.6g}",
+        release_done=f"{RELEASE + 100e-12:.6g}",
         bits=" ".join(bits),
         loads="\n".join(f"Cload{index} {bit} counter_vss 10f" for index, bit in enumerate(bits)),
         preset=preset(kinds),
     )
-    saved = CURRENTS + ["i(vtie)"] + (["i(vring_tap)"] if ring else []) + ["v(avss)", "v(counter_vss)"] + COUNT
+    saved = CURRENTS + (["i(vtie)"] if network is not None else []) + (["i(vring_tap)"] if ring else [])
+    saved += ["v(avss)", "v(counter_vss)"] + COUNT
     control = TRANSIENT.format(
         saved=" ".join(saved), optran=OPTRAN, step="0.1n", stop=f"{QUIET + WINDOW:.6g}", max_step=f"{MAX_STEP:g}"
     )
+    title = network.stem if network is not None else "no network"
     stdcell = counter.cell_netlist()
     return "\n".join(
-        [f"* wacbiasguard substrate transient, {network.stem}", text, f".include {stdcell}",
+        [f"* wacbiasguard substrate transient, {title}, far {kind}", text, f".include {stdcell}",
          f".include {Path(counter_file).resolve()}", aggressor, control]
     ), saved
 
 
-def ac_deck(models, cells, network):
-    text, _ = common(models, cells, network, "aggressor")
-    control = AC.format(currents=" ".join(CURRENTS), magnitudes=" ".join([f"mag({name})" for name in CURRENTS] + BODIES))
-    return "\n".join([f"* wacbiasguard substrate transfer, {network.stem}", text, control])
+def ac_names():
+    return [f"mag({name})" for name in CURRENTS] + [f"mag(v({node}))" for node in CONTACTS.values()]
+
+
+def ac_deck(models, cells, network, kind="floating", ring_return=RING_RETURN):
+    text, _ = common(models, cells, network, "aggressor", kind, ring_return)
+    control = AC.format(optran=OPTRAN, currents=" ".join(CURRENTS), stop=f"{AC_STOP:g}", magnitudes=" ".join(ac_names()))
+    return "\n".join([f"* wacbiasguard substrate transfer, {network.stem}, far {kind}", text, control])
 
 
 # runs
 
-def simulate(folder, name, text):
-    return run_ngspice(folder, name, text)[1]
+def network_file(label, folder=NETWORKS):
+    path = Path(folder) / f"{label}.spice"
+    if not path.exists():
+        raise SpiceError(f"{path} is missing: make substrate builds the networks from the drawn core")
+    return path
 
 
-def build_network(gds, folder, label):
-    gds = Path(gds)
-    if not gds.exists():
-        raise SpiceError(f"{gds} is missing: the substrate bench needs the drawn core (make layout)")
-    output = Path(folder) / f"substrate_{label}.spice"
-    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        [sys.executable, "-m", "wacbiasguard.substrate", str(gds), "--aggressor-um", str(AGGRESSOR_UM),
-         *NETWORKS[label], "-o", str(output)],
-        cwd=ROOT, capture_output=True, text=True, env=environment,
-    )
-    if result.returncode != 0 or not output.exists():
-        raise SpiceError(f"the substrate network of {gds} failed: {result.stderr.strip()}")
-    return output
-
-
-def run_network(folder, label, gds, models, cells, counter_file, vdd_logic):
-    """Network, AC and transient runs of one label; returns its figures and the transient's run time."""
-    network = build_network(gds, folder, label)
-    where = Path(folder) / label
-    simulate(where, "transfer", ac_deck(models, cells, network))
+def run_ac(folder, models, cells, network, kind, ring_return=RING_RETURN):
+    where = Path(folder)
+    run_ngspice(where, "transfer", ac_deck(models, cells, network, kind, ring_return))
     _, operating = read_table(where / "operating.data", CURRENTS)
-    _, transfer = read_table(where / "transfer.data", [f"mag({name})" for name in CURRENTS] + BODIES)
-    figures = ac_figures(operating, transfer)
+    frequencies, transfer = read_table(where / "transfer.data", ac_names())
+    return ac_figures(frequencies, operating, transfer)
 
-    text, saved = transient_deck(models, cells, network, counter_file)
-    seconds = simulate(where, "transient", text)
+
+def run_transient(folder, models, cells, network, counter_file, vdd_logic, kind="floating", clocked=True,
+                  ring_return=RING_RETURN):
+    where = Path(folder)
+    text, saved = transient_deck(models, cells, network, counter_file, kind, clocked, ring_return)
+    _, seconds = run_ngspice(where, "transient", text)
     times, columns = read_table(where / "transient.data", saved)
-    figures.update(transient_figures(times, columns, label == "ring", vdd_logic))
-    return figures, seconds
+    figures = transient_figures(times, columns, vdd_logic, clocked)
+    figures["run_seconds"] = seconds
+    return figures
 
 
-def measure(folder, models, netlist, gds, vdd_logic, jobs=2):
+def prepare(folder, netlist):
+    """The counter netlist and both versions of the cells: bodies on the network's nodes, and as drawn."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if not Path(gds).exists():
-        raise SpiceError(f"{gds} is missing: the substrate bench needs the drawn core (make layout)")
     counter_file = folder / "counter.spice"
     counter.write(counter_file, folder)
-    cells, counts = core_with_bodies(complete(netlist))
-    (folder / "cells_with_bodies.spice").write_text(cells)
+    plain = complete(netlist)
+    moved, counts = core_with_bodies(plain, exposed={NWELL_SOURCE: NWELL_NET})
+    (folder / "cells_with_bodies.spice").write_text(moved)
+    return counter_file, plain, moved, counts
 
-    # Each label runs its own network, so the no-ring runs go ahead while the
-    # larger ring network is still being solved.
+
+# The specification's rows read the far-floating case; the tied one is printed beside it.
+# Its transients run at tt alone, because five transients at three corners would
+# take 80 minutes of CPU; its AC runs at every corner.
+TRANSIENTS = {
+    "": ("ring", "floating"),
+    "_no_ring": ("no_ring", "floating"),
+    "_tied": ("ring", "tied"),
+    "_no_ring_tied": ("no_ring", "tied"),
+}
+TIED_TRANSIENTS = ("tt",)
+TRANSFERS = {
+    "": ("ring", "floating"),
+    "_no_ring": ("no_ring", "floating"),
+    "_tied": ("ring", "tied"),
+    "_no_ring_tied": ("no_ring", "tied"),
+}
+# the comparison's networks, every one with far through the die's other ties
+COMPARED = {
+    "no_measure": "no_ring",
+    "back_plane": "no_ring_plane",
+    "back_plane_deep": "no_ring_plane_deep",
+    "separation": "no_ring_2000",
+    "ring": "ring",
+    "ring_back_plane": "ring_plane",
+}
+
+
+def measure(folder, models, netlist, vdd_logic, jobs=5, networks=NETWORKS, ac_only=False, ring_return=RING_RETURN,
+            tied_transients=True):
+    counter_file, plain, moved, counts = prepare(folder, netlist)
+    folder = Path(folder)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {
-            label: pool.submit(run_network, folder, label, gds, models, cells, counter_file, vdd_logic)
-            for label in NETWORKS
+        transients = {}
+        if not ac_only:
+            transients["_residual"] = pool.submit(
+                run_transient, folder / "residual", models, plain, None, counter_file, vdd_logic, "floating", True,
+                ring_return)
+            for suffix, (label, kind) in TRANSIENTS.items():
+                if kind == "tied" and not tied_transients:
+                    continue
+                transients[suffix] = pool.submit(
+                    run_transient, folder / f"{label}_{kind}", models, moved, network_file(label, networks),
+                    counter_file, vdd_logic, kind, True, ring_return)
+        transfers = {
+            suffix: pool.submit(run_ac, folder / f"{label}_{kind}", models, moved, network_file(label, networks),
+                                kind, ring_return)
+            for suffix, (label, kind) in TRANSFERS.items()
         }
-        results = {label: future.result() for label, future in futures.items()}
-    return results, counts
+        compared = {
+            name: pool.submit(run_ac, folder / f"compare_{name}", models, moved, network_file(label, networks),
+                              "tied", ring_return)
+            for name, label in COMPARED.items()
+        }
+        return (
+            {suffix: future.result() for suffix, future in transients.items()},
+            {suffix: future.result() for suffix, future in transfers.items()},
+            {name: future.result() for name, future in compared.items()},
+            counts,
+        )
 
 
-def no_ring_name(name):
-    """The figure's name for the run without the ring, with the unit kept last."""
+def named(name, suffix):
+    """The figure's name for another run, with the unit kept last."""
     for unit in UNITS:
         if name.endswith(unit):
-            return f"{name[: -len(unit)]}_no_ring{unit}"
-    return f"{name}_no_ring"
+            return f"{name[: -len(unit)]}{suffix}{unit}"
+    return f"{name}{suffix}"
 
 
-def report(results, counts):
-    ring, ring_seconds = results["ring"]
-    no_ring, no_ring_seconds = results["no_ring"]
+TRANSIENT_ORDER = [
+    "peak_dev_pct", "period_mean_pct", "worst_output", "period_worst_output", "peak_ring_ua", "peak_tie_ua",
+    "peak_avss_bounce_mv", "peak_aggressor_mv", "supply_ringing_pct",
+]
+AC_ORDER = ["transfer_pct_per_v", "transfer_peak_ghz", "transfer_100mhz_pct_per_v"] + [
+    f"body_{group}{spot}_v_per_v" for group in CONTACTS for spot in ("", "_100mhz")
+]
 
+
+def report(transients, transfers, compared, counts):
     lines = [f"moved bodies: {counts['npn']} npn13G2, {counts['nmos']} sg13_hv_nmos, {counts['rppd']} rppd"]
-    lines.append(f"transient run times: {ring_seconds:.0f} s with the ring, {no_ring_seconds:.0f} s without")
-    for suffix, figures in (("", ring), ("_no_ring", no_ring)):
-        if figures["below_resolution"]:
-            lines.append(
-                f"peak_dev{suffix}_pct is below resolution: within {RESOLUTION} times the floor "
-                f"or the relative tolerance, not a measured deviation"
-            )
-    order = [
-        "peak_dev_pct", "floor_pct", "below_resolution", "worst_output", "peak_ring_ua", "peak_tie_ua",
-        "peak_avss_bounce_mv", "peak_aggressor_mv", "supply_ringing_pct", "transfer_pct_per_v",
-        "body_npn_v_per_v", "body_nmos_v_per_v", "body_rppd_v_per_v",
-    ]
-    for name in order:
-        lines.append(f"{name} = {ring[name]:.6g}")
-    for name in order:
-        if name in no_ring:
-            lines.append(f"{no_ring_name(name)} = {no_ring[name]:.6g}")
-    lines.append(f"ring_benefit = {ring_benefit(no_ring['transfer_pct_per_v'], ring['transfer_pct_per_v']):.6g}")
+    figures = {}
+    residual = transients.get("_residual")
+    for suffix, values in transients.items():
+        if suffix == "_residual":
+            continue
+        lines.append(f"transient{suffix or ' with the ring'}: {values['run_seconds']:.0f} s")
+        for name in TRANSIENT_ORDER:
+            if name in values:
+                figures[named(name, suffix)] = values[name]
+        for name, residual_name in (("peak_dev_pct", "peak_dev_pct"), ("period_mean_pct", "period_mean_pct")):
+            if below_resolution(values[name], residual[residual_name]):
+                lines.append(f"{named(name, suffix)} is below resolution: within {RESOLUTION} times the "
+                             f"residual of the run without network, not a measured deviation")
+    if residual is not None:
+        lines.append(f"transient without network: {residual['run_seconds']:.0f} s")
+        figures["residual_pct"] = residual["peak_dev_pct"]
+        figures["residual_period_pct"] = residual["period_mean_pct"]
+        figures["period_benefit"] = benefit(transients["_no_ring"]["period_mean_pct"], transients[""]["period_mean_pct"])
+        if "_tied" in transients:
+            figures["period_benefit_tied"] = benefit(
+                transients["_no_ring_tied"]["period_mean_pct"], transients["_tied"]["period_mean_pct"])
+    for suffix, values in transfers.items():
+        for name in AC_ORDER:
+            figures[named(name, suffix)] = values[name]
+    figures["ring_benefit"] = benefit(transfers["_no_ring"]["transfer_pct_per_v"], transfers[""]["transfer_pct_per_v"])
+    figures["ring_benefit_tied"] = benefit(
+        transfers["_no_ring_tied"]["transfer_pct_per_v"], transfers["_tied"]["transfer_pct_per_v"])
+    for configuration, values in compared.items():
+        for name in AC_ORDER:
+            figures[f"{configuration}_{name}"] = values[name]
+    lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
     return "\n".join(lines)
+
+
+def point(arguments):
+    """Corner, folder, models, netlist and logic supply of this run: signoff's, or a corner's by hand."""
+    if "SIGNOFF_NETLIST" in os.environ and arguments.corner is None:
+        return (
+            os.environ["SIGNOFF_CORNER"],
+            Path(os.environ["SIGNOFF_DIR"]),
+            Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+            float(os.environ["SIGNOFF_VDD_LOGIC"]),
+        )
+    name = arguments.corner or "tt"
+    settings = corner(name)
+    vdd_logic = VDD_LOGIC[name]
+    models = "\n".join(
+        [model_lines(name), f".temp {settings['temp']}", f".param vdd={settings['vdd']} vdd_logic={vdd_logic}"]
+    )
+    netlist = Path(arguments.netlist).read_text() if arguments.netlist else ""
+    return name, Path(arguments.folder) / name, models, netlist, vdd_logic
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wacbiasguard.substrate_bench", description=__doc__)
     parser.add_argument("--corner", help="tt, slow or fast (default: signoff's, else tt)")
-    parser.add_argument("--gds", default=str(ROOT / "build" / "core.gds"), help="the drawn core")
     parser.add_argument("--netlist", help="the core's netlist (default: its schematic)")
+    parser.add_argument("--networks", default=str(NETWORKS), help="folder of the networks of make substrate")
     parser.add_argument("--folder", default="build/substrate_bench")
-    parser.add_argument("--jobs", type=int, default=2, help="networks simulated at once")
+    parser.add_argument("--jobs", type=int, default=min(5, os.cpu_count() or 1), help="simulations at once")
+    parser.add_argument("--ac-only", action="store_true", help="the AC runs alone, no transient")
+    parser.add_argument("--ring-return", choices=sorted(RING_RETURNS), default=RING_RETURN,
+                        help="the ring's path to board ground")
     arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error("--jobs must be 1 or more")
 
     try:
-        if "SIGNOFF_NETLIST" in os.environ and arguments.corner is None:
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            models = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
-        else:
-            name = arguments.corner or "tt"
-            settings = corner(name)
-            folder = Path(arguments.folder) / name
-            vdd_logic = VDD_LOGIC[name]
-            models = "\n".join(
-                [model_lines(name), f".temp {settings['temp']}", f".param vdd={settings['vdd']} vdd_logic={vdd_logic}"]
-            )
-            netlist = Path(arguments.netlist).read_text() if arguments.netlist else ""
-        results, counts = measure(folder, models, netlist, arguments.gds, vdd_logic, arguments.jobs)
-        print(report(results, counts))
+        name, folder, models, netlist, vdd_logic = point(arguments)
+        transients, transfers, compared, counts = measure(
+            folder, models, netlist, vdd_logic, arguments.jobs, arguments.networks, arguments.ac_only,
+            arguments.ring_return, name in TIED_TRANSIENTS)
+        print(report(transients, transfers, compared, counts))
     except (SpiceError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
