@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, against the specification
 alone, by working concrete cases through it. A second reading added more
 cases, and the plan for the drawn core and the substrate run was reviewed the
-same way. Each line below is a case that broke the plan, what was changed, and the
+same way. Rows 21 to 32 come from a review of the landed tree (the drawn core,
+its extraction, the substrate bench and the README), which ran variants of
+the benches' own decks. Each line below is a case that broke the plan, what was changed, and the
 run or test that now covers it. No limit was eased. "Pending" means the part
 that carries the check is not built yet and stands in ``signoff/pending``.
 
@@ -207,3 +209,137 @@ that carries the check is not built yet and stands in ``signoff/pending``.
      - Bench ``substrate``: own row ``substrate_supply_ringing`` holds the
        counter ground's swing one clock period after the all-bits toggle
        below 10% of its swing in the first nanosecond.
+   * - 21
+     - The substrate rows read 0.0173% with the ring and 0.0159% without. The
+       peak sat at the reset edge, 2.3 to 2.5 ns into the window and before
+       any clock edge, and rang at 10.4 to 11 GHz: the column loads and their
+       1 pF lines sat on board ground while avss sat behind its bond wire, so
+       the output current followed the displacement current into the loads'
+       gates. The clock-period mean (1.24e-4% with the ring, 3.12e-4%
+       without) did not move with any pad change.
+     - serious
+     - The loads, their line capacitance and the trim sources return to the
+       on-chip avss. Reset is released 0.5 us into the run, 1.5 us before the
+       baseline, so the window holds only the clock and the all-bits toggle.
+       The bench prints the worst output's clock-period mean with and without
+       the ring, and the residual of a run without network replaces the quiet
+       spread as the resolution.
+     - Bench ``substrate``; own row ``substrate_period_benefit`` (at least 2);
+       deck tests in ``tests/test_substrate_bench.py``.
+   * - 22
+     - The AC sweep stopped at 10 GHz, below the pad tank. Swept to 30 GHz,
+       the old bench's transfer peaked at 4.90 %/V with the ring and 4.57 %/V
+       without, so the no-ring row held only because the band was cut.
+     - serious
+     - The sweep runs to 30 GHz on a network with capacitors. The ring's
+       return was chosen by a sweep of one, two and four bond wires (with
+       their mutual inductance) and a down-bond; four wires were kept, and
+       the datasheet states them as an integration requirement.
+     - Own row ``substrate_no_ring`` over the whole band; the sweep in
+       ``doc/design_notes.md``.
+   * - 23
+     - With only 16/0 (DigiBnd) drawn, the kit's KLayout LVS deck, which
+       reads 60/0, extracted the core with one net ``avss|ring``. An
+       integrator on that deck would see the ring shorted.
+     - serious
+     - Both markers are drawn over the inner region. The kit's deck then
+       keeps avss apart from ring, and Magic still matches. The two decks
+       still differ on the npn13G2 substrate terminals (KLayout avss, Magic
+       ring); Magic and Netgen through signoff stay the LVS of record.
+     - LVS of ``signoff/core.toml``; the net-only KLayout runs recorded in
+       ``doc/design_notes.md``; the row ``npn_substrate_ring`` in
+       ``signoff/pending``.
+   * - 24
+     - The op-amp's input pair was A B B A with the A devices 2.0 and 2.18 um
+       from the n-well edge and the B devices 18 um. Neither the pair nor
+       the load mirror had dummies, and routes crossed one device of each
+       group. The kit's HV PSP model has its well-proximity terms at zero, so
+       no simulation shows it, yet 1 mV of offset is about 0.7% of every
+       output.
+     - serious
+     - Dummies at both ends of both rows (D A B B A D and D d x x d D), every
+       matched device 3.0 um (pair) or 9.0 um (load) from the well edge, and
+       one identical drain stub on each matched device with nothing else
+       crossing the rows.
+     - ``tests/test_layout.py`` measures the distances and the wiring over
+       each matched device on the built GDS; LVS of ``signoff/core.toml``.
+   * - 25
+     - The core had no fill exclusion, so chip-level metal fill would land on
+       the rppd array, the pair and the mirror.
+     - moderate
+     - The kit's nofill layers and NoMetFiller cover the npn array, the rppd
+       array and both matched rows. Activ.nofill stops 0.3 um short of every
+       device, because Magic reads it onto its diffusion plane.
+     - DRC of ``signoff/core.toml``; the kit's filler scripts placed no fill
+       inside the exclusions (``doc/design_notes.md``).
+   * - 26
+     - The input pair's n-well (about 0.17 pF on the tail node) had no
+       capacitance in the extraction and was no contact of the network,
+       though it is the largest capacitive path from the substrate into the
+       loop.
+     - moderate
+     - The largest n-well inside the ring becomes the network contact
+       ``nwell``, joined to its net src by its junction capacitance from its
+       area and perimeter. The SG13G2 Process Specification gives no figure
+       for a well, so the zero-bias figures of the kit's deep n-well diode
+       model are taken (70.13 aF/um^2 and 471.3 aF/um), which overstate the
+       junction at its 2 V of reverse bias about 1.8 times.
+     - Tests of ``wacbiasguard.substrate``; bench ``substrate``.
+   * - 27
+     - ``make bench VDD=5`` printed 10.0039 uA with exit 0, ``VDD=-3.3``
+       -261 uA and ``TEMP=300`` 35 uA.
+     - moderate
+     - Points outside 2.7 to 3.6 V and -40 to 125 C are refused before any
+       simulation unless ``OUTSIDE=1`` is given, and then flagged. Each
+       point prints its corner, temperature, supply and netlist and gets its
+       own folder.
+     - ``tests/test_bench_arguments.py``.
+   * - 28
+     - With the trim pins driven high at 1.2 V (the sg13g2 logic level)
+       instead of avdd, code 18 is off by about 6% at tt, and nothing said
+       that the pins need avdd.
+     - moderate
+     - The datasheet's integration notes must give the trim pins' level.
+       They come with the assembled IP. A run at tt on the extracted core
+       gives 9.393 uA at code 18 with the pins high at 1.2 V, against
+       10.011 uA with them at avdd (6.2% low).
+     - The run in ``doc/design_notes.md``; the integration note is pending
+       as ``trim_pin_level`` in ``signoff/pending``.
+   * - 29
+     - The model's line term misses the trim switches' gate drive from avdd
+       (0.0038 %/V at tt against 0.022 %/V on the transistors), and the line
+       bench never looks at code 31, where fast reaches 0.096 %/V.
+     - lesser
+     - The switch resistance is to be fitted against gate drive, and the
+       line bench is to run codes 0 and 31. This comes with the drawn trim.
+     - Pending: ``model_supply_term`` in ``signoff/pending``.
+   * - 30
+     - The substrate tool solved for 90 s and then failed with a traceback on
+       an unwritable output, and with a traceback on ``--aggressor-um nan``.
+     - lesser
+     - Arguments and the output path are checked before the solve, with a
+       plain error and exit 2.
+     - Tests of the substrate tool's arguments.
+   * - 31
+     - With the far node floating, the core's own ties and ring are the only
+       return of the aggressor's current and the bulk rides at 20 to 30% of
+       the bounce. Separation to 2000 um then barely helps, and a back plane
+       at any depth would measure only the grounding of the bulk.
+     - serious
+     - Every configuration of the comparison ties far to board ground
+       through the die's other ties (10 Ohm and 0.5 nH), with the back plane
+       added through the paddle, and the depth is shown apart (750 um against
+       7500 um). The specification's rows keep the far-floating case, the
+       worse one, and the bench prints the tied case beside it.
+     - Bench ``substrate``; ``doc/substrate_comparison.md``.
+   * - 32
+     - A resistor network has no physics above the dielectric relaxation
+       frequencies (3.1 GHz in the bulk, 7.7 GHz in the epi), yet the pad
+       tanks lie above them.
+     - serious
+     - Every resistor of the network has a capacitor beside it from the same
+       panels solved as a uniform half-space of silicon, and the ring's
+       return keeps the wires' mutual inductance.
+     - Tests of ``wacbiasguard.substrate`` (R times C equals rho times
+       epsilon for a uniform substrate); own row ``substrate_no_ring`` to
+       30 GHz.

@@ -374,6 +374,8 @@ def test_substrate_sentences_follow_the_figures():
     text = datasheet.substrate_sentences(figures)
     assert "2.20 to 3.10 times" in text and "2.50 to 2.70 times" in text
     assert "At slow a transient peak lies within 3 times the residual" in text
+    both = {name: dict(values, peak_dev_pct=0.001) for name, values in figures.items()}
+    assert "At tt and slow a transient peak" in datasheet.substrate_sentences(both)
     resolved = {name: dict(values, residual_pct=1e-4) for name, values in figures.items()}
     assert "below resolution" not in datasheet.substrate_sentences(resolved)
 

@@ -588,7 +588,8 @@ def substrate_sentences(substrate):
             f"{min(periods):.2f} to {max(periods):.2f} times. Up to 30 GHz it cuts the peak AC transfer by "
             f"{min(benefits):.2f} to {max(benefits):.2f} times.")
     if unresolved:
-        text += (f" At {', '.join(unresolved)} a transient peak lies within {RESOLUTION} times the residual of the run "
+        where = " and ".join([", ".join(unresolved[:-1]), unresolved[-1]] if len(unresolved) > 1 else unresolved)
+        text += (f" At {where} a transient peak lies within {RESOLUTION} times the residual of the run "
                  "without network, so it is below resolution.")
     return text
 

@@ -148,7 +148,6 @@ def comparison(path, labels, period_pct, residual_pct, source, stamp):
     axis.axhline(residual_pct, color="tab:red", linestyle="--", label="residual without network")
     axis.set_xticks(positions)
     axis.set_xticklabels(labels, rotation=20, ha="right", fontsize=8)
-    axis.set_yscale("log")
     axis.set_ylabel("clock-period mean deviation (%)")
     axis.set_title("Worst output's clock-period mean, tt, counter 100 MHz")
     axis.legend(fontsize=8)

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import plots
 from .spice import SpiceError
 from .substrate_bench import (
-    AGGRESSOR_UM, CONTACTS, FAR_TIES, NETWORKS, PADDLE, PERIOD, RING_RETURN, MeasureError, network_file, point,
+    AGGRESSOR_UM, CONTACTS, FAR_TIES, NETWORKS, PADDLE, PERIOD, RING_RETURN, WIRES, MeasureError, network_file, point,
     prepare, run_ac, run_transient,
 )
 
@@ -99,7 +99,7 @@ The counter runs at {1e-6 / PERIOD:.0f} MHz beside the reference at the {corner_
 simulated from {netlist_name} and its device bodies on the nodes of each network of `make substrate`. In every
 configuration the far node reaches board ground through the die's other ties ({FAR_TIES['resistance']:g} Ohm and
 {FAR_TIES['inductance'] * 1e9:g} nH), and a back plane also returns through the package paddle
-({PADDLE['resistance']:g} Ohm and {PADDLE['inductance'] * 1e9:g} nH). The ring returns through the {RING_RETURN.replace('_', ' ')}.
+({PADDLE['resistance']:g} Ohm and {PADDLE['inductance'] * 1e9:g} nH). The ring returns through {WIRES[RING_RETURN]} bond wires in parallel.
 Peak and period mean are the worst output's deviation from its quiet baseline over the clocked window; the AC
 columns are the transfer from the counter's ground to the worst output and the contact potentials per volt of it.
 {resolution}

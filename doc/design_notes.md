@@ -38,6 +38,12 @@ Failures met while designing the blocks and benches, each with its cause and the
 
 **The npn13G2 collector-emitter probe named a node that does not exist.** Node A is a port of the inner top level, so its name is `xdut.na`, not `xdut.xblocks.na`.
 
+**`make bench` ran any point it was given.** `VDD=5` gave 10.0039 uA with exit 0, `VDD=-3.3` gave -261 uA and `TEMP=300` gave 35 uA, and every point of a corner wrote into the same folder. The command line now refuses a supply outside 2.7 to 3.6 V, a temperature outside -40 to 125 C, a value that is no finite number and an unknown corner before any simulation. `OUTSIDE=1` runs such a point with a warning. Each point prints its corner, temperature, supply and netlist and gets its own folder, such as build/bench/slow_-40C_2.7V. Many systems keep a temporary folder in the environment's TEMP, so the Makefile takes the bench's temperature from the command line only.
+
+**`make tables` without PDK_ROOT ended in a traceback.** The kit is now checked first, and a PDK_ROOT without ihp-sg13g2 or without the kit's models gives a plain error. layout/kit.py no longer falls back to a fixed path either.
+
+**The trim pins need avdd.** Driven high at 1.2 V, the sg13g2 logic level, code 18 gives 9.393 uA at tt on the extracted core against 10.011 uA with the pins at avdd (a one-off ngspice run of the trim fixture with the bits' high level at 1.2 V). The integration notes of the datasheet must say so.
+
 ## Substrate model
 
 **The exact panel integral cancels badly far from its panel.** Four antiderivative terms of nearly equal size gave 0.5% errors at 200 um for a 10 nm panel and a wrong sign in the far field. Pairs more than three panels apart now use 2 x 2 Gauss points on both panels, and only close pairs use the exact inner integral with an 8 x 8 outer rule.
@@ -51,6 +57,12 @@ Failures met while designing the blocks and benches, each with its cause and the
 **Every rppd strip was a contact of its own.** The drawn core's 89 rppd units are 1 um strips at a 2 um pitch, and with eight panels across each the network took 16272 panels and nearly 8 minutes. The substrate under the field is one body, so gaps up to 2 um are now closed before panelling, and the field becomes one rectangle (the op-amp's nulling resistor is a second piece of the same group).
 
 **The npn13G2 cell's own P+ ring was taken for a tie.** The kit's npn13G2 cell carries an uncontacted P+ ring, which the tool counted as about 108 um2 of inner ties. A tap now ties the substrate only where it holds a contact, and an uncontacted P+ ring round an npn13G2 joins the npn group. Any other uncontacted P+ area is an error.
+
+**The back plane as an image series needed thousands of images a pair.** A grounded bottom 750 um under the epi reflects every image again, so the series in both interfaces converges slowly. The plane is instead a smooth radial correction, the Hankel transform of the difference between the spectral kernels with and without it, tabulated with the deep images. With one resistivity and 100 um to the plane it gives the published cases within 2.1e-6 of the eta = -1 image series, and a plane 100 mm down returns the two-layer result within 0.5%. A plane shallower than five panel sizes is refused, because the table assumes the correction is smooth on the panel scale. On the SG13G2 stack the 750 um plane raises the resistance between two 20 um contacts 200 um apart by 19.7% and between two 2000 um apart by 19.4 times (model).
+
+**The network carried no capacitance.** Above the bulk's dielectric relaxation frequency (3.1 GHz) the resistors alone are wrong, and the pad tanks lie above it. Each resistor now has a capacitor beside it from the same panels solved in silicon's permittivity as a uniform half-space, or as the uniform slab down to the back plane. Our first version took the half-space as the dielectric of the eta = -1 case too, where the slab is right. Both solves share the direct term and use a Cholesky factor in place of the inverse, so the ring network still builds in 95 s although the n-well adds 572 panels.
+
+**The process specification gives no n-well junction figure.** It lists junction capacitance only for MOS source and drain. The input pair's n-well joins the network through the zero-bias outer junction of the kit's deep n-well diode model (ddnwpsub), 70.13 aF/um2 and 471.3 aF/um, which a step junction into the 20 Ohm cm epi confirms (about 88 aF/um2). At its 2 V of reverse bias the real junction is about 1.8 times smaller, so the coupling through the well is overstated. The well is 1810 um2 with 224.6 um of perimeter on the redrawn core, 232.8 fF.
 
 ## Operating points and crossings
 
@@ -72,6 +84,12 @@ Failures met while designing the blocks and benches, each with its cause and the
 
 **TopMetal1 was too narrow (TM1.a, 1.64 um) where the zero strip met the Miller capacitor's top plate.** The strip overlapped the plate by 0.66 um and ran below the plate's lower edge, which left a 0.66 um step. The strip is now 3.34 um tall and ends just inside the plate.
 
+**The kit's KLayout deck saw ring and avss as one net.** A net-only run of the kit's LVS deck (`run_lvs.py --net_only` under the kit's klayout LVS folder) on the core with 16/0 alone wrote a single net `avss|ring`, because that deck splits the substrate only along 60/0 (DigiSub). With both markers drawn it keeps avss as a net of its own and puts the nine npn13G2 substrate terminals on it, while Magic still puts them on ring. Ring then joins no device in KLayout's view and is left out of its netlist. The kit's DRC deck, run on one thread on a copy with 16/0 and 60/0 removed, finds no violation either, so nothing hides behind the markers (the nearest P+ outside a well lies 2.42 um from an n-well).
+
+**Activ.nofill erased the devices under it in Magic.** Drawn as a full box over the npn array and the rppd array, it made Magic lose the npn13G2 emitters and merge the rppd units, because Magic reads 1/23 onto its diffusion plane. Activ.nofill now stops 0.3 um short of every Activ, GatPoly, PolyRes and TRANS shape. The kit's own Activ filler keeps 0.42 um off them in any case, and its fill scripts, run in batch on a framed copy, placed no fill inside the exclusions (229 to 343 metal fill shapes a layer landed there without them).
+
+**The op-amp's matched rows did not fit beside the Miller capacitor with dummies.** With a dummy at each end of the pair (D A B B A D) and of the load mirror (D d x x d D), the tail and the two second-stage sources no longer fitted in the pair's row. They moved into their own avdd well above the npn array, and the inner tie column now stops at 66.5 um to leave room for it. Every matched pair device is 3.0 um from its well's edge and every matched load 9.0 um from the pair's well, each carries one identical drain stub, and nothing else crosses the rows. Magic gives each tied-off dummy the whole diffusion area of its net, which changes nothing in simulation because all its terminals sit on that net.
+
 ## Substrate bench
 
 **The analog pads rang at 11 GHz through the whole clocked window.** A 1 nH, 0.1 Ohm bond wire against 0.2 pF of pad is a tank with a Q near 700, and the substrate currents kept it ringing. ngspice followed it at picosecond steps, so a 30 ns window at tt took 118 s. Raising vntol to 10 uV did not help. We put 5 Ohm in series with each pad capacitance for the loss of its ESD diodes. That brought the run to 43 s and left the peak AC transfer at 7.02 %/V (stand-in layout, schematic core).
@@ -83,6 +101,25 @@ Failures met while designing the blocks and benches, each with its cause and the
 **With the ring the transient peak came out slightly larger than without it** (0.0174% against 0.0159% at tt, extracted core). The peak comes 0.3 to 0.5 ns after reset is released, is the same on all eight outputs and rides on a ringing of avss near 1 GHz that the ring does not reduce. Averaged over a clock period the ring cuts the response by about 2.5 times, and the AC transfer from the counter's ground by 2.7 times. This is why the no-ring row compares the AC transfer.
 
 **The substrate transient found no operating point at the slow corner.** At ss and worst-case passives, 2.7 V and -40 C, with 1.08 V on the counter, the transient stopped with "timestep too small" at an npn13G2 of Q2 whenever the counter was present, and gmin stepping, source stepping and ngspice's own transient fallback all failed. A 60 us start-up from zero (optran, as in the loop and line benches) solves the reference alone. With the counter powered, though, its latches fail the first 100 ns step with NaN on every node, so the npn13G2 in the message is only the first device checked. Steps of 10 ns let the counter through, but then the reference stalls in the start-up detector at tt. We now hold the counter's supply at 0 V through the start-up and ramp it up from 20 to 70 ns into the quiet phase. optran ignores .ic, so the preset to 255 is made by two 200 uA current pulses on each flip-flop's slave latch from 100 to 110 ns, exactly zero afterwards, and the bench fails unless the count bits read 255 when the clock starts. At slow the reference settles to 9.104 uA, as in the AC run, and each transient takes about 4 minutes.
+
+**The transient peak measured the pads, not the substrate.** In the first version the column loads, their 1 pF lines and the trim sources sat on board ground while avss sat behind its bond wire, and reset was released 2 ns into the clocked window from a 50 Ohm source. The peak came at that reset edge and followed the displacement current of the 11 GHz pad tank into the loads' gates, so it barely changed with the ring (0.0173% with it, 0.0159% without, at tt). The loads, line capacitance and trim sources now return to the on-chip avss, reset is released at 0.5 us, 1.5 us before the baseline, and the bench prints the clock-period mean (the shift a column integrates) and a residual from the same transient with the network left out. At tt on the redrawn, extracted core with bulk floating (`python3 -m wacbiasguard.substrate_bench --corner tt --netlist build/core_extracted.spice`), the peak is 0.0027% with the ring and 0.0057% without, against a residual of 0.0012%, and the period mean 1.41e-4% against 3.82e-4%, a benefit of 2.71 (residual 1.4e-5%).
+
+**The AC operating point failed on the new decks.** With the loads on avss, gmin and source stepping failed at tt and ngspice's transient fallback stopped with "timestep too small" in the start-up's replica npn13G2 for the tied no-ring network, after 2 to 4 minutes a run. The AC decks now reach their operating point through the same 60 us optran start-up as the transients, and an AC run takes about 15 s.
+
+**The ring's return was chosen by a sweep.** With the network's capacitors the transfer is swept to 30 GHz, past the pad tanks. With bulk floating the transfer peaks near 5 MHz, where the loop's closed-loop response peaks, and the ring cuts it 2.91 times whatever its return. With bulk tied through the die's other ties every transfer rises again towards 30 GHz through the network's capacitance, and there the return matters. AC runs at tt on the extracted core, made by a one-off script over the bench's own AC decks (`python3 -m wacbiasguard.substrate_bench --ac-only --ring-return NAME` runs the same decks), give the largest transfer up to 30 GHz against 1.53 %/V without the ring:
+
+| Ring return | Inductance | Largest transfer, bulk tied | Ring benefit, tied | At 10 GHz | At 15 GHz |
+|---|---|---|---|---|---|
+| one 1 mm bond wire | 0.87 nH | 1.26 %/V at 30 GHz | 1.21 | 0.139 %/V | 0.062 %/V |
+| two wires at 100 um pitch | 0.64 nH | 1.14 %/V at 30 GHz | 1.34 | 0.164 %/V | 0.049 %/V |
+| four wires at 100 um pitch | 0.48 nH | 1.06 %/V at 30 GHz | 1.45 | 0.123 %/V | 0.042 %/V |
+| down-bond to the paddle | 0.5 nH | 1.29 %/V at 30 GHz | 1.18 | 0.065 %/V | 0.100 %/V |
+
+Two wires are not half of one, because of their mutual inductance, and each extra pad adds 0.2 pF. The down-bond's single pad forms a tank near 16 GHz. Four wires give the lowest transfer over the band and are kept, and the datasheet states them as an integration requirement.
+
+**Far floating hides the distance.** With the bulk floating, the core's own ties and ring return all of the counter's substrate current. Tied to board ground through the die's other ties (10 Ohm and 0.5 nH), the transfer at 100 MHz falls from 0.052 to 0.011 %/V with the ring and from 0.136 to 0.022 %/V without it, and the tt transient's period mean falls to 3.8e-5% with the ring (within three times the residual) and 6.9e-5% without. The specification's rows keep the floating case, the worse one, and the tied one is printed beside it.
+
+**Five substrate transients at three corners cost 80 minutes of CPU.** Each transient of the extracted core takes 6 to 7 minutes. The tied case's transients therefore run at tt only, and its AC runs at every corner, which keeps the bench at about 36 CPU minutes at tt and 22 at slow and fast.
 
 ## Counter's logic and flow
 
