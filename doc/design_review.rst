@@ -111,10 +111,12 @@ that carries the check is not built yet and stands in ``signoff/pending``.
      - A substrate run that left reset after 50 ns counted start-up drift as
        deviation, and reltol 1e-4 resolves only 1 nA of 10 uA.
      - lesser
-     - Reset is held through a 3 us quiet phase with the clock still, the
-       baseline and the floor are taken over its end, and the clocked
-       window of 0.15 us after the all-bits toggle runs at reltol 1e-5.
-     - Bench ``substrate``: the floor printed beside each peak.
+     - A 3 us quiet phase with the clock still, the baseline taken over its
+       last microsecond, and a clocked window of 0.15 us after the all-bits
+       toggle at reltol 1e-5. Reset is now released early in the quiet phase
+       (row 21).
+     - Bench ``substrate``: the residual of a run without network printed
+       beside each peak (row 21).
    * - 12
      - With code 16 nominal, the fast corner keeps under 5% of trim range.
      - lesser
@@ -155,10 +157,10 @@ that carries the check is not built yet and stands in ``signoff/pending``.
      - The substrate bench holds the clock still until the baseline has been
        taken, then starts the clock, releases reset and measures the peak
        from that quiet baseline.
-     - Bench ``substrate``: the baseline and floor come from the last
-       microsecond of a quiet phase with the clock held low and reset
-       asserted (``wacbiasguard/substrate_bench.py``, tested in
-       ``tests/test_substrate_bench.py``).
+     - Bench ``substrate``: the baseline comes from the last microsecond of
+       a quiet phase with the clock held low (``wacbiasguard/substrate_bench.py``,
+       tested in ``tests/test_substrate_bench.py``). Reset is now released
+       1.5 us before that microsecond (row 21).
    * - 17
      - Magic's SG13G2 technology takes an isolated substrate region from
        DigiBnd (16/0), not from DigiSub (60/0). Drawn with 60/0, ring and
@@ -192,10 +194,11 @@ that carries the check is not built yet and stands in ``signoff/pending``.
        so a comparison of two transient peaks with and without the ring
        compares noise and can flip between corners.
      - serious
-     - The bench prints the quiet phase's noise floor beside the peak and
-       marks a peak within a few times the floor as below resolution. The
-       no-ring row compares the AC transfer from the aggressor node to the
-       outputs, which is well resolved.
+     - The bench prints a resolution beside the peak and marks a peak within
+       three times it as below resolution; since row 21 that is the residual
+       of a run without network, not the quiet phase's spread. The no-ring
+       row compares the AC transfer from the aggressor node to the outputs,
+       which is well resolved.
      - Bench ``substrate``; own row ``substrate_no_ring``.
    * - 20
      - 2 pF of decap between two 1 nH bond wires with 0.2 Ohm of loss rings
