@@ -601,22 +601,17 @@ def prepare(folder, netlist):
     return counter_file, plain, moved, counts
 
 
+# network and far boundary of each run, by figure suffix
 # The specification's rows read the far-floating case; the tied one is printed beside it.
 # Its transients run at tt alone, because five transients at three corners would
 # take 80 minutes of CPU; its AC runs at every corner.
-TRANSIENTS = {
+RUNS = {
     "": ("ring", "floating"),
     "_no_ring": ("no_ring", "floating"),
     "_tied": ("ring", "tied"),
     "_no_ring_tied": ("no_ring", "tied"),
 }
 TIED_TRANSIENTS = ("tt",)
-TRANSFERS = {
-    "": ("ring", "floating"),
-    "_no_ring": ("no_ring", "floating"),
-    "_tied": ("ring", "tied"),
-    "_no_ring_tied": ("no_ring", "tied"),
-}
 # the comparison's networks, every one with far through the die's other ties
 COMPARED = {
     "no_measure": "no_ring",
@@ -638,26 +633,23 @@ def measure(folder, models, netlist, vdd_logic, jobs=5, networks=NETWORKS, ac_on
             transients["_residual"] = pool.submit(
                 run_transient, folder / "residual", models, plain, None, counter_file, vdd_logic, "floating", True,
                 ring_return)
-            for suffix, (label, kind) in TRANSIENTS.items():
+            for suffix, (label, kind) in RUNS.items():
                 if kind == "tied" and not tied_transients:
                     continue
                 transients[suffix] = pool.submit(
                     run_transient, folder / f"{label}_{kind}", models, moved, network_file(label, networks),
                     counter_file, vdd_logic, kind, True, ring_return)
-        transfers = {
-            suffix: pool.submit(run_ac, folder / f"{label}_{kind}", models, moved, network_file(label, networks),
-                                kind, ring_return)
-            for suffix, (label, kind) in TRANSFERS.items()
-        }
-        compared = {
-            name: pool.submit(run_ac, folder / f"compare_{name}", models, moved, network_file(label, networks),
-                              "tied", ring_return)
-            for name, label in COMPARED.items()
-        }
+        # each network and boundary once: the comparison's ring and no-ring runs are the tied ones
+        runs = list(RUNS.values()) + [(label, "tied") for label in COMPARED.values()]
+        ac = {}
+        for label, kind in runs:
+            if (label, kind) not in ac:
+                ac[label, kind] = pool.submit(run_ac, folder / f"{label}_{kind}", models, moved,
+                                              network_file(label, networks), kind, ring_return)
         return (
             {suffix: future.result() for suffix, future in transients.items()},
-            {suffix: future.result() for suffix, future in transfers.items()},
-            {name: future.result() for name, future in compared.items()},
+            {suffix: ac[run].result() for suffix, run in RUNS.items()},
+            {name: ac[label, "tied"].result() for name, label in COMPARED.items()},
             counts,
         )
 
@@ -690,8 +682,8 @@ def report(transients, transfers, compared, counts):
         for name in TRANSIENT_ORDER:
             if name in values:
                 figures[named(name, suffix)] = values[name]
-        for name, residual_name in (("peak_dev_pct", "peak_dev_pct"), ("period_mean_pct", "period_mean_pct")):
-            if below_resolution(values[name], residual[residual_name]):
+        for name in ("peak_dev_pct", "period_mean_pct"):
+            if below_resolution(values[name], residual[name]):
                 lines.append(f"{named(name, suffix)} is below resolution: within {RESOLUTION} times the "
                              f"residual of the run without network, not a measured deviation")
     if residual is not None:
