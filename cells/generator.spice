@@ -21,6 +21,24 @@ Xq2_6 r1_bot r1_bot avss ring npn13G2 selft=0 $ 1:8 ratio
 Xq2_7 r1_bot r1_bot avss ring npn13G2 selft=0 $ 1:8 ratio
 Xq2_8 r1_bot r1_bot avss ring npn13G2 selft=0 $ 1:8 ratio
 
+* dummies round the array, every terminal on avss
+Xqdummy_1 avss avss avss ring npn13G2 selft=0
+Xqdummy_2 avss avss avss ring npn13G2 selft=0
+Xqdummy_3 avss avss avss ring npn13G2 selft=0
+Xqdummy_4 avss avss avss ring npn13G2 selft=0
+Xqdummy_5 avss avss avss ring npn13G2 selft=0
+Xqdummy_6 avss avss avss ring npn13G2 selft=0
+Xqdummy_7 avss avss avss ring npn13G2 selft=0
+Xqdummy_8 avss avss avss ring npn13G2 selft=0
+Xqdummy_9 avss avss avss ring npn13G2 selft=0
+Xqdummy_10 avss avss avss ring npn13G2 selft=0
+Xqdummy_11 avss avss avss ring npn13G2 selft=0
+Xqdummy_12 avss avss avss ring npn13G2 selft=0
+Xqdummy_13 avss avss avss ring npn13G2 selft=0
+Xqdummy_14 avss avss avss ring npn13G2 selft=0
+Xqdummy_15 avss avss avss ring npn13G2 selft=0
+Xqdummy_16 avss avss avss ring npn13G2 selft=0
+
 * Every fixed resistor is a string of one unit, rppd 1 um x 19.33 um (5.04 kOhm at tt).
 * R1 takes 5 units and R2a and R2b take 38 each, so R2/R1 = 7.6 is a ratio of unit
 * counts and the three can be interdigitated in one array. At 1 um, twice the minimum

@@ -23,8 +23,10 @@ R_Y0 = 10.0
 R1_UNITS, R2_UNITS, DUMMIES = 5, 38, 2
 R1_SLOTS = (13, 27, 40, 53, 67)
 
-# npn13G2 array, Q1 in the middle
-Q_X0, Q_Y0 = 16.0, 44.0
+# npn13G2 array, bottom row first: Q1 (1) in the middle of the eight Q2 (2), and a ring
+# of tied-off dummies (D) so that every active device has the same neighbours
+Q_ROLES = ("DDDDD", "D222D", "D212D", "D222D", "DDDDD")
+Q_X0, Q_Y0 = 16.0, 40.5
 Q_PITCH_X, Q_PITCH_Y = 8.0, 9.5
 
 # op-amp rows, D a dummy: load mirror d x x d, input pair A B B A (A on nb, B on na)
@@ -36,16 +38,16 @@ LOAD_ORDER = "DdxxdD"
 PAIR_ORDER = "DABBAD"
 LOAD_SIZE = (10, 10)
 PAIR_SIZE = (50, 3, 4)
-LOAD_X0, LOAD_Y, LOAD_PITCH = 44.0, 40.0, 12.0
-PAIR_X0, PAIR_Y, PAIR_PITCH = 46.0, 62.0, 15.0
+LOAD_X0, LOAD_Y, LOAD_PITCH = 60.0, 40.0, 12.0
+PAIR_X0, PAIR_Y, PAIR_PITCH = 62.0, 62.0, 15.0
 WELL_MARGIN = 2.0
-TAIL_X0, TAIL_Y = 14.0, 72.0
+TAIL_X0, TAIL_Y = 14.0, 88.5
 
-# Metal2 tracks in the channel between the rows, Metal4 above them
+# Metal2 tracks in the channel between the rows, Metal4 along the top
 D_TRACK, X_TRACK, OUT_TRACK = 53.0, 54.5, 56.5
-NA_TRACK, NB_TRACK = 84.0, 85.0
+NA_TRACK, NB_TRACK = 102.0, 103.0
 
-TOP = 88.0
+TOP = 106.0
 RING_WIDTH = 2.0
 
 
@@ -123,44 +125,52 @@ def resistor_array(cell, kit):
     return columns
 
 
+def npn_sites():
+    """Centre and role of every npn13G2 position: [(x, y, role)], role "1", "2" or "D"."""
+    return [(Q_X0 + Q_PITCH_X * j, Q_Y0 + Q_PITCH_Y * i, role)
+            for i, row in enumerate(Q_ROLES) for j, role in enumerate(row)]
+
+
 def npn_array(cell, kit):
     # The kit's fixed npn13G2 is used because Magic's npn generator writes GDS that the DRC deck refuses.
     npn = kit.fixed("npn13G2")
-    centres = []
-    for i in range(3):
-        for j in range(3):
-            x, y = Q_X0 + Q_PITCH_X * j, Q_Y0 + Q_PITCH_Y * i
-            place(cell, npn, x, y)
-            centres.append((x, y, (i, j) == (1, 1)))
+    sites = npn_sites()
+    for x, y, role in sites:
+        place(cell, npn, x, y)
 
-    for x, y, q1 in centres:
-        # diode connection, collector to base
-        box(cell, METAL1, x + 0.55, y - 1.26, x + 0.925, y + 1.25)
+        # diode connection, collector to base, 0.25 um clear of the 0.7 um emitter Metal1 (M1.e)
+        box(cell, METAL1, x + 0.6, y - 1.26, x + 0.925, y + 1.25)
 
-        # collector up to its track above the row
-        track = y + (5.5 if q1 else 4.5)
-        box(cell, METAL1, x - 0.2, y + 1.01, x + 0.2, track + 0.2)
-        via(cell, x, track, 1, 2)
+        # collector up to its track above the row, or for a dummy onto the emitter strap
+        if role == "D":
+            box(cell, METAL1, x - 0.2, y + 1.01, x + 0.2, y + 2.5)
+            via(cell, x, y + 2.3, 1, 3)
+        else:
+            track = y + (5.5 if role == "1" else 4.5)
+            box(cell, METAL1, x - 0.2, y + 1.01, x + 0.2, track + 0.2)
+            via(cell, x, track, 1, 2)
 
     # r1_bot and na tracks, then the risers at the left
-    for i in range(3):
-        y = Q_Y0 + Q_PITCH_Y * i + 4.5
-        wire(cell, METAL2, [(10.0, y), (Q_X0 + 2 * Q_PITCH_X, y)], 0.4)
-        via(cell, 10.0, y, 2, 3)
-    wire(cell, METAL3, [(10.0, Q_Y0 + 4.5), (10.0, TOP)], 0.4)
+    active = [(x, y, role) for x, y, role in sites if role != "D"]
+    rows = sorted({y for _, y, _ in active})
+    right = max(x for x, _, _ in active)
+    for y in rows:
+        wire(cell, METAL2, [(10.0, y + 4.5), (right, y + 4.5)], 0.4)
+        via(cell, 10.0, y + 4.5, 2, 3)
+    wire(cell, METAL3, [(10.0, rows[0] + 4.5), (10.0, TOP)], 0.4)
     pin(cell, 3, "r1_bot", 9.8, TOP - 1.0, 10.2, TOP)
-    y = Q_Y0 + Q_PITCH_Y + 5.5
-    wire(cell, METAL2, [(5.0, y), (Q_X0 + Q_PITCH_X, y)], 0.4)
-    via(cell, 5.0, y, 2, 3)
+    (q1_x, q1_y), = [(x, y) for x, y, role in sites if role == "1"]
+    wire(cell, METAL2, [(5.0, q1_y + 5.5), (q1_x, q1_y + 5.5)], 0.4)
+    via(cell, 5.0, q1_y + 5.5, 2, 3)
 
-    # emitters, one Metal3 strap a column down to the tie row
-    for j in range(3):
-        x = Q_X0 + Q_PITCH_X * j
-        box(cell, METAL3, x - 0.6, 35.75, x + 0.6, Q_Y0 + 2 * Q_PITCH_Y + 0.7)
-        for i in range(3):
-            y = Q_Y0 + Q_PITCH_Y * i
-            via_array(cell, x - 0.6, y - 0.7, x + 0.6, y + 0.68, 2, 3)
+    # Emitters on avss: one Metal3 strap a column, over the dummy rows as well, so that
+    # every active device lies wholly under its strap, down to the tie row.
+    top = max(y for _, y, _ in sites) + 2.5
+    for x in sorted({x for x, _, _ in sites}):
+        box(cell, METAL3, x - 0.6, 35.75, x + 0.6, top)
         via(cell, x, 35.75, 1, 3)
+    for x, y, _ in sites:
+        via_array(cell, x - 0.6, y - 0.7, x + 0.6, y + 0.68, 2, 3)
 
 
 def mos_active(x, y, w, l, ng=1):
@@ -199,7 +209,7 @@ def stub(cell, x, top, bottom):
 def opamp(cell, kit):
     # NMOS row: load mirror with a dummy at each end, then the second stage
     loads = [Mos(cell, kit, "nmosHV", LOAD_X0 + LOAD_PITCH * k, LOAD_Y, *LOAD_SIZE) for k in range(len(LOAD_ORDER))]
-    gain = Mos(cell, kit, "nmosHV", 117.0, LOAD_Y, 40, 2, ng=4)
+    gain = Mos(cell, kit, "nmosHV", LOAD_X0 + 73.0, LOAD_Y, 40, 2, ng=4)
     box(cell, THICKGATEOX, LOAD_X0 - 1.0, 38.4, gain.right + 0.8, 52.0)
     for device in loads + [gain]:
         box(cell, METAL1, device.source[0], 35.75, device.source[0] + 0.4, device.source[3])
@@ -243,9 +253,9 @@ def opamp(cell, kit):
     d_stubs.append(gap)
 
     # x on to the second-stage gate and the nulling resistor
-    x_end = 129.0
-    via(cell, 118.3, load_gate_y, 1, 2)
-    wire(cell, METAL2, [(118.3, load_gate_y), (118.3, X_TRACK)], 0.4)
+    x_end = LOAD_X0 + 85.0
+    via(cell, gain.x + 1.3, load_gate_y, 1, 2)
+    wire(cell, METAL2, [(gain.x + 1.3, load_gate_y), (gain.x + 1.3, X_TRACK)], 0.4)
     wire(cell, METAL2, [(min(d_stubs), D_TRACK), (max(d_stubs), D_TRACK)], 0.4)
     wire(cell, METAL2, [(min(x_stubs), X_TRACK), (x_end, X_TRACK)], 0.4)
     via(cell, x_end, X_TRACK, 2, 3)
@@ -254,7 +264,7 @@ def opamp(cell, kit):
 
     # nulling resistor, four rppd in series, and the Miller cap
     segment = kit.pcell("rppd", w="1u", l="18u")
-    columns = [131.0 + 2.0 * k for k in range(4)]
+    columns = [x_end + 2.0 + 2.0 * k for k in range(4)]
     for x in columns:
         place(cell, segment, x, LOAD_Y)
     for k, (xa, xb) in enumerate(zip(columns, columns[1:])):
@@ -264,7 +274,8 @@ def opamp(cell, kit):
     via(cell, columns[0] + 0.5, 38.3, 1, 2)
     box(cell, METAL1, columns[0] + 0.25, 38.1, columns[0] + 0.75, LOAD_Y - 0.13)
     miller = kit.pcell("cmim", w="41u", l="41u")
-    place(cell, miller, 145.0, 38.0)
+    miller_x = x_end + 16.0
+    place(cell, miller, miller_x, 38.0)
 
     # zero: last resistor segment to the top plate
     last = columns[-1]
@@ -272,7 +283,7 @@ def opamp(cell, kit):
     box(cell, METAL1, last + 0.3, 37.8, last + 1.7, 38.2)
     via(cell, last + 1.5, 38.0, 1, 5)
     topvia(cell, last + 1.5, 38.0)
-    box(cell, TOPMETAL1, last + 0.6, 37.0, 145.5, 40.34)
+    box(cell, TOPMETAL1, last + 0.6, 37.0, miller_x + 0.5, 40.34)
 
     # PMOS well on avdd above the npn array: tail, then the two second-stage sources on pbias
     tail = Mos(cell, kit, "pmosHV", TAIL_X0, TAIL_Y, 8, 4)
@@ -284,20 +295,21 @@ def opamp(cell, kit):
     # src: tail drain to the pair's well strap
     src_x = pair_well[0] + 1.4
     via(cell, tail.drains[0], tail.middle, 2, 5)
-    wire(cell, METAL5, [(tail.drains[0], tail.middle), (src_x, tail.middle)], 0.4)
-    via(cell, src_x, tail.middle, 1, 5)
+    src_y = PAIR_Y + 14.8
+    wire(cell, METAL5, [(tail.drains[0], tail.middle), (src_x, tail.middle), (src_x, src_y)], 0.4)
+    via(cell, src_x, src_y, 1, 5)
 
     # out: second-stage sources down the gap left of the rows, along the channel to the
     # second stage and the bottom plate
     out_x = LOAD_X0 - 3.0
     via(cell, sources[1].drains[0], tail.middle, 2, 4)
     wire(cell, METAL4, [(sources[1].drains[0], tail.middle), (sources[1].drains[0], TAIL_Y + 2.5),
-                        (out_x, TAIL_Y + 2.5), (out_x, OUT_TRACK), (140.5, OUT_TRACK)], 0.4)
-    via(cell, 122.0, gain.middle, 2, 4)
-    wire(cell, METAL4, [(122.0, gain.middle), (122.0, OUT_TRACK)], 0.4)
-    box(cell, METAL5, 140.0, OUT_TRACK - 0.6, 145.0, OUT_TRACK + 0.6)
-    via(cell, 140.5, OUT_TRACK, 4, 5)
-    pin(cell, 4, "amp_out", 125.0, OUT_TRACK - 0.2, 126.0, OUT_TRACK + 0.2)
+                        (out_x, TAIL_Y + 2.5), (out_x, OUT_TRACK), (miller_x - 4.5, OUT_TRACK)], 0.4)
+    via(cell, gain.x + 5.0, gain.middle, 2, 4)
+    wire(cell, METAL4, [(gain.x + 5.0, gain.middle), (gain.x + 5.0, OUT_TRACK)], 0.4)
+    box(cell, METAL5, miller_x - 5.0, OUT_TRACK - 0.6, miller_x, OUT_TRACK + 0.6)
+    via(cell, miller_x - 4.5, OUT_TRACK, 4, 5)
+    pin(cell, 4, "amp_out", gain.x + 8.0, OUT_TRACK - 0.2, gain.x + 9.0, OUT_TRACK + 0.2)
 
     # gates and supply to their pins
     tail_gate_y = 0.5 * (tail.gate[1] + tail.gate[3])
@@ -359,9 +371,9 @@ def fill_exclusion(cell, areas):
 
 def ties(cell, right):
     """Inner P+ ties on avss: a row under the upper blocks and columns at the sides."""
-    tap(cell, 7.5, 2.5, 9.0, 80.0)
+    tap(cell, 7.5, 2.5, 9.0, 84.0)
     tap(cell, 9.0, 35.0, right, 36.5)
-    tap(cell, 37.0, 36.5, 38.5, 66.5)
+    tap(cell, 53.0, 36.5, 54.5, 82.0)
     tap(cell, right - 1.5, 2.5, right, 35.0)
     pin(cell, 1, "avss", 7.5, 40.0, 9.0, 41.0)
 
@@ -387,7 +399,8 @@ def build(path):
 
     # fill exclusion over the npn13G2 array, the rppd array and the op-amp's rows
     fill_exclusion(cell, [
-        (Q_X0 - 4.35, Q_Y0 - 4.33, Q_X0 + 2 * Q_PITCH_X + 4.35, Q_Y0 + 2 * Q_PITCH_Y + 4.78),
+        (Q_X0 - 4.35, Q_Y0 - 4.33, Q_X0 + (len(Q_ROLES[0]) - 1) * Q_PITCH_X + 4.35,
+         Q_Y0 + (len(Q_ROLES) - 1) * Q_PITCH_Y + 4.78),
         (columns[0] - 1.2, R_Y0 - 1.61, columns[-1] + 2.2, R_Y0 + UNIT_L + 1.61),
         *rows,
     ])

@@ -160,6 +160,122 @@ def test_pair_sits_in_a_well_of_its_own(core_gds):
     assert gates.count() == len(core.PAIR_ORDER) * core.PAIR_SIZE[2]
 
 
+# dummies and the npn13G2 array
+FEOL = [kit.ACTIV, kit.PSD, kit.TRANS, kit.NWELL, kit.GATPOLY, kit.POLYRES, kit.CONT]
+NPN_BOX = (-3.35, -3.33, 3.35, 3.78)
+NPN_TRANS = (-2.45, -2.43, 2.45, 2.88)
+
+
+def rppd_columns():
+    return [core.R_X0 + core.R_PITCH * k for k in range(len(core.resistor_order()))]
+
+
+def missing_devices(flat):
+    """Drawn positions of the matched rows, the rppd array and the npn13G2 array that hold no device."""
+    gates = (flat(kit.ACTIV) & flat(kit.GATPOLY)).merged()
+    fingers = {"load": 1, "pair": core.PAIR_SIZE[2]}
+    missing = []
+    for row, sites in core.matched_rows().items():
+        for k, (letter, active) in enumerate(sites):
+            if (gates & kdb.Region(flat.box(*active))).count() != fingers[row]:
+                missing.append(f"{row} {letter} {k}")
+    units = flat(kit.POLYRES)
+    for k, (x, letter) in enumerate(zip(rppd_columns(), core.resistor_order())):
+        if (units & kdb.Region(flat.box(x, core.R_Y0, x + 1.0, core.R_Y0 + core.UNIT_L))).is_empty():
+            missing.append(f"rppd {letter} {k}")
+    trans = flat(kit.TRANS)
+    for k, (x, y, role) in enumerate(core.npn_sites()):
+        box = flat.box(x + NPN_TRANS[0], y + NPN_TRANS[1], x + NPN_TRANS[2], y + NPN_TRANS[3])
+        if (trans & kdb.Region(box)).area() != box.area():
+            missing.append(f"npn {role} {k}")
+    return missing
+
+
+def without_devices(core_gds, path, origins):
+    """A copy of the core with the kit device placed at each origin taken out."""
+    library = gdstk.read_gds(str(core_gds))
+    (top,) = library.top_level()
+    doomed = [reference for reference in top.references
+              if any(math.dist(reference.origin, origin) < 1e-6 for origin in origins)]
+    assert len(doomed) == len(origins)
+    top.remove(*doomed)
+    library.write_gds(str(path))
+    return path
+
+
+def surroundings(flat, x, y, layers, left, bottom, right, top):
+    box = flat.box(x + left, y + bottom, x + right, y + top)
+    return {layer: (flat(layer) & kdb.Region(box)).moved(-box.left, -box.bottom) for layer in layers}
+
+
+def unlike_surroundings(flat):
+    """Active npn13G2 whose devices out to their neighbours, or whose wiring over the cell, differ from Q1's."""
+    active = [(x, y) for x, y, role in core.npn_sites() if role != "D"]
+    (q1,) = [(x, y) for x, y, role in core.npn_sites() if role == "1"]
+    reach = (NPN_BOX[0] - core.Q_PITCH_X, NPN_BOX[1] - core.Q_PITCH_Y,
+             NPN_BOX[2] + core.Q_PITCH_X, NPN_BOX[3] + core.Q_PITCH_Y)
+    wiring = [*kit.METALS, *kit.VIAS]
+    unlike = []
+    for layers, window in ((FEOL, reach), (wiring, NPN_BOX)):
+        reference = surroundings(flat, *q1, layers, *window)
+        for x, y in active:
+            seen = surroundings(flat, x, y, layers, *window)
+            unlike += [(x, y) for layer in layers if not (seen[layer] ^ reference[layer]).is_empty()]
+    return sorted(set(unlike))
+
+
+def test_every_drawn_dummy_is_there(core_gds):
+    assert missing_devices(Flat(core_gds)) == []
+
+
+def test_a_deleted_dummy_is_seen(tmp_path, core_gds):
+    # LVS drops shorted dummies, so only a count in the GDS sees these gone
+    pair, load = core.matched_rows()["pair"], core.matched_rows()["load"]
+    origins = [(pair[0][1][0], pair[0][1][1]), (load[-1][1][0], load[-1][1][1]), (rppd_columns()[0], core.R_Y0)]
+    x, y, _ = core.npn_sites()[0]
+    path = without_devices(core_gds, tmp_path / "thin.gds", origins + [(x, y)])
+    last = len(core.LOAD_ORDER) - 1
+    assert missing_devices(Flat(path)) == ["load D %d" % last, "pair D 0", "rppd D 0", "npn D 0"]
+
+
+def test_npn_array_is_q1_ringed_by_q2_and_dummies():
+    roles = core.Q_ROLES
+    assert len(roles) == 5 and all(len(row) == 5 for row in roles)
+    assert roles[2][2] == "1"
+    assert all(roles[i][j] == "2" for i in (1, 2, 3) for j in (1, 2, 3) if (i, j) != (2, 2))
+    assert roles[0] == roles[-1] == "DDDDD" and all(row[0] == row[-1] == "D" for row in roles)
+
+
+def test_every_active_npn_sees_the_same_surroundings(core_gds):
+    flat = Flat(core_gds)
+    assert unlike_surroundings(flat) == []
+
+    # each emitter strap covers the same part of its device's TRANS box
+    strap = flat(kit.METAL3)
+    covered = set()
+    for x, y, role in core.npn_sites():
+        if role != "D":
+            box = flat.box(x + NPN_TRANS[0], y + NPN_TRANS[1], x + NPN_TRANS[2], y + NPN_TRANS[3])
+            covered.add((strap & kdb.Region(box)).area())
+    assert len(covered) == 1 and covered.pop() > 0
+
+
+def test_active_npn_keep_clear_of_the_wells(core_gds):
+    # nearest n-well 13.6 um (top row, tail well) to 32.6 um (bottom left) on the drawn core
+    flat = Flat(core_gds)
+    distances = [well_distance(flat, (x + NPN_TRANS[0], y + NPN_TRANS[1], x + NPN_TRANS[2], y + NPN_TRANS[3]))
+                 for x, y, role in core.npn_sites() if role != "D"]
+    assert min(distances) >= 10.0
+
+
+def test_surroundings_check_sees_a_missing_neighbour(tmp_path, core_gds):
+    # the dummy right of Q2 at the array's right column, middle row
+    x, y = core.Q_X0 + 4 * core.Q_PITCH_X, core.Q_Y0 + 2 * core.Q_PITCH_Y
+    path = without_devices(core_gds, tmp_path / "gap.gds", [(x, y)])
+    assert unlike_surroundings(Flat(path)) == [(x - core.Q_PITCH_X, y - core.Q_PITCH_Y), (x - core.Q_PITCH_X, y),
+                                               (x - core.Q_PITCH_X, y + core.Q_PITCH_Y)]
+
+
 # ports, markers and fill exclusion
 def test_core_has_ports_ring_and_markers(core_gds):
     library = gdstk.read_gds(str(core_gds))
@@ -217,7 +333,7 @@ def test_fill_layers_are_the_kits():
 def test_core_loads_in_the_substrate_tool(core_gds):
     contacts = read_contacts(core_gds)
     assert {"ties", "ring", "npn", "nmos", "rppd", "aggressor"} <= set(contacts.names())
-    assert len(contacts.rectangles["npn"]) == 9
+    assert len(contacts.rectangles["npn"]) == len(core.npn_sites())
     # the array's 85 units close into one field, the nulling resistor's four into another
     assert len(contacts.rectangles["rppd"]) == 2
 

@@ -101,6 +101,50 @@ def test_wide_space_sees_a_wide_line_on_either_side(tmp_path, capsys):
     assert figures["wide_space_mn_e"] == 2
 
 
+WIDE_PAIRS = [
+    ("Metal1", 0.50, 0.35, 0.22, 2.0, "M1.e"),
+    ("Metal2", 0.60, 0.40, 0.24, 2.0, "Mn.e"),
+    ("Metal5", 1.20, 0.45, 0.24, 2.0, "Mn.e"),
+    ("Metal1", 12.0, 10.5, 0.60, 10.5, "M1.f"),
+    ("Metal3", 12.0, 10.5, 0.60, 10.5, "Mn.f"),
+    ("TopMetal2", 8.0, 5.5, 5.00, 51.0, "TM2.bR"),
+]
+
+
+@pytest.mark.parametrize("layer, wider, narrower, limit, run, rule", WIDE_PAIRS)
+@pytest.mark.parametrize("wider_on_left", [True, False])
+def test_wide_beside_wide_counts_once(tmp_path, capsys, layer, wider, narrower, limit, run, rule, wider_on_left):
+    left, right = (wider, narrower) if wider_on_left else (narrower, wider)
+    key = "wide_space_" + rule.lower().replace(".", "_")
+
+    gap = round(limit - 0.01, 3)
+    close = layouts.metal_pair(layer, left, gap, run, right)
+    figures, found = figures_of(capsys, layouts.write(tmp_path / "close.gds", close))
+    assert figures[key] == 1 and figures["wide_space_violations"] == 1 and len(found) == 1
+    assert found[0].startswith(f"{rule}: {layer} space {gap:.3f} um")
+    assert f"at ({100 + left + gap / 2:.3f}, {100 + run / 2:.3f}) um" in found[0]
+
+    apart = layouts.metal_pair(layer, left, limit, run, right)
+    figures, found = figures_of(capsys, layouts.write(tmp_path / "apart.gds", apart))
+    assert figures["wide_space_violations"] == 0 and not found
+
+
+@pytest.mark.parametrize("order", [(0.50, 0.35, 0.60), (0.60, 0.35, 0.50)])
+def test_three_wide_lines_are_two_places(tmp_path, capsys, order):
+    first, middle, last = order
+    shapes = layouts.metal_pair("Metal1", first, 0.21, 2.0, middle)
+    shapes += layouts.metal_pair("Metal1", middle, 0.20, 2.0, last, x=100.0 + first + 0.21)
+    figures, found = figures_of(capsys, layouts.write(tmp_path / "three.gds", shapes))
+    assert figures["wide_space_m1_e"] == 2 and len(found) == 2
+    assert sorted(re.search(r"space (\S+) um", line).group(1) for line in found) == ["0.200", "0.210"]
+
+
+def test_partly_wide_neighbour_counts_once(tmp_path, capsys):
+    shapes = layouts.partly_wide_pair("Metal1", 0.5, 0.2, 5.0, 2.0, 0.2)
+    figures, found = figures_of(capsys, layouts.write(tmp_path / "partly.gds", shapes))
+    assert figures["wide_space_m1_e"] == 1 and len(found) == 1
+
+
 def test_missing_layers_cells_and_files_fail(tmp_path, capsys):
     assert "no shapes on Activ, pSD" in fails(capsys, layouts.write(tmp_path / "bare.gds", [], tie=False))
     assert "no shapes on Metal1" in fails(capsys, layouts.write(tmp_path / "nometal.gds", [], scrap=False))

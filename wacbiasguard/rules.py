@@ -180,16 +180,37 @@ def wide_space(layout, layers):
         wide = metal.sized(-half).sized(half)
         if wide.is_empty():
             continue
-        # the run must be above the limit, so one grid step more
+        # The check runs unshielded because a wide line's own edge, lying on its metal edge, shields it
+        # from a wide neighbour, so two wide lines would never be seen. The run must be above the limit,
+        # so one grid step more.
         pairs = metal.separation_check(wide, to_dbu(layout, rule.space_um), False, db.Region.Euclidian, None,
-                                       to_dbu(layout, rule.run_um) + 1, None)
-        for pair in pairs.each():
+                                       to_dbu(layout, rule.run_um) + 1, None, False)
+        places = one_per_place(pairs)
+        for pair in places:
             centre = pair.bbox().center()
             found.append(f"{rule.name}: {rule.layer} space {pair.distance() * layout.dbu:.3f} um below "
                          f"{rule.space_um:g} um beside a line wider than {rule.wider_um:g} um over a run above "
                          f"{rule.run_um:g} um, at ({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f}) um")
-        counts[key] += pairs.count()
+        counts[key] += len(places)
     return {"wide_space_violations": sum(counts.values()), **counts}, found
+
+
+def one_per_place(pairs):
+    """The closest edge pair of each place.
+
+    A space between two wide lines is found from both sides, once with each line as the wide one,
+    so a pair whose edges lie on the other's edges the other way round is the same place.
+    """
+    kept = []
+    for pair in pairs.each():
+        for index, other in enumerate(kept):
+            if pair.first.coincident(other.second) and pair.second.coincident(other.first):
+                if pair.distance() < other.distance():
+                    kept[index] = pair
+                break
+        else:
+            kept.append(pair)
+    return kept
 
 
 def measure(path, cell_name=None, required=REQUIRED):

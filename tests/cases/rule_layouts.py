@@ -53,11 +53,27 @@ def n_plus_below(distance):
 
 
 def metal_pair(layer, wide_um, gap_um, run_um, narrow_um=0.5, x=100.0, y=100.0):
-    """A line wide_um wide and a narrower one gap_um beside it, both run_um long."""
+    """A line wide_um wide and a second one narrow_um wide gap_um to its right, both run_um long.
+
+    The second line can be the wider one too.
+    """
     layer = METAL[layer]
     return [
         (layer, (x, y, x + wide_um, y + run_um)),
         (layer, (x + wide_um + gap_um, y, x + wide_um + gap_um + narrow_um, y + run_um)),
+    ]
+
+
+def partly_wide_pair(layer, wide_um, gap_um, run_um, wide_run_um, narrow_um):
+    """A line wide_um wide and, gap_um to its right, one that is wide_um wide for its first
+    wide_run_um and narrow_um wide above, with a straight edge towards the first line."""
+    x, y = 100.0, 100.0
+    right = x + wide_um + gap_um
+    layer = METAL[layer]
+    return [
+        (layer, (x, y, x + wide_um, y + run_um)),
+        (layer, (right, y, right + wide_um, y + wide_run_um)),
+        (layer, (right, y + wide_run_um, right + narrow_um, y + run_um)),
     ]
 
 
