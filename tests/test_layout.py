@@ -11,6 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from layout import core, kit
+from wacbiasguard import rules
 from wacbiasguard.substrate import read_contacts
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -380,3 +381,23 @@ def test_kit_comes_from_pdk_root_only(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "layout/kit.py")], capture_output=True, text=True)
     assert result.returncode == 0
     assert result.stdout.splitlines()[0] == str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2")
+
+
+# the space beside wide metal, by our own rule script
+def wide_metal_places(path):
+    layout, cell = rules.load(path, "core")
+    figures, _ = rules.wide_space(layout, rules.regions(layout, cell, rules.REQUIRED))
+    return figures
+
+
+def test_strap_keeps_clear_of_the_emitter_metal(tmp_path, core_gds):
+    assert wide_metal_places(core_gds)["wide_space_violations"] == 0
+
+    # the first core's 0.375 um strap, 0.200 um from each emitter's 0.70 um Metal1
+    library = gdstk.read_gds(str(core_gds))
+    (top,) = library.top_level()
+    for x, y, _ in core.npn_sites():
+        top.add(gdstk.rectangle((x + 0.55, y - 1.26), (x + 0.6, y + 1.25), layer=kit.METAL1[0], datatype=kit.METAL1[1]))
+    library.write_gds(str(tmp_path / "strap.gds"))
+    figures = wide_metal_places(tmp_path / "strap.gds")
+    assert figures["wide_space_m1_e"] == figures["wide_space_violations"] == len(core.npn_sites())
