@@ -314,3 +314,56 @@ def test_rppd_strips_make_one_field(tmp_path):
     layout.write(str(path))
     spans = sorted((x0, x1) for x0, _, x1, _ in read_contacts(path).rectangles["rppd"])
     assert [pytest.approx(span) for span in spans] == [(70e-6, 81e-6), (86e-6, 87e-6)]
+
+
+# progress on stderr
+PROGRESS = re.compile(r"(\S+): (.+) \((\d+\.\d) s\)$")
+
+
+def progress(stderr):
+    """(label, line) of each progress line, after checking that the seconds never go back."""
+    matches = [PROGRESS.match(line) for line in stderr.splitlines()]
+    assert matches and all(matches), stderr
+    seconds = [float(match[3]) for match in matches]
+    assert seconds == sorted(seconds)
+    return [(match[1], match[2]) for match in matches]
+
+
+@pytest.mark.parametrize("plane", [False, True])
+def test_command_line_reports_progress_on_stderr(tmp_path, plane):
+    path = core_layout.write(tmp_path / "core.gds")
+    output = tmp_path / "network.spice"
+    command = [sys.executable, "-m", "wacbiasguard.substrate", str(path), "--panel-um", "10", "--across", "2"]
+    command += ["--back-plane"] if plane else []
+
+    written = subprocess.run(command + ["-o", str(output)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert written.returncode == 0 and written.stdout == ""
+    text = output.read_text()
+    panels = int(re.search(r"(\d+) panels of at most 10 um", text)[1])
+    contacts = len(next(line for line in text.splitlines() if line.startswith(".subckt")).split()) - 4
+    assert (contacts, panels) == (7, 120)
+    table = [("network.spice", "back-plane table started"), ("network.spice", "back-plane table done")]
+    assert progress(written.stderr) == [
+        ("network.spice", "7 contacts, 120 panels"),
+        ("network.spice", "conductance solve started"),
+        *(table if plane else []),
+        ("network.spice", "conductance solve done"),
+        ("network.spice", "capacitance solve started"),
+        ("network.spice", "capacitance solve done"),
+    ]
+
+    # stdout carries the network alone
+    printed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert printed.returncode == 0 and printed.stdout == text
+    lines = progress(printed.stderr)
+    assert {label for label, _ in lines} == {"substrate"} and len(lines) == (7 if plane else 5)
+
+
+def test_progress_is_silent_on_a_bad_layout(tmp_path):
+    garbage = tmp_path / "garbage.gds"
+    garbage.write_bytes(b"not a layout")
+    run = subprocess.run(
+        [sys.executable, "-m", "wacbiasguard.substrate", str(garbage)], cwd=ROOT, capture_output=True, text=True, timeout=60
+    )
+    assert run.returncode == 2 and run.stdout == ""
+    assert run.stderr.startswith("error: can't read") and "solve" not in run.stderr

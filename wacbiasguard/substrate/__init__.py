@@ -43,9 +43,10 @@ def nwell_junction(contacts):
     return contacts.nwell_area * NWELL_AREA_CAPACITANCE + contacts.nwell_perimeter * NWELL_PERIMETER_CAPACITANCE
 
 
-def contact_network(contacts, substrate, panel, across=8):
+def contact_network(contacts, substrate, panel, across=8, progress=None):
     """Group conductance and capacitance matrices of the contacts, cut into panels of at
     most panel metres and at least across panels over each contact's narrow side.
+    progress, where given, is called with a short line on the panels and on each solve.
 
     Returns (names, conductance, capacitance, panel count).
     """
@@ -56,7 +57,9 @@ def contact_network(contacts, substrate, panel, across=8):
             pieces = split_rectangle(*rectangle, panel, across)
             panels += pieces
             groups += [index] * len(pieces)
-    conductance, capacitance = contact_matrices(panels, groups, substrate)
+    if progress:
+        progress(f"{len(names)} contacts, {len(panels)} panels")
+    conductance, capacitance = contact_matrices(panels, groups, substrate, progress=progress)
     return names, conductance, capacitance, len(panels)
 
 

@@ -5,6 +5,7 @@ import math
 import os
 import sys
 import tempfile
+import time
 
 import numpy as np
 
@@ -117,6 +118,13 @@ def main(argv=None):
     parser.add_argument("-o", "--output", help="SPICE file (default: standard output)")
     arguments = parser.parse_args(argv)
 
+    # progress on stderr, because the network may go to stdout
+    start = time.monotonic()
+    label = os.path.basename(arguments.output) if arguments.output else "substrate"
+
+    def progress(line):
+        print(f"{label}: {line} ({time.monotonic() - start:.1f} s)", file=sys.stderr, flush=True)
+
     try:
         check_arguments(arguments)
         bulk = None
@@ -132,7 +140,7 @@ def main(argv=None):
             ring=not arguments.no_ring,
         )
         names, conductance, capacitance, panel_count = contact_network(
-            contacts, substrate, arguments.panel_um * 1e-6, arguments.across
+            contacts, substrate, arguments.panel_um * 1e-6, arguments.across, progress
         )
     except (ArgumentError, LayoutError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -267,27 +267,42 @@ def capacitance_matrix(panels, groups, substrate, epsilon=EPSILON_SI):
     return _group_inverse(coefficients, _incidence(groups))
 
 
-def contact_matrices(panels, groups, substrate, epsilon=EPSILON_SI):
+def contact_matrices(panels, groups, substrate, epsilon=EPSILON_SI, progress=None):
     """conductance_matrix and capacitance_matrix together.
 
     The direct term, the costly part of both panel matrices, is computed once.
+    progress, where given, is called with a short line as each solve starts and ends.
     """
+    say = progress or (lambda line: None)
     panels = np.asarray(panels, dtype=float)
     incidence = _incidence(groups)
     _check_plane(panels, substrate)
     scale = 2.0 * np.pi * epsilon
 
+    # conductance
+    say("conductance solve started")
     weights, depths = substrate.images()
     direct = _image_sum(panels, weights[:1], depths[:1])
-    correction = substrate.plane_correction if substrate.bulk is not None else None
+
+    def plane_table(distance):
+        say("back-plane table started")
+        table = substrate.plane_correction(distance)
+        say("back-plane table done")
+        return table
+
+    correction = plane_table if substrate.bulk is not None else None
     conduction = _image_sum(panels, weights[1:], depths[1:], correction)
     conduction += direct
     conductance = scale * _group_inverse(conduction, incidence) / (substrate.rho1 * epsilon)
     del conduction
+    say("conductance solve done")
 
+    # capacitance
+    say("capacitance solve started")
     weights, depths = substrate.dielectric().images()
     direct += _image_sum(panels, weights[1:], depths[1:])
     capacitance = scale * _group_inverse(direct, incidence)
+    say("capacitance solve done")
     return conductance, capacitance
 
 
