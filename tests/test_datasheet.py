@@ -1,12 +1,14 @@
 import json
+import re
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from wacbiasguard import datasheet
+from wacbiasguard import datasheet, readme
 from wacbiasguard.datasheet import DatasheetError
+from wacbiasguard.readme import ReadmeError
 
 CASES = Path(__file__).parent / "cases"
 BUILD = CASES / "datasheet_build"
@@ -17,7 +19,11 @@ LINE = {"name": "line_sensitivity", "figure": "line.line_pct_per_v", "max": 0.5,
 SUPPLY = {"name": "supply_current", "figure": "startup.idd_ua", "max": 120, "unit": "uA", "about": "supply current",
           "corners": ["tt"]}
 AGREEMENT = {"name": "model_agreement", "figure": "model.agreement_pct", "max": 1, "unit": "%", "about": "model agreement"}
+MISMATCH = {"name": "mismatch", "figure": "mismatch.out_dev_pct", "max": 0.7, "unit": "%", "samples": 30,
+            "statistic": "sigma"}
 CORNERS = [{"name": "tt"}, {"name": "slow"}, {"name": "fast"}]
+README = datasheet.ROOT / "README.md"
+DATASHEET = datasheet.ROOT / "doc" / "datasheet.md"
 
 
 def copy_build(tmp_path):
@@ -220,11 +226,13 @@ def test_garbled_model_file_fails(tmp_path, name, text, message):
 
 def test_generator_stops_at_a_missing_model_before_any_run(tmp_path):
     build = copy_build(tmp_path)
+    shutil.copyfile(README, tmp_path / "README.md")
     with pytest.raises(DatasheetError, match="make model"):
-        datasheet.generate(build, tmp_path / "doc", build / "model", tmp_path / "work")
+        datasheet.generate(build, tmp_path / "doc", build / "model", tmp_path / "work", tmp_path / "README.md")
     assert not (tmp_path / "work").exists() and not (tmp_path / "doc").exists()
     with pytest.raises(DatasheetError, match="spec/model/tt lacks"):
-        datasheet.generate(build, tmp_path / "doc", None, tmp_path / "work")
+        datasheet.generate(build, tmp_path / "doc", None, tmp_path / "work", tmp_path / "README.md")
+    assert (tmp_path / "README.md").read_text() == README.read_text()
 
 
 # logs of the runs
@@ -385,3 +393,245 @@ def test_ring_return_sentence_follows_the_bench():
     assert "2 bond wires" in datasheet.ring_return_sentence("two_wires")
     with pytest.raises(DatasheetError, match="not a set of bond wires"):
         datasheet.ring_return_sentence("down_bond")
+
+
+# README.md's blocks
+
+def readme_inputs(tmp_path):
+    """The fixture with what README.md adds to the datasheet: the mismatch row, trim codes, a fault, the model's sigma."""
+    build = copy_build(tmp_path)
+    spec = build / "signoff" / "wacbiasguard" / "spec"
+    with (spec / "values.csv").open("a") as file:
+        file.write('mismatch,"tt, sigma of 30 samples",0.3321,%,schematic\n'
+                   "trim_reach_low,tt,18,,schematic\ntrim_reach_low,slow,26,,schematic\n")
+    path = build / "signoff" / "wacbiasguard" / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["items"].append({"name": "mismatch", "status": "pass", "text": "0.3321 % (at most 0.7) at tt"})
+    report["checks"]["faults"] = {"status": "pass", "items": [
+        {"name": "q2_dropped", "status": "pass", "text": "caught by spec:model_agreement: 3.5912 % (at most 1) at slow"}]}
+    path.write_text(json.dumps(report))
+    model = tmp_path / "model"
+    shutil.copytree(MODEL, model)
+    parameters = json.loads((model / "tt" / "parameters.json").read_text())
+    parameters["figures"] = {"model_out_to_out_sigma_pct": 0.42}
+    (model / "tt" / "parameters.json").write_text(json.dumps(parameters))
+    return datasheet.read_inputs(build, model, [LINE, AGREEMENT, MISMATCH], [SUPPLY])
+
+
+def block_texts(text):
+    """Each marked block's body, read without the generator's checks."""
+    pattern = r"^<!-- ([a-z-]+): written by make datasheet.*?-->\n(.*?)^<!-- end of \1\b.*?-->$"
+    return {name: body for name, body in re.findall(pattern, text, re.M | re.S)}
+
+
+def tables(text):
+    """The rows of every Markdown table in a text, as {column: cell}."""
+    found, header = [], None
+    for line in text.split("\n"):
+        if not line.startswith("|"):
+            header = None
+            continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if header is None:
+            header = cells
+            found.append([])
+        elif set("".join(cells)) - set("-"):
+            found[-1].append(dict(zip(header, cells)))
+    return found
+
+
+RUN = r"`signoff run signoff/(\w+)\.toml` \(signoff (\S+), report\.json of ([^,]+), verdict (\w+)\)"
+
+
+def readme_against_datasheet(readme_text, datasheet_text):
+    """Where a README's generated figures differ from the datasheet's, or name another run."""
+    rows = datasheet.read_limits(datasheet.ROOT / "signoff" / "wacbiasguard.limits.toml")[0]
+    rows += datasheet.read_limits(datasheet.ROOT / "signoff" / "wacbiasguard.toml")[0]
+    about = {row["name"]: row.get("about", row["name"]) for row in rows}
+    sheet = {cells["Parameter"]: cells for table in tables(datasheet_text) for cells in table if "Parameter" in cells}
+    runs = set(re.findall(RUN, datasheet_text))
+    bodies = block_texts(readme_text)
+    differences = []
+    for name, body in bodies.items():
+        named = set(re.findall(RUN, body))
+        if body.strip() and not named or named - runs:
+            differences.append(f"block {name} names {sorted(named)}, the datasheet {sorted(runs)}")
+    shown = [cells for name in ("results", "own-rows") for table in tables(bodies.get(name, "")) for cells in table]
+    if len(shown) != len(rows):
+        differences.append(f"README.md shows {len(shown)} rows, the specification has {len(rows)}")
+    for cells in shown:
+        theirs = sheet.get(about.get(cells["Row"]))
+        if theirs is None:
+            differences.append(f"row {cells['Row']} is not in the datasheet")
+            continue
+        for mine, their in (("Limit", "Limit"), ("Figure", "Figure"), ("Worst at", "Worst at"), ("Source", "Netlist")):
+            if cells[mine] != theirs[their]:
+                differences.append(f"row {cells['Row']}: {mine} {cells[mine]!r} against {theirs[their]!r}")
+    noise = r"(\S+) pA/rtHz .*?1/f corner (?:near )?(\S+) Hz"
+    if re.findall(noise, bodies.get("model", "")) != re.findall(noise, datasheet_text):
+        differences.append("the noise figures differ")
+    return differences
+
+
+def test_readme_blocks_carry_the_fixture_figures(tmp_path):
+    facts = readme.gather(readme_inputs(tmp_path))
+    copy = tmp_path / "README.md"
+    shutil.copyfile(README, copy)
+    readme.update(copy, readme.blocks(facts))
+    text = copy.read_text()
+    bodies = block_texts(text)
+
+    run = datasheet.run_line(facts["report"], "wacbiasguard")
+    assert "verdict OPEN" in run and all(run in body for body in bodies.values())
+    assert ("| line_sensitivity | at most 0.5 %/V | 0.03738 %/V | fast | extracted core, other blocks schematic | met |"
+            in bodies["results"])
+    assert "| model_agreement | at most 1 % | 0.4 % | tt | Python model against transistors | pending" in bodies["results"]
+    assert "| supply_current | at most 120 uA | 45.82 uA | tt |" in bodies["own-rows"]
+    assert "code 18 at tt and code 26 at slow" in bodies["own-rows"]
+    assert "| slow | -40 C | 35.8 uA | 401 uA |" in bodies["startup"]
+    assert "0.5 pA/rtHz of white noise and a 1/f corner near 2000 Hz" in bodies["model"]
+    assert "sigma of 0.42% at tt, against 0.3321%" in bodies["model"]
+    assert "| peak deviation (peak_dev_pct) | 2.70e-03 % | 5.70e-03 % | 1.50e-03 % |" in bodies["substrate"]
+    assert "At tt and slow a transient peak" in bodies["substrate"] and "(at slow)" in bodies["substrate"]
+    assert "1.40e-03% (below resolution) with the ring" in bodies["substrate-tied"]
+    assert "against 6.90e-05%." in bodies["substrate-tied"]
+    assert "setup slack of 6.843 ns at slow and 7.401 ns at fast" in bodies["counter"]
+    assert "hold slack of 0.425 ns at slow and 0.1468 ns at fast" in bodies["counter"]
+    assert "0 failures on the RTL and 3 on the gate netlist" in bodies["counter"]
+    assert "| `q2_dropped` |" in bodies["faults"] and "caught by spec:model_agreement" in bodies["faults"]
+    assert "core.toml` (signoff 1.6c" in bodies["faults"] and "holds no faults check" in bodies["faults"]
+
+    # every line outside the blocks stays, and a second run gives the same file
+    outside = re.compile(r"^<!-- ([a-z-]+): written.*?^<!-- end of \1\b.*?-->$", re.M | re.S)
+    assert outside.sub("", text) == outside.sub("", README.read_text())
+    readme.update(copy, readme.blocks(facts))
+    assert copy.read_text() == text
+
+
+def test_readme_gather_needs_the_mismatch_row(tmp_path):
+    inputs = readme_inputs(tmp_path)
+    inputs["entries"] = [entry for entry in inputs["entries"] if entry["row"]["name"] != "mismatch"]
+    with pytest.raises(DatasheetError, match="mismatch row"):
+        readme.gather(inputs)
+
+
+def test_readme_gather_needs_the_counter_logs(tmp_path):
+    inputs = readme_inputs(tmp_path)
+    (inputs["spec"] / "counter_flow" / "tt" / "command.log").write_text("setup_slack_slow_ns = 6.8\n")
+    with pytest.raises(DatasheetError, match="hold_slack_slow_ns"):
+        readme.gather(inputs)
+
+
+def test_readme_fault_without_a_description_fails(tmp_path):
+    inputs = readme_inputs(tmp_path)
+    inputs["report"]["checks"]["faults"]["items"][0]["name"] = "nokit_fault"
+    with pytest.raises(DatasheetError, match="no description"):
+        readme.gather(inputs)
+
+
+def edited(text, old, new, count=1):
+    assert old in text
+    return text.replace(old, new, count)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda text: edited(text, "<!-- end of faults", "<!-- the end of faults"), "garbled block marker"),
+        (lambda text: re.sub(r"^<!-- end of faults.*\n", "", text, flags=re.M), "faults has no end marker"),
+        (lambda text: re.sub(r"^<!-- end of results.*\n", "", text, flags=re.M), "begins inside block results"),
+        (lambda text: re.sub(r"^<!-- model: written.*\n", "", text, flags=re.M), "model ends before it begins"),
+        (lambda text: re.sub(r"^(<!-- counter: written.*\n)", r"\1\1", text, flags=re.M), "counter begins inside"),
+        (lambda text: re.sub(r"^<!-- (substrate-tied: written.*\n)((?:.*\n)*?)(<!-- end of substrate-tied.*\n)",
+                             r"", text, flags=re.M), "no marked block substrate-tied"),
+        (lambda text: edited(text, "| met |", "| met, by hand |"), "edited by hand"),
+        (lambda text: re.sub(r"^(<!-- end of results), digest \w+", r"\1", text, flags=re.M), "results has no digest"),
+    ],
+)
+def test_readme_with_broken_markers_fails(tmp_path, change, message):
+    copy = tmp_path / "README.md"
+    copy.write_text(change(README.read_text()))
+    with pytest.raises(ReadmeError, match=message):
+        readme.check(copy)
+    before = copy.read_text()
+    with pytest.raises(ReadmeError, match=message):
+        readme.update(copy, {"results": "figures"})
+    assert copy.read_text() == before
+
+
+def test_readme_pair_out_of_order_fails(tmp_path):
+    copy = tmp_path / "README.md"
+    copy.write_text("<!-- end of results -->\n<!-- results: written by make datasheet -->\n")
+    with pytest.raises(ReadmeError, match="results ends before it begins"):
+        readme.check(copy)
+
+
+def test_an_empty_block_is_filled(tmp_path):
+    copy = tmp_path / "README.md"
+    markers = [f"<!-- {name}: written by make datasheet -->\n<!-- end of {name} -->" for name in readme.BLOCKS]
+    copy.write_text("# title\n\n" + "\n\n".join(markers) + "\n\nlast line\n")
+    readme.update(copy, {"model": "The model agrees."})
+    text = copy.read_text()
+    assert text.startswith("# title\n") and text.endswith("\nlast line\n")
+    assert readme.find_blocks(text)["model"][2] == "The model agrees."
+
+
+def test_generator_stops_at_a_broken_readme_before_any_run(tmp_path):
+    build = copy_build(tmp_path)
+    copy = tmp_path / "README.md"
+    copy.write_text(re.sub(r"^<!-- end of faults.*\n", "", README.read_text(), flags=re.M))
+    with pytest.raises(ReadmeError, match="no end marker"):
+        datasheet.generate(build, tmp_path / "doc", MODEL, tmp_path / "work", copy)
+    assert not (tmp_path / "work").exists() and not (tmp_path / "doc").exists()
+
+
+def test_committed_readme_comes_from_the_datasheet_run():
+    text = README.read_text()
+    readme.check(README)
+    bodies = block_texts(text)
+    assert bodies["results"].strip() and bodies["own-rows"].strip()
+    runs = {config: (date, verdict) for config, _, date, verdict in re.findall(RUN, DATASHEET.read_text())}
+    for config, _, date, verdict in re.findall(RUN, "".join(bodies.values())):
+        assert runs[config] == (date, verdict)
+    assert readme_against_datasheet(text, DATASHEET.read_text()) == []
+
+
+def test_a_changed_readme_figure_is_caught():
+    text = README.read_text()
+    body = block_texts(text)["results"]
+    cells = tables(body)[0][0]
+    value, unit = cells["Figure"].split(" ", 1) if " " in cells["Figure"] else (cells["Figure"], "")
+    changed = f"{datasheet.number(float(value) * 2)} {unit}".strip()
+    line = next(line for line in body.split("\n") if line.startswith(f"| {cells['Row']} |"))
+    planted = text.replace(line, line.replace(f"| {cells['Figure']} |", f"| {changed} |"))
+    assert planted != text
+    assert any(cells["Row"] in difference for difference in readme_against_datasheet(planted, DATASHEET.read_text()))
+    date = re.search(RUN, body).group(3)
+    stale = text.replace(f"report.json of {date},", "report.json of 2020-01-01 00:00 UTC,", 1)
+    assert any("names" in difference for difference in readme_against_datasheet(stale, DATASHEET.read_text()))
+
+
+def test_generator_writes_the_datasheet_and_the_readme_blocks(tmp_path, monkeypatch):
+    # the own ngspice runs, the curves and the plots are stubbed; the README's figures are the fixture's
+    inputs = readme_inputs(tmp_path)
+    (inputs["spec"] / "loop" / "tt").mkdir(parents=True)
+    (inputs["spec"] / "loop" / "tt" / "cells.spice").write_text("* The cells of bench loop\n* core\n")
+    written = []
+    monkeypatch.setattr(datasheet, "read_inputs", lambda build, model: inputs)
+    monkeypatch.setattr(datasheet, "substrate_curves", lambda folder: ({}, {}))
+    monkeypatch.setattr(datasheet, "loop_curves", lambda spec, values: {})
+    monkeypatch.setattr(datasheet, "own_runs", lambda work, netlist: {
+        "supply": (np.array([2.7, 3.6]), np.ones((2, 8))), "trim": (), "startup": ()})
+    monkeypatch.setattr(datasheet, "line_pct_per_v", lambda supply, currents: 0.0)
+    for name in ("temperature", "supply", "trim", "startup", "loop", "substrate", "noise"):
+        monkeypatch.setattr(datasheet.plots, name, lambda *arguments: None)
+    monkeypatch.setattr(datasheet, "write_document", lambda path, facts: written.append((path, facts["report"])))
+    copy = tmp_path / "README.md"
+    shutil.copyfile(README, copy)
+    (tmp_path / "doc").mkdir()
+
+    datasheet.generate(tmp_path / "build", tmp_path / "doc", tmp_path / "model", tmp_path / "work", copy)
+    assert written == [(tmp_path / "doc" / "datasheet.md", inputs["report"])]
+    bodies = block_texts(copy.read_text())
+    assert datasheet.run_line(inputs["report"], "wacbiasguard") in bodies["results"]
+    assert "| line_sensitivity | at most 0.5 %/V | 0.03738 %/V | fast |" in bodies["results"]

@@ -1,6 +1,6 @@
-"""doc/datasheet.md and its plots, from the last signoff runs of this tree, the model and short runs at tt.
+"""doc/datasheet.md, its plots and README.md's marked blocks, from the last signoff runs, the model and short runs at tt.
 
-python -m wacbiasguard.datasheet --build build --doc doc
+python -m wacbiasguard.datasheet --build build --doc doc --readme README.md
 """
 
 import argparse
@@ -363,13 +363,13 @@ SUBSTRATE_FIGURES = [
 ]
 
 
-def substrate_figures(spec_folder):
+def substrate_figures(spec_folder, names=SUBSTRATE_FIGURES, corners=("tt", "slow", "fast")):
     figures = {}
-    for name in ("tt", "slow", "fast"):
+    for name in corners:
         log = Path(spec_folder, "substrate", name, "command.log")
         if not log.exists():
             raise DatasheetError(f"{log} is missing")
-        figures[name] = read_figures(log.read_text(), SUBSTRATE_FIGURES, log)
+        figures[name] = read_figures(log.read_text(), names, log)
     return figures
 
 
@@ -570,6 +570,23 @@ def pin_table(names):
     return "\n".join(lines)
 
 
+def check_text(report, name):
+    """The items of one check of a report, or that it did not run."""
+    return "; ".join(item["text"] for item in report["checks"].get(name, {}).get("items", [])) or "nothing (not run)"
+
+
+def peak_table(peaks):
+    lines = ["| Corner | Temperature | Peak output current | Peak supply current, outputs included |", "|---|---|---|---|"]
+    lines += [f"| {name} | {number(temp)} C | {out:.1f} uA | {idd:.0f} uA |" for name, temp, out, idd in peaks]
+    return "\n".join(lines)
+
+
+def overshoot_sentence(peaks):
+    if max(peak[2] for peak in peaks) > 1.05 * TARGET_UA:
+        return "During the ramp the start-up drives the outputs above their final value."
+    return "During the ramp no output rises more than 5% above 10 uA."
+
+
 def entry_of(entries, name):
     for entry in entries:
         if entry["row"]["name"] == name:
@@ -638,11 +655,7 @@ def write_document(path, facts):
     )
     substrate_text = substrate_sentences(substrate)
     ring_return_text = ring_return_sentence(RING_RETURN)
-    overshoot_text = (
-        "During the ramp the start-up drives the outputs above their final value."
-        if out_peak[2] > 1.05 * TARGET_UA
-        else "During the ramp no output rises more than 5% above 10 uA."
-    )
+    overshoot_text = overshoot_sentence(peaks)
     steps = np.diff(trim_mean)
     monotonic_text = (
         "A higher code raises the current at every step."
@@ -706,9 +719,7 @@ The trim switches are sg13_hv_nmos devices whose gates are driven from avdd thro
 
 The settling row above asks every output to be within 1% of its final value 20 us after a 10 us supply ramp. {overshoot_text} The peaks below come from the startup bench of the same run, and no limit applies to them:
 
-| Corner | Temperature | Peak output current | Peak supply current, outputs included |
-|---|---|---|---|
-""" + "\n".join(f"| {name} | {number(temp)} C | {out:.1f} uA | {idd:.0f} uA |" for name, temp, out, idd in peaks) + f"""
+{peak_table(peaks)}
 
 The largest peaks are {out_peak[2]:.1f} uA on an output ({out_peak[0]}, {number(out_peak[1])} C) and {idd_peak[3]:.0f} uA from the supply ({idd_peak[0]}, {number(idd_peak[1])} C). The waveform below comes from our own run at tt ({transistors}).
 
@@ -749,34 +760,47 @@ The output current noise of one output comes from the model's .noise run of the 
     Path(path).write_text(text)
 
 
-def generate(build, doc, model_folder, work):
-    build, doc = Path(build), Path(doc)
-    signoff = build / "signoff"
+def read_inputs(build, model_folder, locked_rows=None, own_rows=None):
+    """What the datasheet and README.md share: both reports, the rows, the model and the benches' logs, checked."""
+    signoff = Path(build) / "signoff"
     spec = signoff / "wacbiasguard" / "spec"
-
-    # inputs, all checked before anything runs
     report = read_report(signoff / "wacbiasguard" / "report.json")
     core_report = read_report(signoff / "core" / "report.json")
     values = read_values(spec / "values.csv")
-    locked_rows, corners = read_limits(ROOT / "signoff" / "wacbiasguard.limits.toml")
-    own_rows, _ = read_limits(ROOT / "signoff" / "wacbiasguard.toml")
+    limits, corners = read_limits(ROOT / "signoff" / "wacbiasguard.limits.toml")
+    own, _ = read_limits(ROOT / "signoff" / "wacbiasguard.toml")
+    locked_rows = limits if locked_rows is None else locked_rows
+    own_rows = own if own_rows is None else own_rows
     model = read_model(Path(model_folder) / CORNER if model_folder else spec / "model" / CORNER)
+    area = core_report["figures"].get("core.area_um2")
+    if not isinstance(area, (int, float)) or area <= 0:
+        raise DatasheetError(f"{signoff / 'core' / 'report.json'} holds no core.area_um2")
+    return {
+        "spec": spec, "report": report, "core_report": core_report, "values": values, "corners": corners,
+        "locked": {row["name"] for row in locked_rows}, "model": model, "model_folder": model_folder,
+        "area": float(area), "drc": check_text(core_report, "drc"), "lvs": check_text(core_report, "lvs"),
+        "entries": figure_rows(locked_rows + own_rows, values, report, spec),
+        "peaks": startup_peaks(spec), "substrate": substrate_figures(spec),
+    }
+
+
+def generate(build, doc, model_folder, work, readme_path):
+    # readme imports this module's readers, so it is loaded here
+    from . import readme
+
+    build, doc = Path(build), Path(doc)
+
+    # inputs, all checked before anything runs
+    readme.check(readme_path)
+    inputs = read_inputs(build, model_folder)
+    spec, report, values, model = inputs["spec"], inputs["report"], inputs["values"], inputs["model"]
     model_run = "make model" if model_folder else "model bench"
     layout_png = ROOT / "doc" / "core_layout.png"
     if not layout_png.exists():
         raise DatasheetError(f"{layout_png} is missing: run python3 layout/core.py build/core.gds --png doc/core_layout.png")
-    area = core_report["figures"].get("core.area_um2")
-    if not isinstance(area, (int, float)) or area <= 0:
-        raise DatasheetError(f"{signoff / 'core' / 'report.json'} holds no core.area_um2")
-    checks = core_report["checks"]
-    drc = "; ".join(item["text"] for item in checks.get("drc", {}).get("items", [])) or "nothing (not run)"
-    lvs = "; ".join(item["text"] for item in checks.get("lvs", {}).get("items", [])) or "nothing (not run)"
-
-    entries = figure_rows(locked_rows + own_rows, values, report, spec)
-    peaks = startup_peaks(spec)
-    substrate = substrate_figures(spec)
     transient, transfer = substrate_curves(spec / "substrate" / CORNER)
     loops = loop_curves(spec, values)
+    blocks = readme.blocks(readme.gather(inputs))
 
     extracted = build / "core_extracted.spice"
     netlist = extracted.read_text() if extracted.exists() else ""
@@ -801,16 +825,14 @@ def generate(build, doc, model_folder, work):
     if layout_png.resolve() != (doc / "core_layout.png").resolve():
         shutil.copyfile(layout_png, doc / "core_layout.png")
 
-    facts = {
-        "report": report, "core_report": core_report, "values": values, "corners": corners, "entries": entries,
-        "locked": {row["name"] for row in locked_rows}, "ports": ports(ROOT / "cells" / "wacbiasguard.spice"),
-        "area": float(area), "drc": drc, "lvs": lvs, "peaks": peaks, "substrate": substrate, "runs": runs,
-        "model": model, "own_netlist": own_netlist, "loop_netlist": loop_netlist,
-        "line": line_pct_per_v(*runs["supply"]), "loops": loops,
-        "model_text": "The model bench of the same signoff run fits the model to its block runs" if model_run == "model bench"
+    facts = dict(
+        inputs, ports=ports(ROOT / "cells" / "wacbiasguard.spice"), runs=runs, own_netlist=own_netlist,
+        loop_netlist=loop_netlist, line=line_pct_per_v(*runs["supply"]), loops=loops,
+        model_text="The model bench of the same signoff run fits the model to its block runs" if model_run == "model bench"
         else "make model fits the model to its block runs",
-    }
+    )
     write_document(doc / "datasheet.md", facts)
+    readme.update(readme_path, blocks)
     return doc / "datasheet.md"
 
 
@@ -820,16 +842,22 @@ def main(argv=None):
     parser.add_argument("--doc", default="doc", help="where datasheet.md and plots/ go")
     parser.add_argument("--model", help="a folder of make model (default: the model bench of the signoff run)")
     parser.add_argument("--work", help="folder of the datasheet's own runs (default: BUILD/datasheet)")
+    parser.add_argument("--readme", default="README.md", help="the README whose marked blocks take the run's figures")
     arguments = parser.parse_args(argv)
     build = Path(arguments.build)
     try:
-        path = generate(build, Path(arguments.doc), arguments.model, arguments.work or build / "datasheet")
+        path = generate(build, Path(arguments.doc), arguments.model, arguments.work or build / "datasheet",
+                        Path(arguments.readme))
     except (DatasheetError, SpiceError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {path}")
+    print(f"wrote {path} and the blocks of {arguments.readme}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's copy of this module: readme.py imports that one, and its errors
+    # are not this copy's DatasheetError.
+    from wacbiasguard import datasheet
+
+    sys.exit(datasheet.main())

@@ -1,0 +1,6 @@
+* The cells of bench substrate
+* core, extracted by the project
+* core
+* startup
+* mirror
+* trim
