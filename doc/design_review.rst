@@ -346,3 +346,41 @@ that carries the check is not built yet and stands in ``signoff/pending``.
      - Tests of ``wacbiasguard.substrate`` (R times C equals rho times
        epsilon for a uniform substrate); own row ``substrate_no_ring`` to
        30 GHz.
+   * - 36
+     - Nine M1.e errors in the drawn core: at each npn13G2 the 0.375 um
+       collector-base strap ran 0.200 um from the 0.70 um emitter Metal1
+       over 1.555 um, where 0.22 um is needed. The kit's DRC deck and our
+       rule script both measured metal against its own wide part with a
+       shielded separation, which never sees two wide lines side by side.
+     - serious
+     - The strap is 0.325 um wide and 0.25 um clear of the emitter. The rule
+       script checks wide beside wide without shielding and counts each place
+       once. The design notes record that the kit's deck passes two 0.5 um
+       Metal1 lines 0.20 um apart, so the script stands in for it there.
+     - ``make rules`` in CI; ``tests/test_rules.py`` (pairs 0.01 um inside
+       and at the M1.e, M1.f, Mn.e, Mn.f and TM2.bR limits, the wider line on
+       either side); ``tests/test_layout.py`` plants the old strap on every
+       npn13G2.
+   * - 37
+     - Deleted dummies went unseen: with the left pair dummy, the right load
+       dummy and the first rppd dummy gone the core still matched, because
+       LVS drops shorted devices and the kit's KLayout deck leaves dummies
+       out.
+     - moderate
+     - A count in the GDS of the gates at every position of the pair and
+       load rows, the 85 PolyRes units and the 25 npn13G2.
+     - ``tests/test_layout.py``, with a copy that has those dummies deleted.
+   * - 38
+     - In the 3 x 3 npn13G2 array only Q1 had a neighbour on every side, the
+       top row sat 3.12 um from the tail's n-well and the right column 9.9 um
+       from the pair's, and the top row's emitter straps covered less of
+       their devices. A common centroid cancels a gradient, not edge effects.
+     - moderate
+     - Sixteen tied-off npn13G2 dummies ring the array at the same pitch, and
+       the emitter straps run on over the dummy rows. Every active device now
+       has the same layers out to its neighbours and the same wiring over it,
+       and the nearest n-well is 13.6 um or more away. The core grew to
+       207 by 112 um.
+     - ``tests/test_layout.py`` (surroundings, strap coverage, well
+       distance, a deleted dummy seen); DRC, LVS, the rule script and every
+       row of both configurations on the redrawn core.
