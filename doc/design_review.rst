@@ -6,7 +6,9 @@ alone, by working concrete cases through it. A second reading added more
 cases, and the plan for the drawn core and the substrate run was reviewed the
 same way. Rows 21 to 32 come from a review of the landed tree (the drawn core,
 its extraction, the substrate bench and the README), which ran variants of
-the benches' own decks. Each line below is a case that broke the plan, what was changed, and the
+the benches' own decks. Rows 36 to 39 and 43 come from a later review of the
+landed tree, which measured the drawn core in its GDS and tried the project
+from a clean shell. Each line below is a case that broke the plan, what was changed, and the
 run or test that now covers it. No limit was eased. "Pending" means the part
 that carries the check is not built yet and stands in ``signoff/pending``.
 
@@ -384,3 +386,26 @@ that carries the check is not built yet and stands in ``signoff/pending``.
      - ``tests/test_layout.py`` (surroundings, strap coverage, well
        distance, a deleted dummy seen); DRC, LVS, the rule script and every
        row of both configurations on the redrawn core.
+   * - 39
+     - In a shell whose PATH holds only the system directories, python3 is
+       Debian's externally managed interpreter, and ``make bench`` and
+       ``.ci/run`` stopped at pip with exit 2. Nothing said which Python to
+       use.
+     - moderate
+     - The Makefile makes its own virtual environment in build/venv from
+       python3, fills it from requirements.txt once and runs every Python
+       step and signoff's benches in it. ``.ci/run`` installs python3-venv
+       where it is missing, and the README says so.
+     - ``tests/test_setup.py``; CI on a clean clone from a shell with only
+       the system directories on PATH and an empty HOME.
+   * - 43
+     - The README's figures drifted from the run they cited: 4.3 pA/rtHz and
+       a 5.6 kHz corner against 4.51 pA/rtHz and 5.37 kHz in the same
+       commit's model bench, and 0.34% mismatch in one place and 0.33% in
+       another.
+     - lesser
+     - ``make datasheet`` writes the README's result blocks from the same
+       signoff reports as the datasheet, each naming its run. A block edited
+       by hand stops the generator.
+     - ``tests/test_datasheet.py`` (the committed README's tables against
+       the committed datasheet, and a copy with one figure changed).

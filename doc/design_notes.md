@@ -64,6 +64,14 @@ Failures met while designing the blocks and benches, each with its cause and the
 
 **The process specification gives no n-well junction figure.** It lists junction capacitance only for MOS source and drain. The input pair's n-well joins the network through the zero-bias outer junction of the kit's deep n-well diode model (ddnwpsub), 70.13 aF/um2 and 471.3 aF/um, which a step junction into the 20 Ohm cm epi confirms (about 88 aF/um2). At its 2 V of reverse bias the real junction is about 1.8 times smaller, so the coupling through the well is overstated. The well is 1810 um2 with 224.6 um of perimeter on the redrawn core, 232.8 fF.
 
+## Set-up and documents
+
+**`make bench` stopped at pip in a clean shell.** With PATH holding only the system directories, python3 is Debian's own interpreter, which refuses `pip install` (externally managed, PEP 668), so `make bench` and `.ci/run` ended with exit 2 before any simulation. The Makefile now makes build/venv from python3, fills it from requirements.txt once, and runs every Python step, and signoff's benches through PATH, in it. A make that signoff starts in its copy of the project for a planted fault is handed the same environment and installs nothing.
+
+**The substrate tool was silent for two minutes.** A network of the drawn core takes about 130 s and 2.3 GB with nothing printed, which looks like a hang. The tool now prints its contacts and panels and the start and end of each solve on standard error, and its standard output and networks are unchanged.
+
+**The README's figures drifted from their run.** They were typed by hand, so the README gave 4.3 pA/rtHz of noise and a 5.6 kHz corner where the model bench of the same CI run printed 4.51 pA/rtHz and 5.37 kHz, and the transistors' mismatch as 0.34% in one place and 0.33% in another. `make datasheet` now writes the README's result blocks from the same reports as the datasheet. Each block names its run and carries a digest, so a block edited by hand stops the generator, and a test holds the committed README's tables to the committed datasheet's.
+
 ## Operating points and crossings
 
 **ngspice's transient fallback stopped short of the settled point.** The loop, line and held start-up benches found no direct operating point, and the fallback's own transient left the outputs at 9.89 uA at slow and -40 C where the settled value is 9.10 uA. A .nodeset converged directly only when pgate was guessed within about 0.1 V, and a general guess landed the loop bench on 8.34 uA. The three benches now reach their operating point through a start-up transient of their own (optran over 60 us from zero, reltol 1e-6), and each prints the output current there.
