@@ -331,7 +331,8 @@ def test_schematic_bodies_move_by_model():
         assert counts[group] == len(devices) > 0
         terminal = 3 if group == "rppd" else 4
         assert all(words[terminal] == BODY_NODES[group] for words in devices)
-    assert counts["npn"] == 9
+    # Q1, eight Q2 and the sixteen dummies round them
+    assert counts["npn"] == 25
     assert all(line.split()[4] == "substrate_npn" for line in core if line.endswith("selft=0"))
     assert sum(" substrate_nmos sg13_hv_nmos " in line for line in core) == 5
     assert not any(" substrate_" in line for line in subcircuits["mirror"].lines + subcircuits["trim"].lines)
