@@ -6,17 +6,19 @@
 * tight tolerances: the figures are differences of 0.01% of 10 uA
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
-Vsup avdd 0 {vdd}
+* supply in 0.1 V steps, each held 20 us
+Vsup avdd 0 PWL(0 2.7 20u 2.7 21u 2.8 40u 2.8 41u 2.9 60u 2.9 61u 3.0 80u 3.0 81u 3.1 100u 3.1 101u 3.2 120u 3.2 121u 3.3 140u 3.3 141u 3.4 160u 3.4 161u 3.5 180u 3.5 181u 3.6 200u 3.6)
 Xdut avdd 0 0 trim0 trim1 trim2 trim3 trim4 out1 out2 out3 out4 out5 out6 out7 out8 wacbiasguard
 
 .control
-* Every supply point is an operating point of its own, reached by a 60 us start-up
-* from zero state. Gmin and source stepping fail here, ngspice's own transient
-* fallback stalls in Q1 at some corners, and a DC sweep can't start from an optran.
+* One 60 us start-up from zero state reaches the operating point at 2.7 V, where gmin
+* and source stepping fail. The supply then steps up in a transient, and each point is
+* read 0.5 us before the next step. A start-up of its own for every supply point
+* stalled at the fast corner and 3.6 V.
 optran 0 0 0 100n 60u 0
+tran 0.1u 200u
+linearize
 
-* The currents are kept in the constant plot, which every op run can reach.
-setplot const
 let points = 10
 let current1 = vector(points)
 let current2 = vector(points)
@@ -28,17 +30,15 @@ let current7 = vector(points)
 let current8 = vector(points)
 let step = 0
 while step < points
-  let supply = 2.7 + 0.1 * step
-  alter vsup dc = $&supply
-  op
-  let current1[step] = i(vs1)
-  let current2[step] = i(vs2)
-  let current3[step] = i(vs3)
-  let current4[step] = i(vs4)
-  let current5[step] = i(vs5)
-  let current6[step] = i(vs6)
-  let current7[step] = i(vs7)
-  let current8[step] = i(vs8)
+  let index = (step + 1) * 200 - 5
+  let current1[step] = i(vs1)[index]
+  let current2[step] = i(vs2)[index]
+  let current3[step] = i(vs3)[index]
+  let current4[step] = i(vs4)[index]
+  let current5[step] = i(vs5)[index]
+  let current6[step] = i(vs6)[index]
+  let current7[step] = i(vs7)[index]
+  let current8[step] = i(vs8)[index]
   let step = step + 1
 end
 

@@ -78,6 +78,8 @@ Failures met while designing the blocks and benches, each with its cause and the
 
 **A start-up transient can't begin a DC sweep.** The line bench stalled in Q1 on a supply step, and ngspice's supply ramp for the operating point never stops at full supply. The line bench now solves one operating point per 0.1 V step from 2.7 to 3.6 V. This also removed a 0.03 to 0.3% jitter between sweep points, and it mended the one crossing that failed at first (ff MOS with worst-case passives at -40 C and 3.6 V, where the sweep stalled in Q1).
 
+**The line bench stalled at fast and 3.6 V on the redrawn core.** Each of its ten supply points found its operating point through a 60 us start-up of its own from zero state, and on the extracted core with the dummy npn13G2 that start-up ended with "timestep too small" in a Q2 at the last point, while the first nine converged. It failed the same way with the dummies taken out of the netlist, with gear integration and with a supply ramp in the start-up. A shorter start-up step (50 ns) converged but 20 ns did not, so no step size was a fix. The bench now reaches the operating point once, at 2.7 V, and then steps the supply by 0.1 V every 20 us in one transient, reading each point 0.5 us before the next step. At fast it gives 0.0363 %/V in 7 s, and reading 10 us before each step gives the same figure within 6e-6 %/V, so the points are settled (one-off runs of the signoff deck of the fast corner).
+
 **The held start-up's operating point is off by design.** With pgate held at avdd the outputs carry picoamps, and the 20 us transient does not charge the 1 pF lines at that current, so the printed figure reads low. A conducting output would still show, and the row holds it below 0.1 uA.
 
 **The rule script's Minkowski sum was slow.** KLayout's minkowski_sum took about 3 s a call on the ring with its hole. The LU.b reach is built from edge bands and corner discs instead, in 0.1 s.
