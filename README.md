@@ -47,7 +47,7 @@ The figures below were made with these tools on the build machine. `.ci/run` ins
 | Yosys | 0.69 | mapping the counter |
 | Icarus Verilog | 13.0 | the counter's testbenches |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, OpenROAD | 26Q2 | the counter's flow |
-| Python, numpy, scipy, matplotlib | 3.11, 2.4, 1.17, 3.11 | model, substrate tool, benches' measures, plots |
+| Python, numpy, scipy, matplotlib, in build/venv | 3.11, 2.4, 1.17, 3.11 (from the system's Python 3.13 in a clean shell: 2.5, 1.18, 3.11) | model, substrate tool, benches' measures, plots |
 | signoff | 1.6c | the project's sign-off |
 
 `signoff` is the sign-off command installed on the build machine; the project needs it and does not carry it. Only a run whose last line reads SIGNOFF PASS is signed off.
