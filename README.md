@@ -57,7 +57,7 @@ The figures below were made with these tools on the build machine. `.ci/run` ins
 Only the core (generator, op-amp and ring) is drawn. The benches simulate it from its extracted layout, Magic's through `make extract`, which puts the schematic's selft=0 back on the npn13G2 (see the `tool:` rows in `signoff/pending`), and simulate the start-up, mirror and trim as schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, worst-case resistors, capacitors and bipolars) and fast (ff, 3.6 V, 125 C, best-case). `make signoff` runs both configurations, and `make datasheet` then writes the marked blocks of this file from their reports and bench folders. Each block names the run it comes from and that run's verdict.
 
 <!-- results: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-The rows of the specification come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 10:12 UTC, verdict PASS). A figure is the worst over the points of its row, and its source is what the bench simulated: the Python model, the schematic, or the extracted layout of the core with the other blocks as schematics. The counter's rows have no netlist of the IP, because their benches run the counter alone. A stretch row gates nothing.
+The rows of the specification come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS). A figure is the worst over the points of its row, and its source is what the bench simulated: the Python model, the schematic, or the extracted layout of the core with the other blocks as schematics. The counter's rows have no netlist of the IP, because their benches run the counter alone. A stretch row gates nothing.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -66,15 +66,15 @@ The rows of the specification come from `signoff run signoff/wacbiasguard.toml` 
 | output_corners | at most 5 % | 0.9229 % | slow | extracted core, other blocks schematic | met |
 | tempco | at most 150 ppm/C | 31.83 ppm/C | tt | extracted core, other blocks schematic | met |
 | tempco_stretch | at most 80 ppm/C | 31.83 ppm/C | tt | extracted core, other blocks schematic | met, stretch |
-| line_sensitivity | at most 0.5 %/V | 0.03404 %/V | fast | extracted core, other blocks schematic | met |
-| mismatch | at most 0.7 % | 0.3321 % | tt, sigma of 30 samples | extracted core, other blocks schematic | met |
+| line_sensitivity | at most 0.5 %/V | 0.03631 %/V | fast | extracted core, other blocks schematic | met |
+| mismatch | at most 0.7 % | 0.4249 % | tt, sigma of 30 samples | extracted core, other blocks schematic | met |
 | settling | at most 1 % | 3.57e-05 % | fast, 125 C | extracted core, other blocks schematic | met |
 | startup_off | at most 10 nA | 0.01636 nA | fast, 125 C | extracted core, other blocks schematic | met |
 | supply_current | at most 120 uA | 45.82 uA | tt | extracted core, other blocks schematic | met |
-| phase_margin | at least 45 deg | 76.45 deg | slow | extracted core, other blocks schematic | met |
+| phase_margin | at least 45 deg | 76.35 deg | slow | extracted core, other blocks schematic | met |
 | npn_vce | at most 1 V | 0.7691 V | slow | extracted core, other blocks schematic | met |
-| substrate | at most 1 % | 4.95e-03 % | fast | extracted core, other blocks schematic | met |
-| substrate_stretch | at most 0.3 % | 4.95e-03 % | fast | extracted core, other blocks schematic | met, stretch |
+| substrate | at most 1 % | 4.93e-03 % | fast | extracted core, other blocks schematic | met |
+| substrate_stretch | at most 0.3 % | 4.93e-03 % | fast | extracted core, other blocks schematic | met, stretch |
 | model_agreement | at most 1 % | 0.01207 % | slow | Python model against transistors | met |
 | counter_bench | at most 0 | 0 | tt | no netlist of the IP | met |
 | counter_reset | at most 0 | 0 | tt | no netlist of the IP | met |
@@ -82,24 +82,24 @@ The rows of the specification come from `signoff run signoff/wacbiasguard.toml` 
 | counter_hold_slack | at least 0 ns | 0.1468 ns | tt | no netlist of the IP | met |
 | counter_route | at most 0 | 0 | tt | no netlist of the IP | met |
 
-`signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 09:53 UTC, verdict PASS) judges the drawn core alone. The kit's DRC deck finds no violation, LVS reports 108 devices and 12 ports match, and the core is 17954 um2 (core.area_um2).
-<!-- end of results, digest 3a9c4cf921fc -->
+`signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 14:33 UTC, verdict PASS) judges the drawn core alone. The kit's DRC deck finds no violation, LVS reports 124 devices and 12 ports match, and the core is 23184 um2 (core.area_um2).
+<!-- end of results, digest d2b5e0653c78 -->
 
 `make rules` measures two of the kit's rules on the drawn core with our own script: LU.b, which asks for a substrate tie within 20 um of every N+ area outside a well, and the spacing beside wide metal.
 
 Our own rows stand beside the locked ones. They hold the start-up from every state (from a pgate held at avdd, after a 200 us supply ramp, and over mismatch seeds at the slow and fast corners), the trimmed outputs over mismatch at the process ends, the trim's reach and the ratios of the substrate bench.
 
 <!-- own-rows: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-Our own rows come from the same run, `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 10:12 UTC, verdict PASS):
+Our own rows come from the same run, `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS):
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | startup_final_low | at least 7.5 uA | 9.104 uA | slow, -40 C | extracted core, other blocks schematic | met |
 | startup_final_high | at most 12.5 uA | 11.04 uA | fast, 125 C | extracted core, other blocks schematic | met |
-| startup_seeds_low | at least 7.5 uA | 8.595 uA | slow, 125 C, sample 3 | extracted core, other blocks schematic | met |
-| startup_seeds_settling | at most 1 % | 4.78e-05 % | fast, 125 C, sample 3 | extracted core, other blocks schematic | met |
+| startup_seeds_low | at least 7.5 uA | 8.69 uA | slow, 125 C, sample 7 | extracted core, other blocks schematic | met |
+| startup_seeds_settling | at most 1 % | 4.64e-05 % | fast, -40 C, sample 7 | extracted core, other blocks schematic | met |
 | startup_held_low | at least 7.5 uA | 9.104 uA | slow, -40 C | extracted core, other blocks schematic | met |
-| startup_held_off | at most 10 nA | 0.01637 nA | fast, 125 C | extracted core, other blocks schematic | met |
+| startup_held_off | at most 10 nA | 0.01638 nA | fast, 125 C | extracted core, other blocks schematic | met |
 | startup_slow_low | at least 7.5 uA | 9.104 uA | slow, -40 C | extracted core, other blocks schematic | met |
 | startup_held_high | at most 12.5 uA | 11.04 uA | fast, 125 C | extracted core, other blocks schematic | met |
 | startup_held_from_off | at most 0.1 uA | 5.29e-05 uA | fast, 125 C | extracted core, other blocks schematic | met |
@@ -108,54 +108,60 @@ Our own rows come from the same run, `signoff run signoff/wacbiasguard.toml` (si
 | loop_negative_feedback | at least -90 deg and at most 90 deg | -43.33 deg | slow | extracted core, other blocks schematic | met |
 | line_op_low | at least 7.5 uA | 9.104 uA | slow | extracted core, other blocks schematic | met |
 | line_op_high | at most 12.5 uA | 11.04 uA | fast | extracted core, other blocks schematic | met |
-| output_after_trim_seeds | at most 5 % | 2.057 % | slow, 125 C, 2.7 V, sample 3 | extracted core, other blocks schematic | met |
+| output_after_trim_seeds | at most 5 % | 2.1 % | slow, -40 C, 2.7 V, sample 5 | extracted core, other blocks schematic | met |
 | trim_reach_low | at least 2 | 8 | fast | extracted core, other blocks schematic | met |
 | trim_reach_high | at most 29 | 26 | slow | extracted core, other blocks schematic | met |
-| substrate_no_ring | at least 1 | 2.887 | fast | extracted core, other blocks schematic | met |
-| substrate_period_benefit | at least 2 | 2.621 | fast | extracted core, other blocks schematic | met |
-| substrate_supply_ringing | at most 10 % | 0.2163 % | slow | extracted core, other blocks schematic | met |
+| substrate_no_ring | at least 1 | 2.823 | fast | extracted core, other blocks schematic | met |
+| substrate_period_benefit | at least 2 | 2.56 | fast | extracted core, other blocks schematic | met |
+| substrate_supply_ringing | at most 10 % | 0.2053 % | slow | extracted core, other blocks schematic | met |
 
 The trim search picks code 18 at tt, code 26 at slow and code 8 at fast.
-<!-- end of own-rows, digest a059aacff3e0 -->
+<!-- end of own-rows, digest 14b17acf65e4 -->
 
-The loop and line benches reach their operating point through a 60 us start-up transient of their own, and print the output current there, which the rows loop_op_low, loop_op_high, line_op_low and line_op_high hold to the working state. The held start-up bench starts from pgate held at avdd, so its operating point is the off state by design, and its row startup_held_from_off holds that current below 0.1 uA. signoff still notes that these operating points came from a transient, because the transient is ours. The loop bench also prints the return ratio's phase at 10 Hz, which the row loop_negative_feedback holds within 90 deg of zero.
+The loop bench reaches its operating point through a 60 us start-up transient of its own and prints the output current there, which the rows loop_op_low and loop_op_high hold to the working state. The line bench starts the same way at 2.7 V, then steps the supply by 0.1 V every 20 us up to 3.6 V in one transient and reads each point at the end of its step, and the rows line_op_low and line_op_high hold the lowest and highest output over the steps. The held start-up bench starts from pgate held at avdd, so its operating point is the off state by design, and its row startup_held_from_off holds that current below 0.1 uA. signoff still notes that these operating points came from a transient, because the transient is ours. The loop bench also prints the return ratio's phase at 10 Hz, which the row loop_negative_feedback holds within 90 deg of zero.
 
 The startup bench ramps the supply from zero in 10 us.
 
 <!-- startup: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-During the ramp the start-up drives the outputs above their final value. The peaks below come from the startup bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 10:12 UTC, verdict PASS), on the extracted core with the other blocks as schematics, and no limit applies to them:
+During the ramp the start-up drives the outputs above their final value. The peaks below come from the startup bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS), on the extracted core with the other blocks as schematics, and no limit applies to them:
 
 | Corner | Temperature | Peak output current | Peak supply current, outputs included |
 |---|---|---|---|
-| tt | -40 C | 35.0 uA | 391 uA |
+| tt | -40 C | 35.0 uA | 392 uA |
 | tt | 27 C | 26.4 uA | 301 uA |
 | tt | 125 C | 13.9 uA | 161 uA |
-| slow | -40 C | 35.6 uA | 399 uA |
-| slow | 125 C | 13.0 uA | 150 uA |
+| slow | -40 C | 35.7 uA | 400 uA |
+| slow | 125 C | 13.1 uA | 150 uA |
 | fast | -40 C | 34.1 uA | 382 uA |
-| fast | 125 C | 14.5 uA | 170 uA |
-<!-- end of startup, digest fa86aa32bc94 -->
+| fast | 125 C | 14.5 uA | 171 uA |
+<!-- end of startup, digest 9db1e7289c73 -->
 
 The substrate bench runs the whole reference with the extracted core, its device bodies and the input pair's n-well moved onto the nodes of the substrate networks of `make substrate`, beside the transistor-level counter at 100 MHz 200 um away. The column loads, their 1 pF lines and the trim sources return to the on-chip avss, behind the avss pad. The counter is preset to 255, reset is released 0.5 us into the quiet phase with the clock still, and the baseline is taken over the last microsecond before the clock starts. Over the 0.15 us after the all-bits toggle the bench takes each output's peak deviation and its largest clock-period mean, the bias shift that a column integrates. The residual of the same transient with the network left out (bodies on avss) is the resolution, and a figure within three times it is reported as below resolution. The AC run drives the counter's ground and sweeps to 30 GHz, past the pad tanks. The bench is the command `python3 -m wacbiasguard.substrate_bench`, which also runs by hand with `--corner` and `--netlist build/core_extracted.spice`.
 
 <!-- substrate: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-The figures below come from the substrate bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 10:12 UTC, verdict PASS), on the extracted core with the other blocks as schematics and the core's device bodies on the substrate network. The bulk is floating, as the specification's rows read it:
+The figures below come from the substrate bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS), on the extracted core with the other blocks as schematics and the core's device bodies on the substrate network. The bulk is floating, as the specification's rows read it:
 
 | Figure | tt, ring | tt, no ring | slow, ring | slow, no ring | fast, ring | fast, no ring |
 |---|---|---|---|---|---|---|
-| peak deviation (peak_dev_pct) | 2.72e-03 % | 5.73e-03 % | 1.46e-03 % | 3.44e-03 % | 4.95e-03 % | 0.01062 % |
-| residual peak, no network | 1.22e-03 % |  | 9.69e-04 % |  | 1.15e-03 % |  |
-| clock-period mean (period_mean_pct) | 1.41e-04 % | 3.82e-04 % | 1.23e-04 % | 3.65e-04 % | 1.56e-04 % | 4.08e-04 % |
-| residual period mean, no network | 1.43e-05 % |  | 7.94e-06 % |  | 2.58e-05 % |  |
-| largest AC transfer to 30 GHz | 3.429 %/V | 9.991 %/V | 3.903 %/V | 11.44 %/V | 3.168 %/V | 9.147 %/V |
+| peak deviation (peak_dev_pct) | 2.68e-03 % | 5.80e-03 % | 1.47e-03 % | 3.51e-03 % | 4.93e-03 % | 0.01091 % |
+| residual peak, no network | 1.23e-03 % |  | 1.00e-03 % |  | 1.20e-03 % |  |
+| clock-period mean (period_mean_pct) | 1.33e-04 % | 3.52e-04 % | 1.16e-04 % | 3.34e-04 % | 1.47e-04 % | 3.77e-04 % |
+| residual period mean, no network | 1.43e-05 % |  | 7.91e-06 % |  | 2.57e-05 % |  |
+| largest AC transfer to 30 GHz | 3.239 %/V | 9.156 %/V | 3.692 %/V | 10.51 %/V | 2.979 %/V | 8.412 %/V |
+| AC transfer at 100 MHz | 0.04739 %/V | 0.1275 %/V | 0.0582 %/V | 0.1569 %/V | 0.03317 %/V | 0.08905 %/V |
+| counter ground bounce | 12.85 mV | 12.86 mV | 6.898 mV | 6.902 mV | 25.76 mV | 25.78 mV |
+| peak ring current | 1.709 uA |  | 1.38 uA |  | 3.67 uA |  |
+| peak tie current | 0.469 uA | 1.146 uA | 0.3847 uA | 0.8128 uA | 0.8392 uA | 2.2 uA |
+| peak avss bounce | 0.08371 mV | 0.1582 mV | 0.04364 mV | 0.08797 mV | 0.1623 mV | 0.311 mV |
 
-Averaged over a clock period, the deviation a column integrates, the ring cuts the response by 2.62 to 2.97 times. Up to 30 GHz it cuts the peak AC transfer by 2.89 to 2.93 times. At tt and slow a transient peak lies within 3 times the residual of the run without network, so it is below resolution.
-<!-- end of substrate, digest 5cc7839b9b8f -->
+Averaged over a clock period, the deviation a column integrates, the ring cuts the response by 2.56 to 2.89 times. Up to 30 GHz it cuts the peak AC transfer by 2.82 to 2.85 times. At tt and slow a transient peak lies within 3 times the residual of the run without network, so it is below resolution. With the ring the largest transfer lies at 5.17 MHz at tt, 5.803 MHz at slow and 4.103 MHz at fast. The contacts move 0.02015 (npn13G2 array), 0.01433 (op-amp NMOS), 0.02492 (rppd field) and 0.03458 (input pair's n-well) V per volt of counter ground at 100 MHz with the ring at tt, against 0.05602, 0.03777, 0.08063 and 0.09801 without it. One clock period after the toggle the counter's ground ringing has decayed to 0.2053% of its first swing or less (at slow).
+<!-- end of substrate, digest 7bdc9c8609c9 -->
 
 The die's other ties (seal ring and pad ring) give the bulk a second return to board ground, which the bench models as 10 Ohm in series with 0.5 nH from the network's far node.
 
 <!-- substrate-tied: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-<!-- end of substrate-tied -->
+With the bulk tied that way, the substrate bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS), on the extracted core with the other blocks as schematics, gives at tt a transient peak of 1.47e-03% (below resolution) with the ring and 1.84e-03% (below resolution) without, and a clock-period mean of 3.85e-05% (below resolution) against 6.65e-05%. The largest AC transfer is 1.293 and 1.46 %/V at tt, 1.479 and 1.674 %/V at slow and 1.159 and 1.339 %/V at fast, with and without the ring.
+<!-- end of substrate-tied, digest 76ba30d976be -->
 
 The tied case's transients run at tt only, to keep CI's CPU time in bounds, and its AC runs at every corner. The ring returns to board ground through four 1 mm bond wires in parallel (0.48 nH with their mutual inductance), the choice of a sweep kept in doc/design_notes.md, and the datasheet states it as an integration requirement.
 
@@ -170,22 +176,31 @@ The crossings of the specification's ranges (slow and cold, fast and hot at 2.7 
 `wacbiasguard.model` solves the generator from its own equations, I_leg = (VBE(Q1) - VBE(Q2) + offset) / R1 + VBE(Q1) / R2, with the design's counts (eight emitters, 5 and 38 rppd units, the trim weights) as constants and every device law taken from block runs at the corner: the npn13G2 VBE against current and temperature, the rppd unit and the trim sections against temperature, the mirror's ratio, output conductance and line term, and the op-amp's offset and gain measured on the extracted core with its inputs forced. The model bench (`python3 -m wacbiasguard.model_bench`, which `make model` runs by hand) makes those runs, fits the model, runs the whole reference over -40 to 125 C at code 18 and prints the worst distance between the two. The same bench runs .noise on the whole reference and checks that the rppd resistors make noise there, a small-signal estimate because ngspice has no periodic noise analysis. The model also gives each contributor's mismatch as a sigma.
 
 <!-- model: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-In `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 10:12 UTC, verdict PASS) the model agrees with the transistors within 0.01207% at slow (model_agreement). The .noise run at tt (the model bench of that run, on the extracted core with the other blocks as schematics) gives one output 4.505 pA/rtHz of white noise and a 1/f corner near 5368 Hz.
-<!-- end of model, digest cfd1e341c2f0 -->
+In `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS) the model agrees with the transistors within 6.02e-03% at tt, 0.01207% at slow and 0.01102% at fast (model_agreement). The .noise run at tt (the model bench of that run, on the extracted core with the other blocks as schematics) gives one output 4.28 pA/rtHz of white noise and a 1/f corner near 5642 Hz. The model puts the mismatch between outputs at a sigma of 0.4181% at tt, against 0.4249% in the mismatch row (tt, sigma of 30 samples), on the extracted core with the other blocks as schematics.
+<!-- end of model, digest 454a3dc6a599 -->
 
 ## Counter
 
 The aggressor counter has a self-checking testbench (`tb/counter_tb.sv`) around a reference model, run in Icarus on the RTL and on the Yosys netlist with the kit's cell models through reset, free counting, two wraps from 255 to 0 and resets in mid-count, and a reset test (`tb/counter_reset_tb.sv`) that fails on any unknown output after reset. One short script (`flow/counter/`, run by `python3 -m wacbiasguard.counter_flow`) takes the counter through the stock OpenROAD flow on the ihp-sg13g2 platform at 100 MHz, repairing at the slow and fast libraries, and then times the routed design at each with a 5% derate.
 
 <!-- counter: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-<!-- end of counter -->
+In `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS) the routed counter has a setup slack of 6.843 ns at slow and 7.399 ns at fast and a hold slack of 0.4247 ns at slow and 0.1468 ns at fast, with the derate. The flow leaves 0 routing and 0 antenna violations in 6024 um2 of core area. In Icarus the self-checking bench finds 0 failures on the RTL and 0 on the gate netlist, and the reset test leaves 0 unknown output bits on the RTL and 0 on the gate netlist after reset.
+<!-- end of counter, digest f96657393cdc -->
 
 ## Planted faults
 
 Each configuration carries slips a designer could make, as patches in `tests/cases/faults/` that signoff's faults check applies to a copy of the project. Each slip must turn a passing check into a failing one.
 
 <!-- faults: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-<!-- end of faults -->
+The faults check planted each slip in a copy of the project, in `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS) and `signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 14:33 UTC, verdict PASS):
+
+| Fault | Slip | Configuration | Result |
+|---|---|---|---|
+| `counter_stops_at_255` | the counter holds at 255 instead of wrapping | wacbiasguard | caught by spec:counter_bench: 120 (at most 0) at tt |
+| `opamp_tail_on_output` | the op-amp's tail gate on amp_out, in schematic and layout | wacbiasguard | caught by spec:loop_negative_feedback: -179.77 deg (at least -90, at most 90) at fast; 3 values from -179.77 to -179.63, 3 outside |
+| `q2_dropped` | seven Q2 emitters in place of eight, in schematic and layout | wacbiasguard | caught by spec:model_agreement: 3.588 % (at most 1) at fast; 3 values from 3.5367 to 3.588, 3 outside |
+| `r2b_unit_in_r2a` | one unit of R2b wired into R2a in the layout | core | caught by lvs:core: rppd: 6 in the layout, 4 in the schematic (parallel ones as one); 18 nets in the layout, 16 in the schematic; in the layout, port r2a_bot also has 1 rppd end; in the layout, port r2b_bot also has 1 rppd end; unmatched nets of the layout: net@(174,29.33) (1 rppd end), net@(176,29.33) (1 rppd end) |
+<!-- end of faults, digest 6882336e1acf -->
 
 `make datasheet` writes the datasheet, doc/datasheet.md, with its plots, and the marked blocks of this file from the same runs.
 

@@ -28,7 +28,7 @@ Each output is meant for a diode-connected NMOS column load near 1 V. The testbe
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 10:12 UTC, verdict PASS). A row must hold at every corner and point listed under its conditions, and its figure is the worst value over them. The netlist column says which blocks the bench simulated from their extracted layout.
+The figures come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS). A row must hold at every corner and point listed under its conditions, and its figure is the worst value over them. The netlist column says which blocks the bench simulated from their extracted layout.
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors, bipolars |
 |---|---|---|---|---|
@@ -42,14 +42,14 @@ The figures come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, rep
 | main function: each output within 5% of 10 uA after trim at the typical corner | tt | at most 5 % | 0.106 % | tt | extracted core, other blocks schematic | met |
 | main function: each output within 5% of 10 uA after trim at every corner | tt, slow, fast | at most 5 % | 0.9229 % | slow | extracted core, other blocks schematic | met |
 | temperature coefficient, box method, -40 to 125 C, worst output | tt | at most 150 ppm/C | 31.83 ppm/C | tt | extracted core, other blocks schematic | met |
-| line sensitivity from 2.7 to 3.6 V, worst output | tt, slow, fast | at most 0.5 %/V | 0.03404 %/V | fast | extracted core, other blocks schematic | met |
-| output-to-output mismatch sigma, which the common trim cannot correct | tt; 30 mismatch seeds, sigma | at most 0.7 % | 0.3321 % | tt, sigma of 30 samples | extracted core, other blocks schematic | met |
+| line sensitivity from 2.7 to 3.6 V, worst output | tt, slow, fast | at most 0.5 %/V | 0.03631 %/V | fast | extracted core, other blocks schematic | met |
+| output-to-output mismatch sigma, which the common trim cannot correct | tt; 30 mismatch seeds, sigma | at most 0.7 % | 0.4249 % | tt, sigma of 30 samples | extracted core, other blocks schematic | met |
 | every output within 1% of final 20 us after a 10 us supply ramp | tt, slow, fast; -40, 125 C | at most 1 % | 3.57e-05 % | fast, 125 C | extracted core, other blocks schematic | met |
 | start-up injection once the core conducts | tt, slow, fast; -40, 125 C | at most 10 nA | 0.01636 nA | fast, 125 C | extracted core, other blocks schematic | met |
 | supply current at 3.3 V, outputs excluded | tt | at most 120 uA | 45.82 uA | tt | extracted core, other blocks schematic | met |
-| op-amp loop phase margin | tt, slow, fast | at least 45 deg | 76.45 deg | slow | extracted core, other blocks schematic | met |
+| op-amp loop phase margin | tt, slow, fast | at least 45 deg | 76.35 deg | slow | extracted core, other blocks schematic | met |
 | largest npn13G2 collector-emitter voltage, -40 to 125 C | tt, slow, fast | at most 1 V | 0.7691 V | slow | extracted core, other blocks schematic | met |
-| peak output deviation, 8-bit counter at 100 MHz 200 um away; extracted with the substrate network | tt, slow, fast | at most 1 % | 4.95e-03 % | fast | extracted core, other blocks schematic | met |
+| peak output deviation, 8-bit counter at 100 MHz 200 um away; extracted with the substrate network | tt, slow, fast | at most 1 % | 4.93e-03 % | fast | extracted core, other blocks schematic | met |
 | model against transistors, output current over temperature | tt, slow, fast | at most 1 % | 0.01207 % | slow | Python model against transistors | met |
 | counter self-checking bench failures | tt | at most 0 | 0 | tt | no netlist of the IP | met |
 | counter outputs unknown after reset in Icarus | tt | at most 0 | 0 | tt | no netlist of the IP | met |
@@ -62,7 +62,7 @@ A pending row is not yet signed off, whatever its figure. The stretch rows gate 
 | Parameter | Conditions | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|---|
 | temperature coefficient, stretch | tt | at most 80 ppm/C | 31.83 ppm/C | tt | extracted core, other blocks schematic | met |
-| peak output deviation from the counter, stretch | tt, slow, fast | at most 0.3 % | 4.95e-03 % | fast | extracted core, other blocks schematic | met |
+| peak output deviation from the counter, stretch | tt, slow, fast | at most 0.3 % | 4.93e-03 % | fast | extracted core, other blocks schematic | met |
 
 The same run holds our own rows on start-up from every state, over mismatch and on the trim's reach:
 
@@ -70,10 +70,10 @@ The same run holds our own rows on start-up from every state, over mismatch and 
 |---|---|---|---|---|---|---|
 | every output at least 7.5 uA at 60 us after the ramp, untrimmed | tt, slow, fast; -40, 125 C | at least 7.5 uA | 9.104 uA | slow, -40 C | extracted core, other blocks schematic | met |
 | every output at most 12.5 uA at 60 us after the ramp, untrimmed | tt, slow, fast; -40, 125 C | at most 12.5 uA | 11.04 uA | fast, 125 C | extracted core, other blocks schematic | met |
-| every output at least 7.5 uA at 60 us, over mismatch seeds | slow, fast; -40, 125 C; 10 mismatch seeds | at least 7.5 uA | 8.595 uA | slow, 125 C, sample 3 | extracted core, other blocks schematic | met |
-| every output within 1% of final 20 us after the ramp, over mismatch seeds | slow, fast; -40, 125 C; 10 mismatch seeds | at most 1 % | 4.78e-05 % | fast, 125 C, sample 3 | extracted core, other blocks schematic | met |
+| every output at least 7.5 uA at 60 us, over mismatch seeds | slow, fast; -40, 125 C; 10 mismatch seeds | at least 7.5 uA | 8.69 uA | slow, 125 C, sample 7 | extracted core, other blocks schematic | met |
+| every output within 1% of final 20 us after the ramp, over mismatch seeds | slow, fast; -40, 125 C; 10 mismatch seeds | at most 1 % | 4.64e-05 % | fast, -40 C, sample 7 | extracted core, other blocks schematic | met |
 | every output at least 7.5 uA 60 us after pgate is let go from avdd | tt, slow, fast; -40, 125 C | at least 7.5 uA | 9.104 uA | slow, -40 C | extracted core, other blocks schematic | met |
-| start-up injection once the core conducts, after pgate is let go from avdd | tt, slow, fast; -40, 125 C | at most 10 nA | 0.01637 nA | fast, 125 C | extracted core, other blocks schematic | met |
+| start-up injection once the core conducts, after pgate is let go from avdd | tt, slow, fast; -40, 125 C | at most 10 nA | 0.01638 nA | fast, 125 C | extracted core, other blocks schematic | met |
 | every output at least 7.5 uA after a 200 us supply ramp | tt, slow, fast; -40, 125 C | at least 7.5 uA | 9.104 uA | slow, -40 C | extracted core, other blocks schematic | met |
 | every output at most 12.5 uA 60 us after pgate is let go from avdd | tt, slow, fast; -40, 125 C | at most 12.5 uA | 11.04 uA | fast, 125 C | extracted core, other blocks schematic | met |
 | the held bench starts from the off state: every output below 0.1 uA at its operating point | tt, slow, fast; -40, 125 C | at most 0.1 uA | 5.29e-05 uA | fast, 125 C | extracted core, other blocks schematic | met |
@@ -82,16 +82,16 @@ The same run holds our own rows on start-up from every state, over mismatch and 
 | the opened loop is negative feedback: return ratio phase at 10 Hz within a quarter turn of 0 | tt, slow, fast | at least -90 deg and at most 90 deg | -43.33 deg | slow | extracted core, other blocks schematic | met |
 | the supply sweep stays at the working point: every output at least 7.5 uA, untrimmed | tt, slow, fast | at least 7.5 uA | 9.104 uA | slow | extracted core, other blocks schematic | met |
 | the supply sweep stays at the working point: every output at most 12.5 uA, untrimmed | tt, slow, fast | at most 12.5 uA | 11.04 uA | fast | extracted core, other blocks schematic | met |
-| each output within 5% of 10 uA after trim, with mismatch, which the trim cannot correct | slow, fast; -40, 125 C; 2.7 V; 5 mismatch seeds | at most 5 % | 2.057 % | slow, 125 C, 2.7 V, sample 3 | extracted core, other blocks schematic | met |
+| each output within 5% of 10 uA after trim, with mismatch, which the trim cannot correct | slow, fast; -40, 125 C; 2.7 V; 5 mismatch seeds | at most 5 % | 2.1 % | slow, -40 C, 2.7 V, sample 5 | extracted core, other blocks schematic | met |
 | the chosen code leaves two codes of range below it | tt, slow, fast | at least 2 | 8 | fast | extracted core, other blocks schematic | met |
 | the chosen code leaves two codes of range above it | tt, slow, fast | at most 29 | 26 | slow | extracted core, other blocks schematic | met |
-| peak AC transfer from the counter's ground to an output up to 30 GHz without the ring, over the same with it | tt, slow, fast | at least 1 | 2.887 | fast | extracted core, other blocks schematic | met |
-| largest clock-period mean deviation of an output without the ring, over the same with it | tt, slow, fast | at least 2 | 2.621 | fast | extracted core, other blocks schematic | met |
-| counter ground swing left one clock period after the all-bits toggle, against its first nanosecond | tt, slow, fast | at most 10 % | 0.2163 % | slow | extracted core, other blocks schematic | met |
+| peak AC transfer from the counter's ground to an output up to 30 GHz without the ring, over the same with it | tt, slow, fast | at least 1 | 2.823 | fast | extracted core, other blocks schematic | met |
+| largest clock-period mean deviation of an output without the ring, over the same with it | tt, slow, fast | at least 2 | 2.56 | fast | extracted core, other blocks schematic | met |
+| counter ground swing left one clock period after the all-bits toggle, against its first nanosecond | tt, slow, fast | at most 10 % | 0.2053 % | slow | extracted core, other blocks schematic | met |
 
 ## Area
 
-The core (generator, op-amp and guard ring) is 17954 um2 (core.area_um2), from `signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 09:53 UTC, verdict PASS), in which the kit's DRC deck finds no violation and LVS reports 108 devices and 12 ports match. The start-up, mirror and trim blocks have no layout yet and are simulated as schematics.
+The core (generator, op-amp and guard ring) is 23184 um2 (core.area_um2), from `signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 14:33 UTC, verdict PASS), in which the kit's DRC deck finds no violation and LVS reports 124 devices and 12 ports match. The start-up, mirror and trim blocks have no layout yet and are simulated as schematics.
 
 ![The drawn core](core_layout.png)
 
@@ -101,7 +101,7 @@ The model bench of the same signoff run fits the model to its block runs, and th
 
 ![Output current against temperature](plots/temperature.png)
 
-Against supply the outputs move by 0.0302 %/V in our own sweep at tt (extracted core, other blocks schematic). The line bench gives 0.03017 %/V at tt and 0.03404 %/V at fast, its worst corner.
+Against supply the outputs move by 0.0255 %/V in our own sweep at tt (extracted core, other blocks schematic). The line bench gives 0.02502 %/V at tt and 0.03631 %/V at fast, its worst corner.
 
 ![Output current against supply](plots/supply.png)
 
@@ -117,21 +117,21 @@ The settling row above asks every output to be within 1% of its final value 20 u
 
 | Corner | Temperature | Peak output current | Peak supply current, outputs included |
 |---|---|---|---|
-| tt | -40 C | 35.0 uA | 391 uA |
+| tt | -40 C | 35.0 uA | 392 uA |
 | tt | 27 C | 26.4 uA | 301 uA |
 | tt | 125 C | 13.9 uA | 161 uA |
-| slow | -40 C | 35.6 uA | 399 uA |
-| slow | 125 C | 13.0 uA | 150 uA |
+| slow | -40 C | 35.7 uA | 400 uA |
+| slow | 125 C | 13.1 uA | 150 uA |
 | fast | -40 C | 34.1 uA | 382 uA |
-| fast | 125 C | 14.5 uA | 170 uA |
+| fast | 125 C | 14.5 uA | 171 uA |
 
-The largest peaks are 35.6 uA on an output (slow, -40 C) and 399 uA from the supply (slow, -40 C). The waveform below comes from our own run at tt (extracted core, other blocks schematic).
+The largest peaks are 35.7 uA on an output (slow, -40 C) and 400 uA from the supply (slow, -40 C). The waveform below comes from our own run at tt (extracted core, other blocks schematic).
 
 ![Start-up](plots/startup.png)
 
 ## Loop stability
 
-The loop bench breaks the loop between amp_out and pgate with Tian's probe, in the whole reference at its working point. The curves are the bench's own data from the signoff run (extracted core, other blocks schematic). The phase margin is 79.2 deg at tt (crossover 1.32 MHz), 76.5 deg at slow (crossover 1.70 MHz), 76.9 deg at fast (crossover 1.06 MHz).
+The loop bench breaks the loop between amp_out and pgate with Tian's probe, in the whole reference at its working point. The curves are the bench's own data from the signoff run (extracted core, other blocks schematic). The phase margin is 76.8 deg at tt (crossover 1.39 MHz), 76.3 deg at slow (crossover 1.70 MHz), 76.8 deg at fast (crossover 1.06 MHz).
 
 ![Loop gain and phase](plots/loop.png)
 
@@ -141,11 +141,11 @@ The substrate bench runs the reference beside an 8-bit counter clocked at 100 MH
 
 | Corner | Peak, ring | Peak, no ring | Period mean, ring | Period mean, no ring | Residual, peak and period mean | Transfer, ring | Transfer, no ring |
 |---|---|---|---|---|---|---|---|
-| tt | 2.72e-03 % | 5.73e-03 % | 1.41e-04 % | 3.82e-04 % | 1.22e-03 %, 1.43e-05 % | 3.429 %/V | 9.991 %/V |
-| slow | 1.46e-03 % | 3.44e-03 % | 1.23e-04 % | 3.65e-04 % | 9.69e-04 %, 7.94e-06 % | 3.903 %/V | 11.44 %/V |
-| fast | 4.95e-03 % | 0.01062 % | 1.56e-04 % | 4.08e-04 % | 1.15e-03 %, 2.58e-05 % | 3.168 %/V | 9.147 %/V |
+| tt | 2.68e-03 % | 5.80e-03 % | 1.33e-04 % | 3.52e-04 % | 1.23e-03 %, 1.43e-05 % | 3.239 %/V | 9.156 %/V |
+| slow | 1.47e-03 % | 3.51e-03 % | 1.16e-04 % | 3.34e-04 % | 1.00e-03 %, 7.91e-06 % | 3.692 %/V | 10.51 %/V |
+| fast | 4.93e-03 % | 0.01091 % | 1.47e-04 % | 3.77e-04 % | 1.20e-03 %, 2.57e-05 % | 2.979 %/V | 8.412 %/V |
 
-Averaged over a clock period, the deviation a column integrates, the ring cuts the response by 2.62 to 2.97 times. Up to 30 GHz it cuts the peak AC transfer by 2.89 to 2.93 times. At tt and slow a transient peak lies within 3 times the residual of the run without network, so it is below resolution. The plot shows both at tt (extracted core with the substrate network).
+Averaged over a clock period, the deviation a column integrates, the ring cuts the response by 2.56 to 2.89 times. Up to 30 GHz it cuts the peak AC transfer by 2.82 to 2.85 times. At tt and slow a transient peak lies within 3 times the residual of the run without network, so it is below resolution. The plot shows both at tt (extracted core with the substrate network).
 
 Integration requirement: the ring must return to board ground through 4 bond wires of 1 mm in parallel at 100 um pitch, each with its own pad (about 0.48 nH together with their mutual inductance), as the substrate bench models it. A single wire of 0.87 nH raises the transfer near 30 GHz with the bulk tied (design notes, section Substrate bench).
 
@@ -153,6 +153,6 @@ Integration requirement: the ring must return to board ground through 4 bond wir
 
 ## Noise
 
-The output current noise of one output comes from the model's .noise run of the whole reference at tt. It is a small-signal estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The white level is 4.505 pA/rtHz and the 1/f corner 5368 Hz.
+The output current noise of one output comes from the model's .noise run of the whole reference at tt. It is a small-signal estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The white level is 4.28 pA/rtHz and the 1/f corner 5642 Hz.
 
 ![Output noise](plots/noise.png)

@@ -102,7 +102,7 @@ Failures met while designing the blocks and benches, each with its cause and the
 
 **The kit's DRC deck passes two wide Metal1 lines that are too close.** Its M1.e, M1.f, Mn.e, Mn.f and TM2.bR checks measure the metal against its own wide part with a shielded separation, and a wide line's own edge then hides a wide neighbour. Two 0.5 um Metal1 lines 0.20 um apart over a 5 um run gave no violation (`python run_drc.py --path=pair.gds --topcell=pair --mp=1 --no_density` in the kit's KLayout DRC folder), while a 0.2 um line at the same space gave one M1.e. Our rule script had the same blind spot, and together they missed nine M1.e places in the first core: at each npn13G2 the 0.375 um collector-base strap ran 0.200 um from the device's 0.70 um emitter Metal1 over 1.555 um, where 0.22 um is needed. The strap is now 0.325 um wide and 0.25 um clear of the emitter metal. `python -m wacbiasguard.rules` checks wide beside wide without shielding and counts each place once, and it stands in for the kit's deck on these rules. On the first core it reports the nine places, on the redrawn one none.
 
-**The npn13G2 array had no dummies.** In the first 3 x 3 array only Q1 had a neighbour on every side. The top row of Q2 sat 3.12 um below the tail's n-well, Q1 12.6 um, the bottom row 22.1 um and the right column 9.9 um from the pair's well, and the top row's emitter straps stopped 3.13 um short of the far edge of their TRANS box. A common centroid cancels a gradient, not edge effects. The array is now 5 x 5 at the same 8 um by 9.5 um pitch, with sixteen npn13G2 dummies round the 3 x 3 whose collector, base and emitter all sit on avss, and every column's emitter strap runs on over the dummy rows. On build/core.gds every active device has the same device layers out to its neighbours' far edges and the same wiring over its cell (tests/test_layout.py), each emitter strap covers 6.37 um2 of the 26.0 um2 TRANS box, and the nearest n-well lies 13.6 um away for the top row (the tail's well), 17.6 to 18.6 um for the right column (the pair's well) and up to 32.6 um for the bottom left. The tail's well moved above the array and the op-amp 16 um to the right, so the core grew from 191 by 94 um to 207 by 112 um (23184 um2). LVS drops the shorted dummies, so the schematic lists them only to keep the two alike.
+**The npn13G2 array had no dummies.** In the first 3 x 3 array only Q1 had a neighbour on every side. The top row of Q2 sat 3.12 um below the tail's n-well, Q1 12.6 um, the bottom row 22.1 um and the right column 9.9 um from the pair's well, and the top row's emitter straps stopped 3.13 um short of the far edge of their TRANS box. A common centroid cancels a gradient, not edge effects. The array is now 5 x 5 at the same 8 um by 9.5 um pitch, with sixteen npn13G2 dummies round the 3 x 3 whose collector, base and emitter all sit on avss, and every column's emitter strap runs on over the dummy rows. On build/core.gds every active device has the same device layers out to its neighbours' far edges and the same wiring over its cell (tests/test_layout.py), each emitter strap covers 6.37 um2 of the 26.0 um2 TRANS box, and the nearest n-well lies 13.6 um away for the top row (the tail's well), 17.6 to 18.6 um for the right column (the pair's well) and up to 32.6 um for the bottom left. The tail's well moved above the array and the op-amp 16 um to the right, so the core grew from 191 by 94 um to 207 by 112 um (23184 um2). LVS drops the shorted dummies, so the schematic lists them only to keep the two alike. The fixed-seed mismatch row read 0.42% on the redrawn core against 0.33% before, with the model's own estimate at 0.42%. The dummies change the sequence of mismatch draws in the netlist, so the 30 samples are other ones, and a sigma from 30 samples scatters by about 13%.
 
 **Neither LVS sees a missing dummy.** signoff drops shorted devices and the kit's KLayout deck leaves dummies out, so a core with the left pair dummy, the right load dummy and the first rppd dummy deleted still matched (108 devices and 12 ports). A test now counts the gates at every position of the pair and load rows, the 85 PolyRes units and the 25 npn13G2 in the GDS, and a copy with those dummies deleted fails it.
 
