@@ -187,8 +187,9 @@ def summary(results, rows, started, commands, drawn=()):
         "says, from their extraction, and the run section names the netlists.",
         "",
         "The first run stopped at ff_wcs_cold, where ngspice's transient fallback stalled in Q1 on the first "
-        "point of the line sweep. The line bench now reaches every supply point by a start-up transient of its "
-        "own (optran) instead of a DC sweep. A crossing with mixed passives can't be a corner of the locked "
+        "point of the line sweep. The line bench now reaches its first supply point by a start-up transient of "
+        "its own (optran) and steps the supply from there in a transient, instead of a DC sweep. A crossing with "
+        "mixed passives can't be a corner of the locked "
         "limits, so that case stays here and not in CI.",
         "",
         "## Crossings",

@@ -2,7 +2,7 @@
 
 The corners of the specification move process, supply and temperature together. The crossings run each block's shortest bench once where they move apart, to find a block that only works at the three corners. Every crossing sets the kit's res, cap and hbt sections together, so "passives" below means all three. We run them outside CI with `make crossings`, which calls `python -m wacbiasguard.crossings`. It writes a signoff configuration with the crossings as corners to build/crossings/crossings.toml and runs `signoff sim` once per crossing, so the rows are judged by signoff against the same limits as in CI. Rows that need mismatch samples or that hold at the typical corner alone are left out. Drawn blocks are simulated as the main configuration says, from their extraction, and the run section names the netlists.
 
-The first run stopped at ff_wcs_cold, where ngspice's transient fallback stalled in Q1 on the first point of the line sweep. The line bench now reaches every supply point by a start-up transient of its own (optran) instead of a DC sweep. A crossing with mixed passives can't be a corner of the locked limits, so that case stays here and not in CI.
+The first run stopped at ff_wcs_cold, where ngspice's transient fallback stalled in Q1 on the first point of the line sweep. The line bench now reaches its first supply point by a start-up transient of its own (optran) and steps the supply from there in a transient, instead of a DC sweep. A crossing with mixed passives can't be a corner of the locked limits, so that case stays here and not in CI.
 
 ## Crossings
 
@@ -32,40 +32,40 @@ The first run stopped at ff_wcs_cold, where ngspice's transient fallback stalled
 
 | Crossing | op_out_min_ua | op_out_max_ua | phase_margin_deg | crossover_mhz |
 |---|---|---|---|---|
-| ss_cold | 9.105 | 9.105 | 84.27 | 1.442 |
-| ss_hot | 9.152 | 9.152 | 84.5 | 0.7866 |
-| ff_hot_low | 11.04 | 11.04 | 76.19 | 1.049 |
-| ff_cold_high | 11.03 | 11.03 | 65.04 | 2.164 |
-| ss_bcs_cold | 11.02 | 11.02 | 67.45 | 2.009 |
-| ss_bcs_hot | 11.04 | 11.04 | 78.1 | 0.9765 |
-| ff_wcs_cold | 9.106 | 9.106 | 73.44 | 1.835 |
-| ff_wcs_hot | 9.154 | 9.154 | 82.81 | 0.85 |
+| ss_cold | 9.104 | 9.104 | 76.35 | 1.7 |
+| ss_hot | 9.152 | 9.152 | 85.03 | 0.7863 |
+| ff_hot_low | 11.04 | 11.04 | 77 | 1.042 |
+| ff_cold_high | 11.03 | 11.03 | 65.56 | 2.181 |
+| ss_bcs_cold | 11.02 | 11.02 | 68.13 | 2.02 |
+| ss_bcs_hot | 11.04 | 11.04 | 78.74 | 0.9742 |
+| ff_wcs_cold | 9.106 | 9.106 | 74.71 | 1.827 |
+| ff_wcs_hot | 9.154 | 9.154 | 83.3 | 0.8516 |
 
 ### line
 
 | Crossing | line_pct_per_v | op_out_min_ua | op_out_max_ua |
 |---|---|---|---|
-| ss_cold | 0.0149 | 9.105 | 9.106 |
-| ss_hot | 0.03495 | 9.152 | 9.155 |
-| ff_hot_low | 0.03737 | 11.04 | 11.04 |
-| ff_cold_high | 0.02934 | 11.02 | 11.03 |
-| ss_bcs_cold | 0.02103 | 11.02 | 11.03 |
-| ss_bcs_hot | 0.04184 | 11.04 | 11.04 |
-| ff_wcs_cold | 0.01406 | 9.105 | 9.106 |
-| ff_wcs_hot | 0.02928 | 9.154 | 9.156 |
+| ss_cold | 0.01841 | 9.104 | 9.106 |
+| ss_hot | 0.03644 | 9.152 | 9.155 |
+| ff_hot_low | 0.03631 | 11.04 | 11.04 |
+| ff_cold_high | 0.01818 | 11.02 | 11.03 |
+| ss_bcs_cold | 0.02181 | 11.02 | 11.03 |
+| ss_bcs_hot | 0.04327 | 11.04 | 11.04 |
+| ff_wcs_cold | 0.01538 | 9.105 | 9.106 |
+| ff_wcs_hot | 0.03059 | 9.154 | 9.156 |
 
 ### startup
 
 | Crossing | settle_error_pct | final_min_ua | final_max_ua | injection_na | out_peak_ua | idd_peak_ua |
 |---|---|---|---|---|---|---|
-| ss_cold | 1.232e-06 | 9.104 | 9.104 | 3.63e-06 | 35.8 | 401.3 |
-| ss_hot | 2.416e-06 | 9.152 | 9.152 | 0.004784 | 13.18 | 151.3 |
-| ff_hot_low | 2.038e-05 | 11.04 | 11.04 | 0.007515 | 13.39 | 158.1 |
-| ff_cold_high | 3.419e-05 | 11.03 | 11.03 | 0.0003101 | 34.32 | 384.3 |
-| ss_bcs_cold | 2.794e-05 | 11.02 | 11.02 | 2.088e-06 | 38.48 | 435.9 |
-| ss_bcs_hot | 3.442e-05 | 11.04 | 11.04 | 0.004814 | 15.03 | 174.6 |
-| ff_wcs_cold | 2.489e-06 | 9.106 | 9.106 | 0.0003061 | 30.27 | 336.8 |
-| ff_wcs_hot | 2.212e-06 | 9.154 | 9.154 | 0.007456 | 11.94 | 138.6 |
+| ss_cold | 1.268e-06 | 9.104 | 9.104 | 3.489e-06 | 35.66 | 399.9 |
+| ss_hot | 2.456e-06 | 9.152 | 9.152 | 0.004801 | 13.06 | 149.9 |
+| ff_hot_low | 2.041e-05 | 11.04 | 11.04 | 0.007515 | 13.3 | 157 |
+| ff_cold_high | 3.417e-05 | 11.03 | 11.03 | 0.0003103 | 34.15 | 382.2 |
+| ss_bcs_cold | 2.797e-05 | 11.02 | 11.02 | 2.389e-06 | 38.29 | 433.5 |
+| ss_bcs_hot | 3.439e-05 | 11.04 | 11.04 | 0.004814 | 14.88 | 172.8 |
+| ff_wcs_cold | 2.52e-06 | 9.106 | 9.106 | 0.0003059 | 30.22 | 336.2 |
+| ff_wcs_hot | 2.249e-06 | 9.154 | 9.154 | 0.007456 | 11.86 | 137.7 |
 
 ### trim
 
@@ -82,19 +82,19 @@ The first run stopped at ff_wcs_cold, where ngspice's transient fallback stalled
 
 ## Verdicts
 
-Every row (output_after_trim, output_corners, line_sensitivity, settling, startup_off, phase_margin, startup_final_low, startup_final_high, loop_op_low, loop_op_high, line_op_low, line_op_high, trim_reach_low, trim_reach_high) was met at every crossing.
+Every row (output_after_trim, output_corners, line_sensitivity, settling, startup_off, phase_margin, startup_final_low, startup_final_high, loop_op_low, loop_op_high, loop_negative_feedback, line_op_low, line_op_high, trim_reach_low, trim_reach_high) was met at every crossing.
 
 ## Run
 
-This run started at 2026-12-25 02:08 (UTC). Each crossing took, in seconds of wall-clock time:
+This run started at 2026-12-25 15:28 (UTC). Each crossing took, in seconds of wall-clock time:
 
 | Crossing | Time (s) | Netlists | Command |
 |---|---|---|---|
-| ss_cold | 31 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_cold --out build/crossings/ss_cold -j 3` |
-| ss_hot | 20 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_hot --out build/crossings/ss_hot -j 3` |
-| ff_hot_low | 22 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_hot_low --out build/crossings/ff_hot_low -j 3` |
-| ff_cold_high | 28 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_cold_high --out build/crossings/ff_cold_high -j 3` |
-| ss_bcs_cold | 32 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_bcs_cold --out build/crossings/ss_bcs_cold -j 3` |
-| ss_bcs_hot | 23 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_bcs_hot --out build/crossings/ss_bcs_hot -j 3` |
-| ff_wcs_cold | 20 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_wcs_cold --out build/crossings/ff_wcs_cold -j 3` |
-| ff_wcs_hot | 20 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_wcs_hot --out build/crossings/ff_wcs_hot -j 3` |
+| ss_cold | 24 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_cold --out build/crossings/ss_cold -j 3` |
+| ss_hot | 17 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_hot --out build/crossings/ss_hot -j 3` |
+| ff_hot_low | 17 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_hot_low --out build/crossings/ff_hot_low -j 3` |
+| ff_cold_high | 18 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_cold_high --out build/crossings/ff_cold_high -j 3` |
+| ss_bcs_cold | 23 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_bcs_cold --out build/crossings/ss_bcs_cold -j 3` |
+| ss_bcs_hot | 21 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_bcs_hot --out build/crossings/ss_bcs_hot -j 3` |
+| ff_wcs_cold | 19 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_wcs_cold --out build/crossings/ff_wcs_cold -j 3` |
+| ff_wcs_hot | 16 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_wcs_hot --out build/crossings/ff_wcs_hot -j 3` |

@@ -9,16 +9,16 @@ configuration the far node reaches board ground through the die's other ties (10
 (0.1 Ohm and 0.5 nH). The ring returns through 4 bond wires in parallel.
 Peak and period mean are the worst output's deviation from its quiet baseline over the clocked window; the AC
 columns are the transfer from the counter's ground to the worst output and the contact potentials per volt of it.
-The run without network (bodies on avss) leaves a residual of 0.00122% peak and 1.43e-05% period mean, the resolution of these figures.
+The run without network (bodies on avss) leaves a residual of 0.00123% peak and 1.43e-05% period mean, the resolution of these figures.
 
 | Configuration | Network | Peak (%) | Period mean (%) | AC max (%/V) | at (GHz) | AC 100 MHz (%/V) | npn at 100 MHz (V/V) | nmos at 100 MHz (V/V) | rppd at 100 MHz (V/V) | nwell at 100 MHz (V/V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| quiet | ring, counter held still | 1.69e-14 | 1.69e-14 | 1.06 | 30 | 0.0106 | 0.00337 | 0.00318 | 0.00613 | 0.00706 |
-| no measure | no ring, counter 200 um away | 0.00186 | 6.9e-05 | 1.53 | 0.00517 | 0.0218 | 0.00711 | 0.00645 | 0.0142 | 0.0172 |
-| back plane | no ring, back plane 750 um under the epi | 0.00171 | 5.35e-05 | 1.12 | 0.00517 | 0.016 | 0.00476 | 0.00472 | 0.0105 | 0.0126 |
-| separation | no ring, counter 2000 um away | 0.00184 | 2.37e-05 | 1.72 | 30 | 0.00391 | 0.00154 | 0.00116 | 0.00243 | 0.00308 |
-| ring | ring | 0.00144 | 3.81e-05 | 1.06 | 30 | 0.0106 | 0.00337 | 0.00318 | 0.00613 | 0.00706 |
-| ring and back plane | ring, back plane 750 um under the epi | 0.00149 | 3.17e-05 | 0.507 | 0.00517 | 0.00781 | 0.00222 | 0.00233 | 0.00461 | 0.00519 |
-| deep back plane | no ring, back plane 7500 um under the epi | 0.00169 | 6.57e-05 | 1.44 | 0.00517 | 0.0206 | 0.00662 | 0.0061 | 0.0134 | 0.0162 |
+| quiet | ring, counter held still | 0 | 0 | 1.29 | 30 | 0.0103 | 0.00347 | 0.00313 | 0.00547 | 0.00773 |
+| no measure | no ring, counter 200 um away | 0.00184 | 6.65e-05 | 1.46 | 0.00517 | 0.0209 | 0.00744 | 0.00621 | 0.0132 | 0.0165 |
+| back plane | no ring, back plane 750 um under the epi | 0.00155 | 5.18e-05 | 1.07 | 0.00517 | 0.0153 | 0.00492 | 0.00455 | 0.00968 | 0.0122 |
+| separation | no ring, counter 2000 um away | 0.0018 | 2.32e-05 | 1.89 | 30 | 0.00375 | 0.00164 | 0.00111 | 0.00237 | 0.00289 |
+| ring | ring | 0.00147 | 3.85e-05 | 1.29 | 30 | 0.0103 | 0.00347 | 0.00313 | 0.00547 | 0.00773 |
+| ring and back plane | ring, back plane 750 um under the epi | 0.00149 | 3.2e-05 | 0.52 | 0.00517 | 0.0076 | 0.00227 | 0.0023 | 0.00403 | 0.00574 |
+| deep back plane | no ring, back plane 7500 um under the epi | 0.00161 | 6.34e-05 | 1.38 | 0.00517 | 0.0198 | 0.00691 | 0.00587 | 0.0125 | 0.0156 |
 
 ![Clock-period mean of each configuration](plots/substrate_comparison.png)
