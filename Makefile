@@ -10,7 +10,7 @@ VDD ?=
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: venv bench tables layout rules extract substrate substrate-compare counter model datasheet counter-bench counter-flow pytest signoff test crossings
+.PHONY: venv bench tables layout rules extract substrate substrate-compare substrate-record substrate-package counter model datasheet counter-bench counter-flow pytest signoff test crossings
 
 # our own Python environment, made from $(PYTHON) and filled once per requirements.txt
 # A make started by another one (make substrate, a fault's build in signoff's copy of the
@@ -96,10 +96,22 @@ substrate: build/core.gds
 build/substrate/%.spice: build/core.gds $(wildcard wacbiasguard/substrate/*.py) | $(VENV_READY)
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(VENV)/bin/python -m wacbiasguard.substrate build/core.gds $(NETWORK_$*) -o $@
 
+# one full counter cycle (2.56 us) at tt with and without the ring, and without network, outside CI:
+# three transients of about 1.5 hours each, in parallel
+substrate-record: $(VENV_READY) extract counter substrate
+	$(VENV)/bin/python -m wacbiasguard.substrate_record --corner tt --netlist build/core_extracted.spice \
+		--folder build/substrate_record --doc doc/substrate_record.md --figures doc/substrate_record.json
+
+# the substrate bench's package one change at a time, the ring's transient at tt, outside CI
+substrate-package: $(VENV_READY) extract counter substrate
+	$(VENV)/bin/python -m wacbiasguard.substrate_package --corner tt --netlist build/core_extracted.spice \
+		--folder build/substrate_package
+
 # the six configurations of the back-plane comparison at tt, transients included, outside CI
 substrate-compare: $(VENV_READY) extract counter substrate
 	$(VENV)/bin/python -m wacbiasguard.substrate_compare --corner tt --netlist build/core_extracted.spice \
-		--folder build/substrate_compare --doc doc/substrate_comparison.md --plot doc/plots/substrate_comparison.png
+		--folder build/substrate_compare --doc doc/substrate_comparison.md --plot doc/plots/substrate_comparison.png \
+		--record doc/substrate_record.json
 
 counter: build/counter.spice
 

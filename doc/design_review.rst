@@ -8,7 +8,8 @@ same way. Rows 21 to 32 come from a review of the landed tree (the drawn core,
 its extraction, the substrate bench and the README), which ran variants of
 the benches' own decks. Rows 36 to 39 and 43 come from a later review of the
 landed tree, which measured the drawn core in its GDS and tried the project
-from a clean shell. Each line below is a case that broke the plan, what was changed, and the
+from a clean shell. Rows 40 to 42 and 45 to 49 come from the same review's
+reruns of the substrate bench with one change at a time. Each line below is a case that broke the plan, what was changed, and the
 run or test that now covers it. No limit was eased. "Pending" means the part
 that carries the check is not built yet and stands in ``signoff/pending``.
 
@@ -409,3 +410,87 @@ that carries the check is not built yet and stands in ``signoff/pending``.
        by hand stops the generator.
      - ``tests/test_datasheet.py`` (the committed README's tables against
        the committed datasheet, and a copy with one figure changed).
+   * - 40
+     - The comparison ranked period means that lay under three times its
+       own residual (ring 2.7, ring and back plane 2.2 and separation 1.7
+       times it), and its chart drew the residual itself. The residual was
+       unexplained.
+     - moderate
+     - The table marks every peak and period mean under three times the
+       residual as below resolution, and the chart draws the 3x line and
+       hatches the bars under it. Runs without network with the counter held
+       and with the clock's edges alone name the residual's source. A tighter
+       reltol and the full-cycle record were tried to resolve the
+       configurations, and the design notes keep both tries.
+     - ``tests/test_substrate_compare.py``; ``make substrate-compare`` and
+       ``make substrate-record``, doc/substrate_comparison.md.
+   * - 41
+     - Several AC maxima were the sweep's last point with the curve still
+       rising, beyond the band where a quasi-static network holds for a
+       2000 um path or a back plane, and the ring's benefit divided maxima
+       that sat at different frequencies.
+     - moderate
+     - Each maximum is read inside its network's band (k L up to 0.45) and
+       over frequencies that both of ngspice's direct solvers give alike
+       within 1%, and one on the band's last point is flagged. The ring's
+       benefit is the worst ratio over that band, beside the ratio of
+       maxima. The README states the network's own error against a
+       complex-conductivity solution.
+     - ``tests/test_substrate_bench.py`` (band, flag, solver agreement,
+       worst ratio in both orders); substrate bench at every corner.
+   * - 42
+     - The far node returned through 10 Ohm and the back plane through
+       0.1 Ohm, so part of the comparison measured the returns.
+     - moderate
+     - Every configuration's AC also runs with the bulk returned through the
+       paddle alone, and the comparison gives both.
+     - ``tests/test_substrate_compare.py``; doc/substrate_comparison.md.
+   * - 45
+     - The raw peak was set by the bench's package: every pad's capacitance
+       went to board ground and nothing decoupled avdd from avss, whose bond
+       wires rang near 5.5 GHz after every clock edge.
+     - moderate
+     - Every pad's capacitance sits on the die's bulk. 10 pF with 1 Ohm
+       between avdd and avss is an integration requirement of the datasheet
+       and sits in the bench. The design notes keep the package variants one
+       change at a time, and the datasheet leads with the period mean.
+     - ``tests/test_substrate_bench.py``; ``make substrate-package``;
+       datasheet.
+   * - 46
+     - The residual's peak was a numerical pulse about 10 ps wide at a clock
+       corner, so the below-resolution mark on well-sampled ringing peaks was
+       wrong.
+     - lesser
+     - Every peak, the residual's included, skips 20 ps after each corner of
+       the clock source's ramps.
+     - ``tests/test_substrate_bench.py`` (a 10 ps pulse at an edge skipped
+       and a ringing kept, in both orders of size; the same pulse 25 ps
+       later counted).
+   * - 47
+     - The ring's benefit rows read only the floating bulk, the boundary
+       that favours the ring. Tied, the period benefit at tt was under 2.
+     - serious
+     - Own rows on the tied bulk at every corner, the transients included.
+       The tied period benefit misses at tt; three trials of the ring (8 and
+       20 um wide, four bond wires) are recorded, and the row stays pending
+       with its best figure.
+     - substrate bench at every corner; ``signoff/pending``; design notes.
+   * - 48
+     - After the first lobe the outputs hold a shift of the other sign while
+       the counter runs, which the bench's window never sees, and its
+       comment said the response had faded.
+     - lesser
+     - A record outside CI over one whole counter cycle gives the lobe and
+       the settled shift with and without the ring and without network, and
+       the comment is corrected.
+     - ``make substrate-record``, doc/substrate_record.md;
+       ``tests/test_substrate_record.py``.
+   * - 49
+     - The ring's return (four wires and pads) was chosen at the sweep's
+       last point, where every tied maximum sat, a heavy cost for a bias
+       block.
+     - moderate
+     - The return is chosen on the worst in-band benefit on both boundaries,
+       the cheapest within 10% of the best: a down-bond to the paddle. The
+       bench prints every return's benefit and the datasheet gives them.
+     - substrate bench at every corner; datasheet.

@@ -378,8 +378,7 @@ def ties(cell, right):
     pin(cell, 1, "avss", 7.5, 40.0, 9.0, 41.0)
 
 
-def guard_ring(cell, x0, y0, x1, y1):
-    w = RING_WIDTH
+def guard_ring(cell, x0, y0, x1, y1, w=RING_WIDTH):
     tap(cell, x0, y0, x1, y0 + w)
     tap(cell, x0, y1 - w, x1, y1)
     tap(cell, x0, y0 + w, x0 + w, y1 - w)
@@ -387,7 +386,7 @@ def guard_ring(cell, x0, y0, x1, y1):
     pin(cell, 1, "ring", x0, y0, x0 + 4.0, y0 + w)
 
 
-def build(path):
+def build(path, ring_width=RING_WIDTH):
     library = gdstk.Library("wacbiasguard")
     kit = Kit(library)
     cell = library.new_cell("core")
@@ -411,7 +410,8 @@ def build(path):
     (x0, y0), (x1, y1) = cell.bounding_box()
     for marker in (DIGIBND, DIGISUB):
         box(cell, marker, x0 - 1.0, y0 - 1.0, x1 + 1.0, y1 + 1.0)
-    guard_ring(cell, x0 - 2.0 - RING_WIDTH, y0 - 2.0 - RING_WIDTH, x1 + 2.0 + RING_WIDTH, y1 + 2.0 + RING_WIDTH)
+    guard_ring(cell, x0 - 2.0 - ring_width, y0 - 2.0 - ring_width, x1 + 2.0 + ring_width, y1 + 2.0 + ring_width,
+               ring_width)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
@@ -441,9 +441,13 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="?", type=Path, default=ROOT / "build/core.gds")
     parser.add_argument("--png", type=Path, help="also write a picture of the layout")
+    parser.add_argument("--ring-width", type=float, default=RING_WIDTH,
+                        help="the guard ring's width in um, for trials of the ring (default %(default)s)")
     args = parser.parse_args()
+    if not args.ring_width >= 0.5:
+        parser.error("--ring-width must be at least 0.5 um")
     try:
-        build(args.gds)
+        build(args.gds, args.ring_width)
     except KitError as error:
         sys.exit(f"error: {error}")
     if args.png:

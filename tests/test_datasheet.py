@@ -14,6 +14,7 @@ CASES = Path(__file__).parent / "cases"
 BUILD = CASES / "datasheet_build"
 SPEC = BUILD / "signoff" / "wacbiasguard" / "spec"
 MODEL = CASES / "datasheet_model"
+RECORD = BUILD / "substrate_record.json"
 
 LINE = {"name": "line_sensitivity", "figure": "line.line_pct_per_v", "max": 0.5, "unit": "%/V", "about": "line sensitivity"}
 SUPPLY = {"name": "supply_current", "figure": "startup.idd_ua", "max": 120, "unit": "uA", "about": "supply current",
@@ -375,24 +376,285 @@ def test_netlist_of_a_run_without_header_fails(tmp_path):
         datasheet.netlist_of(tmp_path, "other")
 
 
-def test_substrate_sentences_follow_the_figures():
-    common = {"transfer_pct_per_v": 3, "transfer_no_ring_pct_per_v": 8, "residual_pct": 0.001}
-    figures = {"tt": dict(common, peak_dev_pct=0.02, peak_dev_no_ring_pct=0.01, ring_benefit=2.7, period_benefit=3.1),
-               "slow": dict(common, peak_dev_pct=0.0025, peak_dev_no_ring_pct=0.02, ring_benefit=2.5, period_benefit=2.2)}
-    text = datasheet.substrate_sentences(figures)
-    assert "2.20 to 3.10 times" in text and "2.50 to 2.70 times" in text
-    assert "At slow a transient peak lies within 3 times the residual" in text
-    both = {name: dict(values, peak_dev_pct=0.001) for name, values in figures.items()}
-    assert "At tt and slow a transient peak" in datasheet.substrate_sentences(both)
-    resolved = {name: dict(values, residual_pct=1e-4) for name, values in figures.items()}
-    assert "below resolution" not in datasheet.substrate_sentences(resolved)
+# substrate figures, record and text
+
+
+def substrate_fixture():
+    return datasheet.substrate_figures(SPEC)
+
+
+def edit_log(build, corner, change):
+    log = build / "signoff" / "wacbiasguard" / "spec" / "substrate" / corner / "command.log"
+    log.write_text(change(log.read_text()))
+    return build / "signoff" / "wacbiasguard" / "spec"
+
+
+def test_substrate_figures_are_read_per_corner():
+    figures, rising = substrate_fixture()
+    assert list(figures) == ["tt", "slow", "fast"]
+    tt = figures["tt"]
+    assert (tt["period_mean_pct"], tt["period_mean_no_ring_pct"]) == (0.000141, 0.000382)
+    assert (tt["ring_benefit"], tt["ring_benefit_ghz"], tt["ring_benefit_of_maxima"]) == (2.31, 12.6, 2.91254)
+    assert (tt["ring_benefit_tied"], tt["ring_benefit_tied_ghz"], tt["ring_benefit_tied_of_maxima"]) == (1.12, 22.4, 1.4434)
+    assert (tt["transfer_tied_pct_per_v"], tt["transfer_no_ring_tied_pct_per_v"]) == (1.06, 1.53)
+    assert (tt["band_tied_ghz"], tt["resolved_from_no_ring_tied_mhz"]) == (30, 2.24)
+    assert (tt["ring_benefit_one_wire"], tt["ring_benefit_tied_one_wire"]) == (0.74, 0.61)
+    assert figures["fast"]["ring_benefit_tied_four_wires"] == 0.83
+    # the tied transients ran at tt alone
+    assert tt["period_benefit_tied"] == 1.81579 and tt["period_mean_no_ring_tied_pct"] == 6.9e-05
+    assert "period_benefit_tied" not in figures["slow"] and "peak_dev_tied_pct" not in figures["fast"]
+    assert rising == [("fast", "_tied", 30.0)]
+
+
+def test_tied_transients_are_read_wherever_they_ran(tmp_path):
+    tied = "".join(f"{name} = {value}\n" for name, value in (
+        ("peak_dev_tied_pct", 0.0012), ("period_mean_tied_pct", 3e-05), ("peak_dev_no_ring_tied_pct", 0.0016),
+        ("period_mean_no_ring_tied_pct", 7.5e-05), ("period_benefit_tied", 2.5)))
+    spec = edit_log(copy_build(tmp_path), "slow", lambda text: text + tied)
+    figures, _ = datasheet.substrate_figures(spec)
+    assert figures["slow"]["period_benefit_tied"] == 2.5 and "period_benefit_tied" not in figures["fast"]
+    text = datasheet.tied_period_sentence(figures)
+    assert text.startswith("The tied transients run at tt and slow only, where")
+    assert "3.00e-05% with the ring and 7.50e-05% without at slow" in text and "1.82 to 2.50 times" in text
+    edit_log(tmp_path / "build", "fast", lambda text: text + tied)
+    figures, _ = datasheet.substrate_figures(spec)
+    assert datasheet.tied_period_sentence(figures).startswith("The tied transients run at every corner, where")
+
+
+@pytest.mark.parametrize(
+    "corner, change, message",
+    [
+        ("slow", lambda text: re.sub(r"^ring_benefit_tied_ghz = .*\n", "", text, flags=re.M), "ring_benefit_tied_ghz"),
+        ("fast", lambda text: re.sub(r"^ring_benefit_four_wires = .*\n", "", text, flags=re.M), "ring_benefit_four_wires"),
+        ("tt", lambda text: text.replace("band_no_ring_tied_ghz = 30", "band_no_ring_tied_ghz = nan"),
+         "band_no_ring_tied_ghz"),
+        ("tt", lambda text: text.replace("ring_benefit_of_maxima = 2.91254", "ring_benefit_of_maxima = high"),
+         "ring_benefit_of_maxima"),
+        # half of the tied transients is a garbled log, not a corner without them
+        ("tt", lambda text: re.sub(r"^period_benefit_tied = .*\n", "", text, flags=re.M), "period_benefit_tied"),
+        ("tt", lambda text: re.sub(r"^\w+_tied_pct = .*\n|^period_benefit_tied = .*\n", "", text, flags=re.M),
+         "no corner .* holds the tied transients"),
+        ("slow", lambda text: re.sub(r"^ring return: .*\n", "", text, flags=re.M), "does not name its ring return"),
+        ("fast", lambda text: text.replace("ring return: a down-bond of 0.5 nH from one ring pad to the package paddle",
+                                           "ring return: four 1 mm bond wires and pads at 100 um pitch"),
+         "returned the ring through four"),
+        ("tt", lambda text: text.replace("ring_benefit_tied_down_bond = 1.12", "ring_benefit_tied_down_bond = 1.45"),
+         "ring_benefit_tied_down_bond is 1.45 but ring_benefit_tied is 1.12"),
+    ],
+)
+def test_missing_or_garbled_substrate_log_fails(tmp_path, corner, change, message):
+    spec = edit_log(copy_build(tmp_path), corner, change)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.substrate_figures(spec)
+
+
+def test_record_is_read():
+    record = datasheet.read_record(RECORD)
+    assert record["written"] == "2026-12-25 19:40 UTC" and record["generated_by"].startswith("make substrate-record")
+    assert record["runs"]["ring"]["settled_pct"] == -1.7e-05 and record["runs"]["no ring"]["settled_pct"] == -5.2e-05
+    assert record["runs"]["no network"]["lobe_output"] == 4
+
+
+def garble(record, run, key, value):
+    record = json.loads(json.dumps(record))
+    if value is None:
+        del record["runs"][run][key]
+    else:
+        record["runs"][run][key] = value
+    return json.dumps(record)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda record: "{not json", "not valid JSON"),
+        (lambda record: json.dumps([record]), "not a JSON object"),
+        (lambda record: json.dumps({key: value for key, value in record.items() if key != "written"}), "written"),
+        (lambda record: json.dumps(dict(record, runs={name: values for name, values in record["runs"].items()
+                                                      if name != "no network"})), "runs"),
+        (lambda record: garble(record, "ring", "settled_pct", "small"), "'small' for settled_pct"),
+        (lambda record: garble(record, "no ring", "lobe_pct", None), "None for lobe_pct"),
+        (lambda record: garble(record, "ring", "lobe_pct", True), "True for lobe_pct"),
+        (lambda record: garble(record, "no network", "settled_periods", 300), "300 of 256 periods"),
+        (lambda record: garble(record, "ring", "settled_output", 9), "output 9"),
+        (lambda record: json.dumps(dict(record, window_us="long")), "window_us"),
+    ],
+)
+def test_garbled_record_asks_for_make_substrate_record(tmp_path, change, message):
+    path = tmp_path / "substrate_record.json"
+    path.write_text(change(json.loads(RECORD.read_text())))
+    with pytest.raises(DatasheetError, match=message) as caught:
+        datasheet.read_record(path)
+    assert "make substrate-record" in str(caught.value)
+
+
+def test_missing_record_asks_for_make_substrate_record(tmp_path):
+    with pytest.raises(DatasheetError, match="missing: run make substrate-record"):
+        datasheet.read_record(tmp_path / "substrate_record.json")
+
+
+def test_generator_stops_at_a_missing_record_before_any_run(tmp_path):
+    build = copy_build(tmp_path)
+    shutil.copyfile(README, tmp_path / "README.md")
+    with pytest.raises(DatasheetError, match="make substrate-record"):
+        datasheet.generate(build, tmp_path / "doc", MODEL, tmp_path / "work", tmp_path / "README.md",
+                           tmp_path / "substrate_record.json")
+    assert not (tmp_path / "work").exists() and not (tmp_path / "doc").exists()
+    assert (tmp_path / "README.md").read_text() == README.read_text()
+
+
+def test_record_text_sets_the_settled_shift_beside_the_lobe():
+    record = datasheet.read_record(RECORD)
+    text = datasheet.record_text(record)
+    assert "| ring | 1.38e-04 % (out1) | -1.70e-05 % (out3) | 4.10e-06 % |" in text
+    assert "| no ring | 3.71e-04 % (out1) | -5.20e-05 % (out3) | 9.80e-06 % |" in text
+    assert "| no network | 1.20e-05 % (out4) | 2.10e-06 % (out6), the resolution |" in text
+    assert "made by make substrate-record (python -m wacbiasguard.substrate_record) and written 2026-12-25 19:40 UTC" in text
+    assert "periods 0 to 13" in text and "periods 14 to 255" in text and "256 clock periods" in text
+    assert "the settled shift is 3.06 times that with it" in text
+    sentence = datasheet.record_sentence(record)
+    assert "-1.70e-05% with the ring and -5.20e-05% without" in sentence and "written 2026-12-25 19:40 UTC" in sentence
+
+
+def test_record_text_marks_a_settled_shift_below_resolution():
+    record = datasheet.read_record(RECORD)
+    # the ring's 1.7e-5 under three times 6e-6, the no-ring 5.2e-5 above it
+    record["runs"]["no network"]["settled_pct"] = -6e-06
+    text = datasheet.record_text(record)
+    assert "| ring | 1.38e-04 % (out1) | -1.70e-05 % (out3), below resolution |" in text
+    assert "| no ring | 3.71e-04 % (out1) | -5.20e-05 % (out3) |" in text
+    assert "times that with it" not in text
+    assert "-1.70e-05% (below resolution) with the ring and -5.20e-05% without" in datasheet.record_sentence(record)
+
+
+def test_period_sentence_and_tables_follow_the_figures():
+    figures, _ = substrate_fixture()
+    text = datasheet.period_sentence(figures)
+    assert "1.41e-04% with the ring and 3.82e-04% without it at tt" in text and "2.62 to 2.97 times" in text
+    low = dict(figures, tt=dict(figures["tt"], residual_period_pct=5e-05))
+    assert "1.41e-04% (below resolution) with the ring" in datasheet.period_sentence(low)
+    assert ("| tt | 1.41e-04 % | 3.82e-04 % | 2.70e-03 % | 5.70e-03 % | 1.40e-05 %, 1.20e-03 % |"
+            in datasheet.transient_table(figures))
+    assert ("| tt | 3.43 %/V at 5 MHz | 9.99 %/V at 5 MHz | 1.06 %/V at 28.2 GHz | 1.53 %/V at 28.2 GHz |"
+            in datasheet.transfer_table(figures))
+    benefits = datasheet.benefit_table(figures)
+    assert "| tt | 2.31 at 12.6 GHz | 2.91 | 1.12 at 22.4 GHz | 1.44 | 2.71 | 1.82 |" in benefits
+    assert "| slow | 2.44 at 11.2 GHz | 2.93 | 1.16 at 22.4 GHz | 1.45 | 2.97 | not run |" in benefits
+    band = datasheet.band_sentence(figures)
+    assert "from 891 kHz to 2.82 MHz up" in band and "the band ends at 30 GHz" in band and "within 1%" in band
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_benefit_sentence_takes_the_worst_corner_in_either_order(order):
+    def corner(benefit, ghz, maxima, tied, tied_ghz, tied_maxima):
+        return {"ring_benefit": benefit, "ring_benefit_ghz": ghz, "ring_benefit_of_maxima": maxima,
+                "ring_benefit_tied": tied, "ring_benefit_tied_ghz": tied_ghz, "ring_benefit_tied_of_maxima": tied_maxima}
+
+    figures = dict(list({"tt": corner(2.4, 12.6, 2.9, 1.1, 0.05, 1.5),
+                         "fast": corner(1.9, 8.9, 3.1, 1.3, 22.4, 1.4)}.items())[::order])
+    floating = datasheet.benefit_sentence(figures)
+    assert floating.startswith("With the bulk floating, the transfer without the ring is at least 1.90 times")
+    assert "worst point lying at 8.9 GHz at fast" in floating and "ratio of the two maxima is 2.90 to 3.10" in floating
+    tied = datasheet.benefit_sentence(figures, "_tied")
+    assert "at least 1.10 times" in tied and "worst point lying at 50 MHz at tt" in tied
+    assert "ratio of the two maxima is 1.40 to 1.50" in tied
+
+
+def test_rising_maxima_are_named():
+    assert datasheet.rising_sentence([]) == ""
+    assert datasheet.rising_sentence([("fast", "_tied", 30.0)]) == (
+        "The maximum of the transfer with the ring and the bulk tied at fast (30 GHz) lies on the last resolved "
+        "point of the band and may still be rising.")
+    assert "The maxima of the transfer without the ring and the bulk floating at tt (31.4 GHz) and" in (
+        datasheet.rising_sentence([("tt", "_no_ring", 31.4), ("slow", "_tied", 30.0)]))
+
+
+def test_package_follows_the_bench():
+    assert datasheet.pad_model() == (0.2, 5.0)
+    with pytest.raises(DatasheetError, match="not to the bulk"):
+        datasheet.pad_model(".subckt pad board chip bulk\nCpad chip pad_loss 0.2p\nRpad pad_loss 0 5\n.ends pad\n")
+    with pytest.raises(DatasheetError, match="no longer a capacitance"):
+        datasheet.pad_model(".subckt pad board chip bulk\nCpad chip 0 0.2p\n.ends pad\n")
+    text = datasheet.package_text()
+    assert "0.2 pF with 5 Ohm in series" in text and "die's bulk" in text
+    assert "decoupling capacitor of 10 pF with 1 Ohm in series must be placed between avdd and avss" in text
+
+
+def test_substrate_section_leads_with_the_period_mean():
+    figures, rising = substrate_fixture()
+    text = datasheet.substrate_section({"substrate": figures, "rising": rising, "record": datasheet.read_record(RECORD)})
+    order = ["clock-period mean of an output's deviation", "section Substrate bench), the decoupling",
+             "| Corner | Period mean, ring |", "10 pF with 1 Ohm", "| Run | Lobe | Settled shift |",
+             "| Corner | Floating, ring |", "| Corner | Floating, worst in band |", "plots/substrate.png",
+             "Integration requirement: the ring must return", "| Ring return |"]
+    places = [text.index(part) for part in order]
+    assert places == sorted(places)
+    assert "may still be rising" in text and "at least 2.18 times" in text and "at least 1.08 times" in text
+
 
 def test_ring_return_sentence_follows_the_bench():
-    text = datasheet.ring_return_sentence("four_wires")
-    assert "4 bond wires" in text and "about 0.48 nH" in text and "0.87 nH" in text
-    assert "2 bond wires" in datasheet.ring_return_sentence("two_wires")
-    with pytest.raises(DatasheetError, match="not a set of bond wires"):
-        datasheet.ring_return_sentence("down_bond")
+    text = datasheet.ring_return_sentence("down_bond")
+    assert text == ("Integration requirement: the ring must return to board ground through a down-bond of 0.5 nH "
+                    "from one ring pad to the package paddle, as the substrate bench models it.")
+    assert "(about 0.48 nH together with their mutual inductance)" in datasheet.ring_return_sentence("four_wires")
+    assert "one 1 mm bond wire and pad (about 0.87 nH)," in datasheet.ring_return_sentence("one_wire")
+    with pytest.raises(DatasheetError, match="no ring return nokit_wire"):
+        datasheet.ring_return_sentence("nokit_wire")
+
+
+def benefits(**returns):
+    """One corner's worst in-band benefits, each return given as (floating, tied)."""
+    values = {}
+    for path, (floating, tied) in returns.items():
+        values[f"ring_benefit_{path}"] = floating
+        values[f"ring_benefit_tied_{path}"] = tied
+    return values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cheapest_return_within_the_margin(order):
+    near = benefits(down_bond=(2.3, 1.0), one_wire=(0.7, 0.6), two_wires=(0.8, 0.7), four_wires=(2.5, 1.1))
+    # 2.3 against 2.5 and 1.0 against 1.1 are within 10%
+    assert datasheet.cheapest_return({"tt": near}) == "down_bond"
+    # the tied boundary alone can rule a return out: 0.98 is 11% under 1.1
+    far = dict(near, ring_benefit_tied_down_bond=0.98)
+    corners = list({"tt": near, "fast": far}.items())[::order]
+    assert datasheet.cheapest_return(dict(corners)) == "four_wires"
+    # one wire within 10% everywhere comes before two and four
+    close = benefits(down_bond=(1.0, 0.5), one_wire=(2.4, 1.05), two_wires=(2.45, 1.08), four_wires=(2.5, 1.1))
+    assert datasheet.cheapest_return({"tt": close}) == "one_wire"
+    # no return near the best at every corner
+    other = benefits(down_bond=(1.0, 0.5), one_wire=(0.5, 0.4), two_wires=(0.6, 0.5), four_wires=(0.7, 0.6))
+    best = benefits(down_bond=(0.2, 0.2), one_wire=(0.3, 0.3), two_wires=(0.4, 0.4), four_wires=(0.8, 0.7))
+    assert datasheet.cheapest_return(dict(list({"tt": other, "slow": best}.items())[::order])) is None
+
+
+def test_return_choice_and_table_follow_the_figures():
+    figures, _ = substrate_fixture()
+    text = datasheet.return_choice_sentences(figures)
+    assert "within 10% of the best return's" in text and "keep that choice at every corner" in text
+    assert "benefit of 1 bond wire, 2 bond wires and 4 bond wires below 1" in text
+    table = datasheet.return_table(figures)
+    assert "| one 1 mm bond wire and pad | 0.74 | 0.61 | 0.77 | 0.63 | 0.71 | 0.58 |" in table
+    assert "| a down-bond of 0.5 nH from one ring pad to the package paddle (in use) | 2.31 | 1.12 |" in table
+    assert table.splitlines()[0] == ("| Ring return | tt, floating | tt, tied | slow, floating | slow, tied "
+                                     "| fast, floating | fast, tied |")
+    # four wires now best by far on both boundaries: the choice must be made again
+    changed = {name: dict(values, ring_benefit_four_wires=3.0, ring_benefit_tied_four_wires=1.5)
+               for name, values in figures.items()}
+    assert "that is four 1 mm bond wires and pads at 100 um pitch, so the choice must be made again" in (
+        datasheet.return_choice_sentences(changed))
+    floating_only = {name: dict(values, ring_benefit_four_wires=3.0) for name, values in figures.items()}
+    assert "no return stays that close to the best at every corner" in datasheet.return_choice_sentences(floating_only)
+    above = {name: dict(values, ring_benefit_tied_one_wire=1.01, ring_benefit_one_wire=1.2)
+             for name, values in figures.items()}
+    assert "benefit of 2 bond wires and 4 bond wires below 1" in datasheet.return_choice_sentences(above)
+
+
+def test_frequency_and_span_format():
+    assert datasheet.frequency(0.005) == "5 MHz" and datasheet.frequency(12.6) == "12.6 GHz"
+    assert datasheet.span([30, 30], "GHz") == "30 GHz" and datasheet.span([2.82, 0.891], "MHz") == "0.891 to 2.82 MHz"
+    assert datasheet.ratios([2.9125, 2.8864]) == "2.89 to 2.91" and datasheet.ratios([1.5]) == "1.50"
 
 
 # README.md's blocks
@@ -415,7 +677,7 @@ def readme_inputs(tmp_path):
     parameters = json.loads((model / "tt" / "parameters.json").read_text())
     parameters["figures"] = {"model_out_to_out_sigma_pct": 0.42}
     (model / "tt" / "parameters.json").write_text(json.dumps(parameters))
-    return datasheet.read_inputs(build, model, [LINE, AGREEMENT, MISMATCH], [SUPPLY])
+    return datasheet.read_inputs(build, model, [LINE, AGREEMENT, MISMATCH], [SUPPLY], build / "substrate_record.json")
 
 
 def block_texts(text):
@@ -491,10 +753,20 @@ def test_readme_blocks_carry_the_fixture_figures(tmp_path):
     assert "| slow | -40 C | 35.8 uA | 401 uA |" in bodies["startup"]
     assert "0.5 pA/rtHz of white noise and a 1/f corner near 2000 Hz" in bodies["model"]
     assert "sigma of 0.42% at tt, against 0.3321%" in bodies["model"]
-    assert "| peak deviation (peak_dev_pct) | 2.70e-03 % | 5.70e-03 % | 1.50e-03 % |" in bodies["substrate"]
-    assert "At tt and slow a transient peak" in bodies["substrate"] and "(at slow)" in bodies["substrate"]
-    assert "1.40e-03% (below resolution) with the ring" in bodies["substrate-tied"]
-    assert "against 6.90e-05%." in bodies["substrate-tied"]
+    substrate, tied = bodies["substrate"], bodies["substrate-tied"]
+    assert "| peak deviation (peak_dev_pct) | 2.70e-03 % | 5.70e-03 % | 1.50e-03 % |" in substrate
+    assert "| clock-period mean (period_mean_pct) | 1.41e-04 % | 3.82e-04 % | 1.23e-04 % |" in substrate
+    assert "| largest AC transfer in the band | 3.43 %/V | 9.99 %/V | 3.9 %/V |" in substrate
+    assert substrate.index("| clock-period mean") < substrate.index("| peak deviation")
+    assert "At tt and slow a transient peak" in substrate and "(at slow)" in substrate
+    assert "at least 2.18 times" in substrate and "2.89 to 2.93" in substrate
+    assert "settled shift after the first lobe at -1.70e-05% with the ring and -5.20e-05% without" in substrate
+    assert "written 2026-12-25 19:40 UTC" in substrate
+    assert "1.40e-03% (below resolution) with the ring and 1.90e-03% (below resolution) without at tt" in tied
+    assert "3.80e-05% (below resolution) with the ring and 6.90e-05% without, so the ring cuts it by 1.82" in tied
+    assert "1.06 and 1.53 %/V at tt" in tied and "0.95 and 1.4 %/V at fast" in tied
+    assert "at least 1.08 times" in tied and "1.44 to 1.47" in tied and "bulk tied at fast (30 GHz)" in tied
+    assert "through a down-bond of 0.5 nH" in tied and "| one 1 mm bond wire and pad | 0.74 | 0.61 |" in tied
     assert "setup slack of 6.843 ns at slow and 7.401 ns at fast" in bodies["counter"]
     assert "hold slack of 0.425 ns at slow and 0.1468 ns at fast" in bodies["counter"]
     assert "0 failures on the RTL and 3 on the gate netlist" in bodies["counter"]
@@ -506,6 +778,21 @@ def test_readme_blocks_carry_the_fixture_figures(tmp_path):
     assert outside.sub("", text) == outside.sub("", README.read_text())
     readme.update(copy, readme.blocks(facts))
     assert copy.read_text() == text
+
+
+def test_document_carries_the_substrate_section(tmp_path):
+    inputs = readme_inputs(tmp_path)
+    trim = np.linspace(8.0, 12.0, 32)[:, None] * np.ones((32, 8))
+    facts = dict(inputs, ports=datasheet.ports(datasheet.ROOT / "cells" / "wacbiasguard.spice"),
+                 runs={"trim": (np.arange(32), trim)}, own_netlist="all blocks schematic", loop_netlist="schematic",
+                 line=0.02, loops={"tt": (None, None, 70.0, 1e6)}, model_text="make model fits the model")
+    datasheet.write_document(tmp_path / "datasheet.md", facts)
+    text = (tmp_path / "datasheet.md").read_text()
+    section = text[text.index("## Substrate coupling"):text.index("## Noise")]
+    assert "{" not in text and "1.41e-04% with the ring and 3.82e-04% without it at tt" in section
+    assert "| tt | 2.31 at 12.6 GHz | 2.91 | 1.12 at 22.4 GHz | 1.44 | 2.71 | 1.82 |" in section
+    assert "written 2026-12-25 19:40 UTC" in section and "through a down-bond of 0.5 nH" in section
+    assert "The white level is 0.5 pA/rtHz" in text
 
 
 def test_readme_gather_needs_the_mismatch_row(tmp_path):
@@ -617,7 +904,7 @@ def test_generator_writes_the_datasheet_and_the_readme_blocks(tmp_path, monkeypa
     (inputs["spec"] / "loop" / "tt").mkdir(parents=True)
     (inputs["spec"] / "loop" / "tt" / "cells.spice").write_text("* The cells of bench loop\n* core\n")
     written = []
-    monkeypatch.setattr(datasheet, "read_inputs", lambda build, model: inputs)
+    monkeypatch.setattr(datasheet, "read_inputs", lambda build, model, record: inputs)
     monkeypatch.setattr(datasheet, "substrate_curves", lambda folder: ({}, {}))
     monkeypatch.setattr(datasheet, "loop_curves", lambda spec, values: {})
     monkeypatch.setattr(datasheet, "own_runs", lambda work, netlist: {
@@ -635,3 +922,17 @@ def test_generator_writes_the_datasheet_and_the_readme_blocks(tmp_path, monkeypa
     bodies = block_texts(copy.read_text())
     assert datasheet.run_line(inputs["report"], "wacbiasguard") in bodies["results"]
     assert "| line_sensitivity | at most 0.5 %/V | 0.03738 %/V | fast |" in bodies["results"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_bare_die_comparison_names_the_worst_corner(order):
+    rows = [("tt", 1.4, 9.4, 1.3), ("fast", 0.14, 10.6, 0.16)][::order]
+    substrate = {name: {"ring_benefit_bare": floating, "ring_benefit_bare_ghz": at,
+                        "ring_benefit_tied_bare": tied, "ring_benefit_tied_bare_ghz": at}
+                 for name, floating, at, tied in rows}
+    text = datasheet.bare_sentence(substrate)
+    assert "0.14 floating at 10.6 GHz" in text and "0.16 tied at 10.6 GHz" in text
+    assert "resonate" in text
+    substrate = {"tt": {"ring_benefit_bare": 1.4, "ring_benefit_bare_ghz": 9.4,
+                        "ring_benefit_tied_bare": 1.3, "ring_benefit_tied_bare_ghz": 6.7}}
+    assert "resonate" not in datasheet.bare_sentence(substrate)

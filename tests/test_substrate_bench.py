@@ -82,6 +82,43 @@ def test_worst_output_in_either_order(order):
     assert index == (1 if order == 1 else 0)
 
 
+def edge_times(start, stop):
+    """Steps of 1 ps, as fine as the solver's after an edge."""
+    return np.arange(start, stop, 1e-12)
+
+
+def test_source_corners_are_the_clock_ramps_ends():
+    corners = bench.source_corners(3e-6, 3.03e-6)
+    edge = 3e-6 + bench.FIRST_EDGE
+    # rising ramp 100 ps from each edge, falling ramp half a period later
+    assert corners[:4] == pytest.approx([edge, edge + 100e-12, edge + 5e-9, edge + 5.1e-9], abs=1e-15)
+    assert corners[4] == pytest.approx(edge + bench.PERIOD, abs=1e-15)
+    assert np.all((corners >= 3e-6) & (corners <= 3.03e-6))
+
+
+@pytest.mark.parametrize("pulse_height, ringing_height", [(1e-7, 3e-8), (3e-8, 1e-7)])
+def test_a_numerical_pulse_at_an_edge_is_skipped_and_a_ringing_kept(pulse_height, ringing_height):
+    start = 3e-6
+    times = np.concatenate([np.linspace(0, start, 301)[:-1], edge_times(start, start + 30e-9)])
+    falling = start + bench.FIRST_EDGE + bench.PERIOD / 2
+    rising = start + bench.FIRST_EDGE + bench.PERIOD
+    current = 10e-6 + pulse(times, falling + 1e-12, 10e-12, pulse_height)
+    # a ringing 0.27 ns after the rising edge, 0.2 ns long
+    current += pulse(times, rising + 0.27e-9, 0.2e-9, ringing_height)
+    (row,) = bench.output_deviations(times, [current], QUIET, (start, start + 30e-9))
+    assert row["peak_pct"] == pytest.approx(ringing_height / 10e-6 * 100)
+    # the same pulse 25 ps after the edge is no solver restart, and counts
+    late = 10e-6 + pulse(times, falling + 25e-12, 10e-12, pulse_height)
+    (row,) = bench.output_deviations(times, [late], QUIET, (start, start + 30e-9))
+    assert row["peak_pct"] == pytest.approx(pulse_height / 10e-6 * 100)
+
+
+def test_a_window_of_edges_alone_fails():
+    times = edge_times(3.005e-6, 3.005e-6 + 15e-12)
+    with pytest.raises(MeasureError, match="clear of the edges"):
+        bench.peak_deviation(times, np.ones_like(times), 1.0, times[0], times[-1], bench.source_corners(3e-6, 3.1e-6))
+
+
 def test_a_drift_before_the_window_is_no_deviation():
     times = uneven_times()
     current = 10e-6 + np.where(times < 2e-6, 1e-7, 0.0)
@@ -233,13 +270,89 @@ def ac_curves(peaks, dc, order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_ac_figures_pick_the_worst_output(order):
     frequencies, operating, transfer = ac_curves([0.2e-6, 0.45e-6] + [0.1e-6] * 6, [10e-6, 9e-6] + [10e-6] * 6, order)
-    figures = bench.ac_figures(frequencies, operating, transfer)
+    figures = bench.ac_figures(frequencies, operating, transfer, 1e11, transfer)
     assert figures["transfer_pct_per_v"] == pytest.approx(5.0)
     assert figures["transfer_peak_ghz"] == pytest.approx(1.0)
+    assert not figures["at_band_end"]
     # 0.6 of the peak at 1e8 Hz, the worst output again
     assert figures["transfer_100mhz_pct_per_v"] == pytest.approx(3.0)
     assert figures["body_npn_v_per_v"] == pytest.approx(0.01)
     assert figures["body_nwell_100mhz_v_per_v"] == pytest.approx(0.04)
+    assert figures["resolved_from_mhz"] == pytest.approx(1.0)
+
+
+def test_ac_maximum_inside_the_band_is_flagged_at_its_end():
+    frequencies, operating, transfer = ac_curves([0.2e-6] * 8, [10e-6] * 8, 1)
+    # the band ends at 3.2e8 Hz, below the curves' peak at 1 GHz: the maximum is the band's last point
+    figures = bench.ac_figures(frequencies, operating, transfer, 3.2e8, transfer)
+    assert figures["transfer_pct_per_v"] == pytest.approx(0.9 * 2.0)
+    assert figures["transfer_peak_ghz"] == pytest.approx(0.316, rel=0.01)
+    assert figures["at_band_end"]
+    assert figures["band_ghz"] == pytest.approx(0.32)
+
+
+def test_ac_points_the_solvers_disagree_on_are_left_out():
+    frequencies, operating, transfer = ac_curves([0.2e-6] * 8, [10e-6] * 8, 1)
+    check = {name: values.copy() for name, values in transfer.items()}
+    # the other solver reads the 1 GHz point 5% lower and the first point half as large
+    for name in bench.CURRENTS:
+        check[f"mag({name})"][6] *= 0.95
+        check[f"mag({name})"][0] *= 0.5
+    figures = bench.ac_figures(frequencies, operating, transfer, 1e11, check)
+    assert figures["transfer_pct_per_v"] == pytest.approx(0.9 * 2.0)
+    assert figures["resolved_from_mhz"] == pytest.approx(3.16, rel=0.01)
+    # within 1% the point stands
+    for name in bench.CURRENTS:
+        check[f"mag({name})"][6] = transfer[f"mag({name})"][6] * 0.995
+    assert bench.ac_figures(frequencies, operating, transfer, 1e11, check)["transfer_pct_per_v"] == pytest.approx(2.0)
+
+
+def test_resolved_points():
+    assert list(bench.resolved([1.0, 1.0, 2.0, 0.0], [1.005, 1.02, 1.0, 0.0])) == [True, False, False, True]
+    with pytest.raises(MeasureError, match="differ in length"):
+        bench.resolved([1.0, 2.0], [1.0])
+    with pytest.raises(MeasureError, match="non-finite"):
+        bench.resolved([1.0, np.nan], [1.0, 1.0])
+
+
+def test_band_of_validity():
+    # a fourteenth of the wavelength in silicon, 8.8 mm at 10 GHz
+    assert bench.valid_band_hz(200) == pytest.approx(31.4e9, rel=0.01)
+    assert bench.valid_band_hz(2000) == pytest.approx(3.14e9, rel=0.01)
+    assert bench.valid_band_hz(753.75) == pytest.approx(8.33e9, rel=0.01)
+    for bad in (0.0, -5.0, np.nan):
+        with pytest.raises(MeasureError, match="no band of validity"):
+            bench.valid_band_hz(bad)
+
+
+def test_network_path_from_its_header():
+    head = "* layout build/core.gds, aggressor 2000 um away, no ring, 9000 panels of at most 1.5 um\n"
+    assert bench.network_path_um(head + ".subckt substrate ties far\n") == 2000
+    plane = ("* layout x, aggressor 200 um away, 10 panels\n"
+             "* every R has a C beside it, from the same panels in silicon (eps_r 11.7) as a uniform slab 753.75 um "
+             "thick on the back plane\n.subckt substrate ties plane\n")
+    assert bench.network_path_um(plane) == 753.75
+    with pytest.raises(SpiceError, match="aggressor's distance"):
+        bench.network_path_um(".subckt substrate ties far\n")
+    with pytest.raises(SpiceError, match="plane's depth"):
+        bench.network_path_um("* aggressor 200 um away\n.subckt substrate ties plane\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_ratio_over_frequency(order):
+    frequencies = np.array([1e6, 1e7, 1e8, 1e9, 1e10])
+    without = np.array([4.0, 6.0, 3.0, 1.0, 0.5])
+    with_ring = np.array([1.0, 2.0, 2.0, 0.8, 1.0])[::order][::order]
+    inside = np.array([True, True, True, True, False])
+    # ratios 4, 3, 1.5, 1.25 and, outside the band, 0.5
+    assert bench.worst_ratio(frequencies, without, with_ring, inside) == pytest.approx((1.25, 1e9))
+    # the ratio of maxima would read 6 / 2 = 3
+    swapped = bench.worst_ratio(frequencies, with_ring, without, inside)
+    assert swapped == pytest.approx((0.25, 1e6))
+    with pytest.raises(MeasureError, match="can't form a ratio"):
+        bench.worst_ratio(frequencies, without, np.array([1.0, 0.0, 2.0, 0.8, 1.0]), inside)
+    with pytest.raises(MeasureError, match="frequency axis"):
+        bench.worst_ratio(frequencies[:4], without, with_ring, inside)
 
 
 def test_value_at_interpolates_on_a_log_scale():
@@ -434,6 +547,9 @@ def test_boundaries():
     plane = bench.boundary(PORTS[:-1] + ["plane"], "tied")
     assert "Rfar_ties plane far_ties 10" in plane and "Rpaddle plane paddle 0.1" in plane
     assert "Lpaddle paddle 0 5e-10" in plane
+    # equal returns: far, or the plane, through the paddle alone
+    assert bench.boundary(PORTS, "paddle") == "Rpaddle far paddle 0.1\nLpaddle paddle 0 5e-10\n"
+    assert bench.boundary(PORTS[:-1] + ["plane"], "paddle") == "Rpaddle plane paddle 0.1\nLpaddle paddle 0 5e-10\n"
     with pytest.raises(SpiceError, match="can't float"):
         bench.boundary(PORTS[:-1] + ["plane"], "floating")
     with pytest.raises(SpiceError, match="unknown far boundary"):
@@ -481,7 +597,7 @@ def test_transient_deck_presets_and_times(networks, tmp_path):
     assert "i(vring_tap)" in saved and "i(vtie)" in saved and "v(count7)" in saved
     assert ("Xsubstrate ties ring_tap substrate_npn substrate_nmos substrate_rppd counter_vss substrate_nwell "
             "substrate_nwell_net far substrate") in deck
-    assert "Xring_return 0 ring ring_return" in deck and ".subckt ring_return board chip" in deck
+    assert "Xring_return 0 ring far ring_return" in deck and ".subckt ring_return board chip bulk" in deck
     assert "Rfar_ties" not in deck
     edge = float(re.search(r"PULSE\(0 \{vdd_logic\} (\S+) 100p 100p", deck)[1])
     release = float(re.search(r"^Vreset reset_source 0 PWL\(0 0 (\S+) 0", deck, re.M)[1])
@@ -500,6 +616,28 @@ def test_transient_deck_presets_and_times(networks, tmp_path):
     deck, saved = bench.transient_deck("* models", ".global x", networks["no_ring"], counter_file, "tied")
     assert "i(vring_tap)" not in saved and "Vring_tap" not in deck
     assert "Rfar_ties far far_ties 10" in deck
+
+
+def test_pads_put_their_capacitance_on_the_bulk(networks, tmp_path):
+    counter_file = counter_netlist(tmp_path)
+    deck, _ = bench.transient_deck("* models", ".global x", networks["ring"], counter_file)
+    for line in ("Xpad_avdd avdd_board avdd far pad", "Xpad_avss 0 avss far pad", "Xring_return 0 ring far ring_return",
+                 "Xpad_vdd_logic vdd_logic_board vdd_logic_pad far pad", "Xpad_vss_logic 0 vss_logic_pad far pad"):
+        assert line in deck
+    assert ".subckt pad board chip bulk" in deck and "Rpad pad_loss bulk 5" in deck
+    assert re.search(r"(?m)^Rpad\d? pad_loss\d? 0 ", deck) is None
+    # the array's decoupling between avdd and avss, an integration requirement
+    assert "Cdecouple avdd decouple 1e-11\nRdecouple decouple avss 1\n" in deck
+    # without a network there is no bulk: the pads return to the quiet board ground
+    deck, _ = bench.transient_deck("* models", ".global x", None, counter_file)
+    assert "Xpad_vss_logic 0 vss_logic_pad 0 pad" in deck and "Xpad_avss 0 avss 0 pad" in deck
+    # over a back plane the pads sit on the plane's node
+    plane = tmp_path / "plane.spice"
+    plane.write_text(".subckt substrate " + " ".join(PORTS[:-1] + ["plane"]) + "\n.ends substrate\n")
+    deck, _ = bench.transient_deck("* models", ".global x", plane, counter_file, "tied")
+    assert "Xpad_avss 0 avss plane pad" in deck
+    with pytest.raises(SpiceError, match="unknown ring return 'nokit_wire'"):
+        bench.transient_deck("* models", ".global x", None, counter_file, ring_return="nokit_wire")
 
 
 def test_transient_deck_without_network_or_clock(tmp_path):
@@ -533,9 +671,13 @@ def transient_run(peak, period, seconds=200.0):
             "run_seconds": seconds}
 
 
-def ac_run(transfer):
+def ac_run(transfer, curve=None, at_end=False):
     values = {name: 0.01 for name in bench.AC_ORDER}
     values["transfer_pct_per_v"] = transfer
+    values["frequencies"] = np.array([1e6, 1e8, 1e10])
+    values["worst_curve"] = np.array([transfer, transfer / 2, transfer / 4]) if curve is None else np.array(curve)
+    values["inside"] = np.array([True, True, True])
+    values["at_band_end"] = at_end
     return values
 
 
@@ -547,11 +689,25 @@ def test_report_names_every_run():
         "_no_ring_tied": transient_run(0.003, 6e-5),
         "_residual": transient_run(0.0015, 1e-5),
     }
-    transfers = {"": ac_run(2.0), "_no_ring": ac_run(7.0), "_tied": ac_run(1.0), "_no_ring_tied": ac_run(1.5)}
+    transfers = {"": ac_run(2.0), "_no_ring": ac_run(7.0, [7.0, 2.5, 1.0]), "_tied": ac_run(1.0, [1.0, 0.5, 0.5]),
+                 "_no_ring_tied": ac_run(1.5, [1.5, 0.6, 1.0])}
     compared = {name: ac_run(3.0) for name in bench.COMPARED}
-    text = bench.report(transients, transfers, compared, {"npn": 9, "nmos": 3, "rppd": 86})
+    compared["separation"]["at_band_end"] = True
+    returns = {"one_wire": {"": ac_run(2.0, [2.0, 1.0, 2.0]), "_no_ring": ac_run(7.0, [7.0, 2.0, 1.0]),
+                            "_tied": ac_run(1.0), "_no_ring_tied": ac_run(1.5)}}
+    bare = {"": ac_run(7.0, [7.0, 1.0, 0.25]), "_tied": ac_run(1.5, [3.0, 0.6, 1.0])}
+    text = bench.report(transients, transfers, compared, {"npn": 9, "nmos": 3, "rppd": 86}, returns, bare)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
-    assert figures["ring_benefit"] == "3.5" and figures["ring_benefit_tied"] == "1.5"
+    # the worst ratio over frequency (1 / 0.5 at 10 GHz floating, 0.6 / 0.5 at 100 MHz tied), beside the maxima's
+    assert figures["ring_benefit"] == "2" and figures["ring_benefit_ghz"] == "10"
+    assert figures["ring_benefit_tied"] == "1.2" and figures["ring_benefit_tied_ghz"] == "0.1"
+    assert figures["ring_benefit_of_maxima"] == "3.5" and figures["ring_benefit_tied_of_maxima"] == "1.5"
+    assert figures["ring_benefit_one_wire"] == "0.5" and figures["ring_benefit_tied_one_wire"] == "1.5"
+    # against the die without the ring's pad: 0.25 / 0.5 at 10 GHz floating, 0.6 / 0.5 at 100 MHz tied
+    assert figures["ring_benefit_bare"] == "0.5" and figures["ring_benefit_bare_ghz"] == "10"
+    assert figures["ring_benefit_tied_bare"] == "1.2" and figures["ring_benefit_tied_bare_ghz"] == "0.1"
+    assert "separation_transfer_pct_per_v: the maximum sits on the last resolved point of the band" in text
+    assert "no_measure_transfer_pct_per_v: the maximum" not in text
     assert figures["period_benefit"] == "5" and figures["period_benefit_tied"] == "3"
     assert figures["peak_dev_pct"] == "0.004" and figures["peak_dev_no_ring_pct"] == "0.02"
     assert figures["period_mean_no_ring_tied_pct"] == "6e-05"
@@ -571,3 +727,35 @@ def test_main_fails_without_the_networks(tmp_path, monkeypatch, capsys):
     code = bench.main(["--corner", "tt", "--networks", str(tmp_path / "none"), "--folder", str(tmp_path)])
     assert code == 1
     assert "make substrate builds the networks" in capsys.readouterr().err
+
+
+def test_package_variants_change_one_thing(networks, tmp_path):
+    counter_file = counter_netlist(tmp_path)
+    decks = {name: bench.transient_deck("* models", ".global x", networks["ring"], counter_file, package=name)[0]
+             for name in bench.PACKAGES}
+    assert "Xpad_avss 0 avss 0 pad" in decks["board"] and "Cdecouple" not in decks["board"]
+    assert "Xpad_vss_logic 0 vss_logic_pad 0 pad" in decks["board"]
+    assert "Cdecouple avdd decouple" in decks["decoupled"] and "Xpad_avss 0 avss 0 pad" in decks["decoupled"]
+    assert "Xpad_vss_logic 0 vss_logic_pad far pad" in decks["counter_pads"]
+    assert "Xpad_avss 0 avss 0 pad" in decks["counter_pads"]
+    assert "Xpad_avss 0 avss far pad" in decks["every_pad"] and "Cdecouple" not in decks["every_pad"]
+    assert decks[bench.PACKAGE] == bench.transient_deck("* models", ".global x", networks["ring"], counter_file)[0]
+    with pytest.raises(SpiceError, match="unknown package 'nokit'"):
+        bench.transient_deck("* models", ".global x", networks["ring"], counter_file, package="nokit")
+
+
+def test_edges_alone_hold_the_counter(tmp_path):
+    deck, _ = bench.transient_deck("* models", ".global x", None, counter_netlist(tmp_path), edges_only=True)
+    assert "PULSE(0 {vdd_logic}" in deck
+    assert "Cclock_load clock_in 0 10f\nVclock_held clock 0 0" in deck and "Xclock_buffer" not in deck
+
+
+def test_a_die_without_the_ring_keeps_its_pad_unless_bare(networks, tmp_path):
+    counter_file = counter_netlist(tmp_path)
+    deck, _ = bench.transient_deck("* models", ".global x", networks["no_ring"], counter_file, "tied")
+    assert "Xring_return 0 ring far ring_return" in deck and "Vring_none" not in deck
+    deck = bench.ac_deck("* models", ".global x", networks["no_ring"], "tied", "four_wires", ring_pad=False)
+    assert "Vring_none ring avss 0" in deck and "Xring_return" not in deck
+    # the ring's own network always has its return
+    deck = bench.ac_deck("* models", ".global x", networks["ring"], "tied", ring_pad=False)
+    assert "Xring_return 0 ring far ring_return" in deck

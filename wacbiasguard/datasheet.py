@@ -22,7 +22,8 @@ from . import plots
 from .loop import LoopError, phase_margin, read_probe, return_ratio
 from .spice import SpiceError, corner, model_lines, read_wrdata, spiceinit
 from .substrate_bench import (
-    AGGRESSOR_UM, BASELINE, FIRST_EDGE, PERIOD, PRESET_VALUE, QUIET, RESOLUTION, RING_RETURN, WINDOW, WIRES,
+    AGGRESSOR_UM, BASELINE, CONTACTS, DECOUPLING, FAR_TIES, FIRST_EDGE, PADS, PERIOD, PRESET_VALUE, QUIET,
+    RESOLUTION, RETURN_COST, RETURN_MARGIN, RING_RETURN, RING_RETURN_NAMES, SOLVER_AGREEMENT, WINDOW, WIRES, named,
     parallel_inductance,
 )
 from .trim import complete, without_includes
@@ -40,6 +41,8 @@ NOISE_HEADER = ["freq_hz", "noise_a_rthz"]
 NOISE_WHITE = "noise_white_pa_rthz"
 NOISE_CORNER = "noise_corner_hz"
 RUN_TIMEOUT = 900
+CORNERS = ("tt", "slow", "fast")
+RECORD = ROOT / "doc" / "substrate_record.json"
 
 PINS = {
     "avdd": ("supply", "2.7 to 3.6 V"),
@@ -357,20 +360,118 @@ def startup_peaks(spec_folder):
     return sorted(peaks, key=lambda peak: (list(("tt", "slow", "fast")).index(peak[0]), peak[1]))
 
 
-SUBSTRATE_FIGURES = [
-    "peak_dev_pct", "peak_dev_no_ring_pct", "period_mean_pct", "period_mean_no_ring_pct", "residual_pct",
-    "residual_period_pct", "transfer_pct_per_v", "transfer_no_ring_pct_per_v", "ring_benefit", "period_benefit",
-]
+# substrate bench: the runs of its AC figures, by suffix, and how the text names them
+AC_RUNS = {
+    "": "with the ring and the bulk floating",
+    "_no_ring": "without the ring and the bulk floating",
+    "_tied": "with the ring and the bulk tied",
+    "_no_ring_tied": "without the ring and the bulk tied",
+}
+BOUNDARIES = {"": "floating", "_tied": "tied"}
+SUBSTRATE_FIGURES = (
+    [named(name, suffix) for name in ("peak_dev_pct", "period_mean_pct", "peak_tie_ua", "peak_avss_bounce_mv",
+                                      "peak_aggressor_mv") for suffix in ("", "_no_ring")]
+    + ["peak_ring_ua", "supply_ringing_pct", "residual_pct", "residual_period_pct", "period_benefit"]
+    + [named(name, suffix) for suffix in AC_RUNS for name in ("transfer_pct_per_v", "transfer_peak_ghz",
+                                                              "transfer_100mhz_pct_per_v", "band_ghz",
+                                                              "resolved_from_mhz")]
+    + [named(f"body_{group}_100mhz_v_per_v", suffix) for group in CONTACTS for suffix in ("", "_no_ring")]
+    + [f"ring_benefit{boundary}{part}" for boundary in BOUNDARIES for part in ("", "_ghz", "_of_maxima")]
+    + [f"ring_benefit{boundary}_{path}" for path in RETURN_COST for boundary in BOUNDARIES]
+    + [f"ring_benefit{boundary}_bare{part}" for boundary in BOUNDARIES for part in ("", "_ghz")]
+)
+# The tied transients run at some corners only (at tt today), so they are read where the log has them.
+TIED_TRANSIENTS = [named(name, suffix) for name in ("peak_dev_pct", "period_mean_pct")
+                   for suffix in ("_tied", "_no_ring_tied")] + ["period_benefit_tied"]
+BAND_END = re.compile(r"^(\w+): the maximum sits on the last resolved point of the band "
+                      r"\((\S+) GHz of (\S+) GHz\) and may still be rising\s*$", re.M)
 
 
-def substrate_figures(spec_folder, names=SUBSTRATE_FIGURES, corners=("tt", "slow", "fast")):
-    figures = {}
+def substrate_figures(spec_folder, corners=CORNERS):
+    """Each corner's figures of the substrate bench, with the tied transients where they ran.
+
+    Also returns the maxima that the bench flags as sitting on the band's last point,
+    as (corner, run suffix, GHz).
+    """
+    figures, rising = {}, []
     for name in corners:
         log = Path(spec_folder, "substrate", name, "command.log")
         if not log.exists():
             raise DatasheetError(f"{log} is missing")
-        figures[name] = read_figures(log.read_text(), names, log)
-    return figures
+        text = log.read_text()
+        values = read_figures(text, SUBSTRATE_FIGURES, log)
+        if any(re.search(rf"^\s*{figure}\s*=", text, re.M) for figure in TIED_TRANSIENTS):
+            values.update(read_figures(text, TIED_TRANSIENTS, log))
+
+        # the run must have used the return that the text describes
+        used = re.search(r"^ring return: (.*?)\s*$", text, re.M)
+        if not used:
+            raise DatasheetError(f"{log} does not name its ring return: run signoff again")
+        if used.group(1) != RING_RETURN_NAMES[RING_RETURN]:
+            raise DatasheetError(f"{log}: the run returned the ring through {used.group(1)}, the bench now through "
+                                 f"{RING_RETURN_NAMES[RING_RETURN]}: run signoff again")
+        for boundary in BOUNDARIES:
+            chosen, own = values[f"ring_benefit{boundary}_{RING_RETURN}"], values[f"ring_benefit{boundary}"]
+            if not math.isclose(chosen, own, rel_tol=1e-4):
+                raise DatasheetError(f"{log}: ring_benefit{boundary}_{RING_RETURN} is {chosen} but "
+                                     f"ring_benefit{boundary} is {own}, although both are the bench's return")
+
+        for match in BAND_END.finditer(text):
+            suffixes = [suffix for suffix in AC_RUNS if named("transfer_pct_per_v", suffix) == match.group(1)]
+            if suffixes:
+                rising.append((name, suffixes[0], float(match.group(2))))
+        figures[name] = values
+    if not any(TIED_TRANSIENTS[0] in values for values in figures.values()):
+        raise DatasheetError(f"no corner of {Path(spec_folder, 'substrate')} holds the tied transients "
+                             f"({', '.join(TIED_TRANSIENTS)})")
+    return figures, rising
+
+
+RECORD_RUNS = ("ring", "no ring", "no network")
+RECORD_FIGURES = ("lobe_pct", "lobe_output", "settled_pct", "settled_output", "settled_spread_pct", "periods",
+                  "settled_periods")
+RECORD_TEXTS = ("generated_by", "corner", "netlist", "written")
+
+
+def read_record(path=RECORD):
+    """The settled shift of make substrate-record: one whole counter cycle, with and without the ring."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing: run make substrate-record (several hours, outside CI)")
+
+    def garbled(what):
+        return DatasheetError(f"{path}: {what}; run make substrate-record again")
+
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise garbled(f"not valid JSON ({error})") from None
+    if not isinstance(record, dict):
+        raise garbled("not a JSON object")
+    for key in RECORD_TEXTS:
+        if not isinstance(record.get(key), str) or not record[key].strip():
+            raise garbled(f"no text for {key}")
+    window = record.get("window_us")
+    if not isinstance(window, (int, float)) or isinstance(window, bool) or not window > 0:
+        raise garbled(f"window_us is {window!r}")
+    runs = record.get("runs")
+    if not isinstance(runs, dict) or set(runs) != set(RECORD_RUNS):
+        found = sorted(runs) if isinstance(runs, dict) else runs
+        raise garbled(f"runs {found!r}, not {', '.join(RECORD_RUNS)}")
+    for name in RECORD_RUNS:
+        values = runs[name]
+        if not isinstance(values, dict):
+            raise garbled(f"run {name} is not an object")
+        for key in RECORD_FIGURES:
+            value = values.get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise garbled(f"run {name} has {value!r} for {key}, not a number")
+        if not 0 < values["settled_periods"] < values["periods"]:
+            raise garbled(f"run {name} settles over {values['settled_periods']} of {values['periods']} periods")
+        for key in ("lobe_output", "settled_output"):
+            if values[key] not in range(1, OUTPUTS + 1):
+                raise garbled(f"run {name} names output {values[key]!r}")
+    return record
 
 
 def substrate_curves(folder):
@@ -594,33 +695,317 @@ def entry_of(entries, name):
     raise DatasheetError(f"no row {name}")
 
 
-def substrate_sentences(substrate):
-    benefits = [values["ring_benefit"] for values in substrate.values()]
-    periods = [values["period_benefit"] for values in substrate.values()]
+def series(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def span(values, unit=""):
+    values = list(values)
+    low, high = number(min(values)), number(max(values))
+    text = low if low == high else f"{low} to {high}"
+    return f"{text} {unit}".rstrip()
+
+
+def ratios(values):
+    values = list(values)
+    low, high = f"{min(values):.2f}", f"{max(values):.2f}"
+    return low if low == high else f"{low} to {high}"
+
+
+def frequency(ghz):
+    if ghz >= 1:
+        return f"{number(ghz)} GHz"
+    return f"{number(ghz * 1e3)} MHz" if ghz >= 1e-3 else f"{number(ghz * 1e6)} kHz"
+
+
+def resolved(value, residual):
+    text = f"{number(value)}%"
+    return f"{text} (below resolution)" if value < RESOLUTION * residual else text
+
+
+def pad_model(text=PADS):
+    """Capacitance (pF) and series loss (Ohm) of the substrate bench's pad, which must return to the bulk."""
+    capacitance = re.search(r"^Cpad \S+ (\S+) (\S+)p$", text, re.M)
+    loss = re.search(r"^Rpad (\S+) (\S+) (\S+)$", text, re.M)
+    if not capacitance or not loss or capacitance.group(1) != loss.group(1):
+        raise DatasheetError("the substrate bench's pad is no longer a capacitance in series with its loss")
+    if loss.group(2) != "bulk":
+        raise DatasheetError(f"the substrate bench's pads return to {loss.group(2)}, not to the bulk, "
+                             f"which the datasheet's package text states")
+    return float(capacitance.group(2)), float(loss.group(3))
+
+
+def period_sentence(substrate):
+    typical = substrate[CORNER]
+    return (f"A column integrates its bias, so the figure that matters is the clock-period mean of an output's "
+            f"deviation. Its largest value in the bench's {WINDOW * 1e6:.2g} us window is "
+            f"{resolved(typical['period_mean_pct'], typical['residual_period_pct'])} with the ring and "
+            f"{resolved(typical['period_mean_no_ring_pct'], typical['residual_period_pct'])} without it at {CORNER}, "
+            f"and the ring cuts it by {ratios(values['period_benefit'] for values in substrate.values())} times "
+            f"over the corners.")
+
+
+PACKAGE = ("The raw peak depends on the package far more than the clock-period mean does. In the design notes' table "
+           "of one change at a time (section Substrate bench), the decoupling alone lowers the peak "
+           "several times and the pads' capacitance on the bulk raises it several times, while the clock-period mean "
+           "stays about the same.")
+
+
+def package_text():
+    capacitance, loss = pad_model()
+    return (f"Every pad of the bench, the counter's included, has {capacitance:g} pF with {loss:g} Ohm in series for the "
+            f"loss of its ESD diodes, returned to the die's bulk (the network's far node) and not to board ground. "
+            f"The counter's pads therefore put their edges into the substrate.\n\n"
+            f"Integration requirement: a decoupling capacitor of {DECOUPLING['capacitance'] * 1e12:g} pF with "
+            f"{DECOUPLING['resistance']:g} Ohm in series must be placed between avdd and avss on the die, near the IP. "
+            f"It is not drawn in the IP because it serves the analog supply that the IP shares with the array. "
+            f"Without it the avdd and avss bond wires ring near 5.5 GHz after every clock edge, and that ringing sets "
+            f"most of the raw peak.")
+
+
+def resolution_sentence(substrate):
     unresolved = [
         name for name, values in substrate.items()
         if min(values["peak_dev_pct"], values["peak_dev_no_ring_pct"]) < RESOLUTION * values["residual_pct"]
     ]
-    text = (f"Averaged over a clock period, the deviation a column integrates, the ring cuts the response by "
-            f"{min(periods):.2f} to {max(periods):.2f} times. Up to 30 GHz it cuts the peak AC transfer by "
-            f"{min(benefits):.2f} to {max(benefits):.2f} times.")
-    if unresolved:
-        where = " and ".join([", ".join(unresolved[:-1]), unresolved[-1]] if len(unresolved) > 1 else unresolved)
-        text += (f" At {where} a transient peak lies within {RESOLUTION} times the residual of the run "
-                 "without network, so it is below resolution.")
+    if not unresolved:
+        return ""
+    return (f"At {series(unresolved)} a transient peak lies within {RESOLUTION} times the residual of the run "
+            "without network, so it is below resolution.")
+
+
+def band_sentence(substrate):
+    starts = [values[named("resolved_from_mhz", suffix)] for values in substrate.values() for suffix in AC_RUNS]
+    ends = [values[named("band_ghz", suffix)] for values in substrate.values() for suffix in AC_RUNS]
+    return (f"The AC run drives the counter's ground and takes the transfer to the worst output, in percent of its DC "
+            f"current per volt. Only frequencies inside the network's quasi-static band count, and of those only the "
+            f"ones where ngspice's two solvers (Sparse and KLU) agree within {SOLVER_AGREEMENT:.0%}. The solvers agree "
+            f"from {frequency(min(starts) / 1e3)} to {frequency(max(starts) / 1e3)} up, depending on the run, and the "
+            f"band ends at {span(ends, 'GHz')}. With the "
+            f"bulk tied, the network's far node returns to board ground through the die's other ties "
+            f"({FAR_TIES['resistance']:g} Ohm and {FAR_TIES['inductance'] * 1e9:g} nH).")
+
+
+def benefit_sentence(substrate, boundary=""):
+    """The ring's worst in-band benefit over the corners on one bulk boundary, with the ratio of maxima."""
+    key = f"ring_benefit{boundary}"
+    corner_name = min(substrate, key=lambda name: substrate[name][key])
+    values = substrate[corner_name]
+    return (f"With the bulk {BOUNDARIES[boundary]}, the transfer without the ring is at least {values[key]:.2f} times "
+            f"that with it at every frequency inside the band, the worst point lying at {frequency(values[f'{key}_ghz'])} "
+            f"at {corner_name}, and the ratio of the two maxima is "
+            f"{ratios(values[f'{key}_of_maxima'] for values in substrate.values())}.")
+
+
+def tied_period_sentence(substrate):
+    ran = {name: values for name, values in substrate.items() if "period_benefit_tied" in values}
+    where = "at every corner" if len(ran) == len(substrate) else f"at {series(ran)} only"
+    means = series(
+        f"{resolved(values['period_mean_tied_pct'], values['residual_period_pct'])} with the ring and "
+        f"{resolved(values['period_mean_no_ring_tied_pct'], values['residual_period_pct'])} without"
+        + (f" at {name}" if len(ran) > 1 else "")
+        for name, values in ran.items()
+    )
+    return (f"The tied transients run {where}, where the clock-period mean is {means}, so the ring cuts it by "
+            f"{ratios(values['period_benefit_tied'] for values in ran.values())} times.")
+
+
+def rising_sentence(rising):
+    if not rising:
+        return ""
+    runs = series(f"the transfer {AC_RUNS[suffix]} at {name} ({frequency(ghz)})" for name, suffix, ghz in rising)
+    if len(rising) == 1:
+        return f"The maximum of {runs} lies on the last resolved point of the band and may still be rising."
+    return f"The maxima of {runs} lie on the last resolved point of the band and may still be rising."
+
+
+def transient_table(substrate):
+    lines = ["| Corner | Period mean, ring | Period mean, no ring | Peak, ring | Peak, no ring "
+             "| Residual, period mean and peak |", "|---|---|---|---|---|---|"]
+    lines += [
+        f"| {name} | {number(values['period_mean_pct'])} % | {number(values['period_mean_no_ring_pct'])} % "
+        f"| {number(values['peak_dev_pct'])} % | {number(values['peak_dev_no_ring_pct'])} % "
+        f"| {number(values['residual_period_pct'])} %, {number(values['residual_pct'])} % |"
+        for name, values in substrate.items()
+    ]
+    return "\n".join(lines)
+
+
+def transfer_table(substrate):
+    lines = ["| Corner | Floating, ring | Floating, no ring | Tied, ring | Tied, no ring |", "|---|---|---|---|---|"]
+    for name, values in substrate.items():
+        cells = [f"{number(values[named('transfer_pct_per_v', suffix)])} %/V at "
+                 f"{frequency(values[named('transfer_peak_ghz', suffix)])}" for suffix in AC_RUNS]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def benefit_table(substrate):
+    lines = ["| Corner | Floating, worst in band | Floating, ratio of maxima | Tied, worst in band "
+             "| Tied, ratio of maxima | Period mean, floating | Period mean, tied |", "|---|---|---|---|---|---|---|"]
+    for name, values in substrate.items():
+        cells = []
+        for boundary in BOUNDARIES:
+            key = f"ring_benefit{boundary}"
+            cells += [f"{values[key]:.2f} at {frequency(values[f'{key}_ghz'])}", f"{values[f'{key}_of_maxima']:.2f}"]
+        cells.append(f"{values['period_benefit']:.2f}")
+        cells.append(f"{values['period_benefit_tied']:.2f}" if "period_benefit_tied" in values else "not run")
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def record_text(record):
+    """The settled shift of make substrate-record, beside the lobe, as a paragraph and a table."""
+    runs = record["runs"]
+    periods, settled_periods = runs["ring"]["periods"], runs["ring"]["settled_periods"]
+    first = periods - settled_periods
+    floor = abs(runs["no network"]["settled_pct"])
+    lines = ["| Run | Lobe | Settled shift | Spread of the settled period means |", "|---|---|---|---|"]
+    for name in RECORD_RUNS:
+        values = runs[name]
+        settled = f"{number(values['settled_pct'])} % (out{values['settled_output']})"
+        if name == "no network":
+            settled += ", the resolution"
+        elif abs(values["settled_pct"]) < RESOLUTION * floor:
+            settled += ", below resolution"
+        lines.append(f"| {name} | {number(values['lobe_pct'])} % (out{values['lobe_output']}) | {settled} "
+                     f"| {number(values['settled_spread_pct'])} % |")
+    intro = (f"The bench's window holds only the first lobe of the response. While the counter keeps running, the "
+             f"outputs then hold a shift, which a record of one whole counter cycle measures: {periods} clock "
+             f"periods ({record['window_us']:.4g} us from the first edge) at {record['corner']}, on "
+             f"{record['netlist']} with the bulk floating, made by {record['generated_by']} and written "
+             f"{record['written']}. The lobe is the largest clock-period mean of periods 0 to {first - 1} and the "
+             f"settled shift the mean over periods {first} to {periods - 1}, both of the worst output in percent of "
+             f"its quiet baseline and with their sign. The run without network is the resolution, and a settled "
+             f"shift under {RESOLUTION} times its own is below resolution.")
+    text = intro + "\n\n" + "\n".join(lines)
+    ring, no_ring = abs(runs["ring"]["settled_pct"]), abs(runs["no ring"]["settled_pct"])
+    if min(ring, no_ring) >= RESOLUTION * floor:
+        text += f"\n\nWithout the ring the settled shift is {no_ring / ring:.2f} times that with it."
     return text
+
+
+def record_sentence(record):
+    """The settled shift in one sentence, for README.md."""
+    runs = record["runs"]
+    floor = abs(runs["no network"]["settled_pct"])
+
+    def shift(name):
+        value = runs[name]["settled_pct"]
+        return f"{number(value)}%" + (" (below resolution)" if abs(value) < RESOLUTION * floor else "")
+
+    return (f"A record of one whole counter cycle at {record['corner']}, made by {record['generated_by']} and written "
+            f"{record['written']}, puts the worst output's settled shift after the first lobe at {shift('ring')} with "
+            f"the ring and {shift('no ring')} without, against {number(runs['no network']['settled_pct'])}% without "
+            f"network. Its lobe is {number(runs['ring']['lobe_pct'])}% with the ring and "
+            f"{number(runs['no ring']['lobe_pct'])}% without.")
+
+
+def return_label(path):
+    count = WIRES.get(path)
+    if count is None:
+        return path.replace("_", "-")
+    return f"{count} bond wire{'s' if count > 1 else ''}"
 
 
 def ring_return_sentence(name):
     """The integration requirement on the ring's return, as the substrate bench models it."""
-    if name not in WIRES:
-        raise DatasheetError(f"the substrate bench's ring return {name} is not a set of bond wires")
-    count = WIRES[name]
-    return (f"Integration requirement: the ring must return to board ground through {count} bond wires of 1 mm in "
-            f"parallel at 100 um pitch, each with its own pad (about {parallel_inductance(count) * 1e9:.2f} nH "
-            f"together with their mutual inductance), as the substrate bench models it. A single wire of "
-            f"{parallel_inductance(1) * 1e9:.2f} nH raises the transfer near 30 GHz with the bulk tied (design notes, "
-            f"section Substrate bench).")
+    if name not in RING_RETURN_NAMES:
+        raise DatasheetError(f"the substrate bench has no ring return {name} (its returns: {', '.join(RETURN_COST)})")
+    text = f"Integration requirement: the ring must return to board ground through {RING_RETURN_NAMES[name]}"
+    if name in WIRES:
+        together = " together with their mutual inductance" if WIRES[name] > 1 else ""
+        text += f" (about {parallel_inductance(WIRES[name]) * 1e9:.2f} nH{together})"
+    return text + ", as the substrate bench models it."
+
+
+def cheapest_return(substrate):
+    """The first return in order of cost whose worst in-band benefit is within RETURN_MARGIN of the best, everywhere."""
+    for path in RETURN_COST:
+        if all(values[f"ring_benefit{boundary}_{path}"]
+               >= (1 - RETURN_MARGIN) * max(values[f"ring_benefit{boundary}_{other}"] for other in RETURN_COST)
+               for values in substrate.values() for boundary in BOUNDARIES):
+            return path
+    return None
+
+
+def bare_sentence(substrate):
+    """The ring and its return against a die with neither, where the return's own resonance shows."""
+    worst = {boundary: min(values[f"ring_benefit{boundary}_bare"] for values in substrate.values())
+             for boundary in BOUNDARIES}
+    where = {boundary: min(substrate.values(), key=lambda values: values[f"ring_benefit{boundary}_bare"])[
+        f"ring_benefit{boundary}_bare_ghz"] for boundary in BOUNDARIES}
+    text = (f"These benefits compare the same package, the ring's pad and return kept on the die without the ring. "
+            f"Against a die with neither, the worst in-band ratio is {worst['']:.2f} floating at "
+            f"{frequency(where[''])} and {worst['_tied']:.2f} tied at {frequency(where['_tied'])}.")
+    if min(worst.values()) < 1:
+        text += (" There the ring's pad and its return resonate and carry more of the counter's ground to the "
+                 "outputs than a die without them, so the ring's return must be as short as the package allows.")
+    return text
+
+
+def return_choice_sentences(substrate):
+    text = (f"The bench sweeps every return at every corner on both boundaries and uses the cheapest in pads and "
+            f"wires ({series(return_label(path) for path in RETURN_COST)}, in that order) whose worst in-band benefit "
+            f"stays within {RETURN_MARGIN:.0%} of the best return's on both boundaries.")
+    pick = cheapest_return(substrate)
+    if pick == RING_RETURN:
+        text += " This run's figures keep that choice at every corner."
+    elif pick is None:
+        text += " In this run no return stays that close to the best at every corner, so the choice must be made again."
+    else:
+        text += f" By this run's figures that is {RING_RETURN_NAMES[pick]}, so the choice must be made again."
+    below = [path for path in RETURN_COST if path in WIRES and any(
+        values[f"ring_benefit{boundary}_{path}"] < 1 for values in substrate.values() for boundary in BOUNDARIES)]
+    if below:
+        text += (f" The wire returns ring against their pad above about 7 GHz, which takes the worst in-band benefit "
+                 f"of {series(return_label(path) for path in below)} below 1.")
+    return text
+
+
+def return_table(substrate):
+    names = list(substrate)
+    lines = ["| Ring return | " + " | ".join(f"{name}, floating | {name}, tied" for name in names) + " |",
+             "|---|" + "---|---|" * len(names)]
+    for path in RETURN_COST:
+        label = RING_RETURN_NAMES[path] + (" (in use)" if path == RING_RETURN else "")
+        cells = [f"{values[f'ring_benefit{boundary}_{path}']:.2f}" for values in substrate.values()
+                 for boundary in BOUNDARIES]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def substrate_section(f):
+    substrate = f["substrate"]
+    paragraphs = [
+        f"The substrate bench of the same run places the reference beside an 8-bit counter clocked at "
+        f"{1e-6 / PERIOD:.0f} MHz, {AGGRESSOR_UM} um away, with the extracted core's device bodies on a "
+        f"method-of-images substrate network of resistors and capacitors. The counter is preset to {PRESET_VALUE} so "
+        f"that its first edge toggles every bit. The bulk is floating (the worse case) unless a figure says it is "
+        f"tied, and the column loads sit on the on-chip avss.",
+        f"{period_sentence(substrate)} {PACKAGE}",
+        transient_table(substrate),
+        " ".join(part for part in ("The residual is the same transient with the network left out.",
+                                   resolution_sentence(substrate)) if part),
+        package_text(),
+        record_text(f["record"]),
+        band_sentence(substrate),
+        transfer_table(substrate),
+        " ".join(part for part in (rising_sentence(f["rising"]), "The ring's benefit is the worst ratio, frequency "
+                                   "by frequency inside the band, of the transfer without the ring to that with it, "
+                                   "and the ratio of the two maxima stands beside it. The period mean's benefit is "
+                                   "the same ratio of the clock-period means, where the transient ran.") if part),
+        benefit_table(substrate),
+        " ".join([benefit_sentence(substrate, ""), benefit_sentence(substrate, "_tied"), tied_period_sentence(substrate),
+                  "The plot shows the deviation and the transfer at tt with the bulk floating (extracted core with "
+                  "the substrate network)."]),
+        "![Substrate deviation](plots/substrate.png)",
+        f"{ring_return_sentence(RING_RETURN)} {return_choice_sentences(substrate)} {bare_sentence(substrate)} An integrator can choose another "
+        f"return by its worst in-band benefit below:",
+        return_table(substrate),
+    ]
+    return "\n\n".join(paragraph for paragraph in paragraphs if paragraph)
 
 
 def write_document(path, facts):
@@ -629,7 +1014,6 @@ def write_document(path, facts):
     locked = [entry for entry in entries if entry["row"]["name"] in f["locked"] and not entry["row"].get("stretch")]
     stretch = [entry for entry in entries if entry["row"].get("stretch")]
     own = [entry for entry in entries if entry["row"]["name"] not in f["locked"]]
-    substrate = f["substrate"]
     codes = {where: int(value) for where, value, _, _ in f["values"].get("trim_reach_low", [])}
     peaks = f["peaks"]
     out_peak = max(peaks, key=lambda peak: peak[2])
@@ -653,8 +1037,6 @@ def write_document(path, facts):
         if line_tt and line["value"] is not None
         else "The line bench has no figure at tt in this run."
     )
-    substrate_text = substrate_sentences(substrate)
-    ring_return_text = ring_return_sentence(RING_RETURN)
     overshoot_text = overshoot_sentence(peaks)
     steps = np.diff(trim_mean)
     monotonic_text = (
@@ -733,23 +1115,7 @@ The loop bench breaks the loop between amp_out and pgate with Tian's probe, in t
 
 ## Substrate coupling
 
-The substrate bench runs the reference beside an 8-bit counter clocked at {1e-6 / PERIOD:.0f} MHz, {AGGRESSOR_UM} um away, with the extracted core's device bodies on a method-of-images substrate network of resistors and capacitors. The counter is preset to {PRESET_VALUE} so that its first edge toggles every bit. The figures below keep the bulk floating (the worse case), with the column loads on the on-chip avss. The peak and the clock-period mean of the output deviation, the residual of the same run without network, and the AC transfer from the counter's ground to an output up to 30 GHz are, with and without the ring:
-
-| Corner | Peak, ring | Peak, no ring | Period mean, ring | Period mean, no ring | Residual, peak and period mean | Transfer, ring | Transfer, no ring |
-|---|---|---|---|---|---|---|---|
-""" + "\n".join(
-        f"| {name} | {number(values['peak_dev_pct'])} % | {number(values['peak_dev_no_ring_pct'])} % "
-        f"| {number(values['period_mean_pct'])} % | {number(values['period_mean_no_ring_pct'])} % "
-        f"| {number(values['residual_pct'])} %, {number(values['residual_period_pct'])} % "
-        f"| {number(values['transfer_pct_per_v'])} %/V | {number(values['transfer_no_ring_pct_per_v'])} %/V |"
-        for name, values in substrate.items()
-    ) + f"""
-
-{substrate_text} The plot shows both at tt (extracted core with the substrate network).
-
-{ring_return_text}
-
-![Substrate deviation](plots/substrate.png)
+""" + substrate_section(f) + f"""
 
 ## Noise
 
@@ -760,8 +1126,8 @@ The output current noise of one output comes from the model's .noise run of the 
     Path(path).write_text(text)
 
 
-def read_inputs(build, model_folder, locked_rows=None, own_rows=None):
-    """What the datasheet and README.md share: both reports, the rows, the model and the benches' logs, checked."""
+def read_inputs(build, model_folder, locked_rows=None, own_rows=None, record=RECORD):
+    """What the datasheet and README.md share, checked: reports, rows, model, benches' logs and substrate record."""
     signoff = Path(build) / "signoff"
     spec = signoff / "wacbiasguard" / "spec"
     report = read_report(signoff / "wacbiasguard" / "report.json")
@@ -772,19 +1138,21 @@ def read_inputs(build, model_folder, locked_rows=None, own_rows=None):
     locked_rows = limits if locked_rows is None else locked_rows
     own_rows = own if own_rows is None else own_rows
     model = read_model(Path(model_folder) / CORNER if model_folder else spec / "model" / CORNER)
+    substrate_record = read_record(record)
     area = core_report["figures"].get("core.area_um2")
     if not isinstance(area, (int, float)) or area <= 0:
         raise DatasheetError(f"{signoff / 'core' / 'report.json'} holds no core.area_um2")
+    substrate, rising = substrate_figures(spec)
     return {
         "spec": spec, "report": report, "core_report": core_report, "values": values, "corners": corners,
         "locked": {row["name"] for row in locked_rows}, "model": model, "model_folder": model_folder,
         "area": float(area), "drc": check_text(core_report, "drc"), "lvs": check_text(core_report, "lvs"),
         "entries": figure_rows(locked_rows + own_rows, values, report, spec),
-        "peaks": startup_peaks(spec), "substrate": substrate_figures(spec),
+        "peaks": startup_peaks(spec), "substrate": substrate, "rising": rising, "record": substrate_record,
     }
 
 
-def generate(build, doc, model_folder, work, readme_path):
+def generate(build, doc, model_folder, work, readme_path, record=RECORD):
     # readme imports this module's readers, so it is loaded here
     from . import readme
 
@@ -792,7 +1160,7 @@ def generate(build, doc, model_folder, work, readme_path):
 
     # inputs, all checked before anything runs
     readme.check(readme_path)
-    inputs = read_inputs(build, model_folder)
+    inputs = read_inputs(build, model_folder, record=record)
     spec, report, values, model = inputs["spec"], inputs["report"], inputs["values"], inputs["model"]
     model_run = "make model" if model_folder else "model bench"
     layout_png = ROOT / "doc" / "core_layout.png"
@@ -843,11 +1211,12 @@ def main(argv=None):
     parser.add_argument("--model", help="a folder of make model (default: the model bench of the signoff run)")
     parser.add_argument("--work", help="folder of the datasheet's own runs (default: BUILD/datasheet)")
     parser.add_argument("--readme", default="README.md", help="the README whose marked blocks take the run's figures")
+    parser.add_argument("--record", default=str(RECORD), help="the settled shift of make substrate-record")
     arguments = parser.parse_args(argv)
     build = Path(arguments.build)
     try:
         path = generate(build, Path(arguments.doc), arguments.model, arguments.work or build / "datasheet",
-                        Path(arguments.readme))
+                        Path(arguments.readme), Path(arguments.record))
     except (DatasheetError, SpiceError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

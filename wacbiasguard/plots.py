@@ -140,15 +140,31 @@ def noise(path, frequency, density, white, corner_hz, source):
     return save(figure, path, source)
 
 
-def comparison(path, labels, period_pct, residual_pct, source, stamp):
-    """Bar chart of the clock-period mean deviation of each substrate configuration."""
+def comparison(path, labels, period_pct, below, threshold_pct, factor, corner, source, stamp):
+    """Bar chart of the clock-period mean of each substrate configuration.
+
+    Bars that lie below resolution are hatched; threshold_pct None (no residual) draws no line.
+    """
+    from matplotlib.patches import Patch
+
     figure, (axis,) = new()
     positions = np.arange(len(labels))
-    axis.bar(positions, period_pct, color="tab:blue")
-    axis.axhline(residual_pct, color="tab:red", linestyle="--", label="residual without network")
+    bars = axis.bar(positions, period_pct, color="tab:blue", edgecolor="tab:blue")
+    for bar, low in zip(bars, below):
+        if low:
+            bar.set_facecolor("white")
+            bar.set_hatch("///")
+    handles = []
+    if not all(below):
+        handles.append(Patch(facecolor="tab:blue", edgecolor="tab:blue", label="resolved"))
+    if any(below):
+        handles.append(Patch(facecolor="white", edgecolor="tab:blue", hatch="///", label="below resolution"))
+    if threshold_pct is not None:
+        handles.append(axis.axhline(threshold_pct, color="tab:red", linestyle="--",
+                                    label=f"{factor:g} x residual without network"))
     axis.set_xticks(positions)
     axis.set_xticklabels(labels, rotation=20, ha="right", fontsize=8)
     axis.set_ylabel("clock-period mean deviation (%)")
-    axis.set_title("Worst output's clock-period mean, tt, counter 100 MHz")
-    axis.legend(fontsize=8)
+    axis.set_title(f"Worst output's clock-period mean, {corner}, counter 100 MHz")
+    axis.legend(handles=handles, fontsize=8)
     return save(figure, path, source, stamp)

@@ -7,10 +7,12 @@ from pathlib import Path
 from .counter_bench import NETLISTS
 from .counter_flow import CORNERS as LIBRARIES
 from .datasheet import (
-    CORNER, STATUS, SUBSTRATE_FIGURES, DatasheetError, limit_text, netlist_of, number, overshoot_sentence, parameter,
-    peak_table, place, read_figures, run_line, substrate_figures, substrate_sentences,
+    CORNER, STATUS, DatasheetError, benefit_sentence, frequency, limit_text, netlist_of, number,
+    overshoot_sentence, parameter, peak_table, period_sentence, place, read_figures, record_sentence, resolution_sentence,
+    resolved, return_choice_sentences, return_table, rising_sentence, ring_return_sentence, run_line, series,
+    tied_period_sentence,
 )
-from .substrate_bench import CONTACTS, RESOLUTION
+from .substrate_bench import CONTACTS, RING_RETURN, named
 
 BLOCKS = ("results", "own-rows", "startup", "substrate", "substrate-tied", "model", "counter", "faults")
 BEGIN = re.compile(r"<!-- ([a-z-]+): written by make datasheet\b.*-->")
@@ -24,11 +26,11 @@ NETLIST_WORDS = {"schematic": "the schematics", "Python model against transistor
 
 # substrate table: label, figure with the ring, figure without it, unit
 SUBSTRATE_TABLE = [
-    ("peak deviation (peak_dev_pct)", "peak_dev_pct", "peak_dev_no_ring_pct", "%"),
-    ("residual peak, no network", "residual_pct", None, "%"),
     ("clock-period mean (period_mean_pct)", "period_mean_pct", "period_mean_no_ring_pct", "%"),
     ("residual period mean, no network", "residual_period_pct", None, "%"),
-    ("largest AC transfer to 30 GHz", "transfer_pct_per_v", "transfer_no_ring_pct_per_v", "%/V"),
+    ("peak deviation (peak_dev_pct)", "peak_dev_pct", "peak_dev_no_ring_pct", "%"),
+    ("residual peak, no network", "residual_pct", None, "%"),
+    ("largest AC transfer in the band", "transfer_pct_per_v", "transfer_no_ring_pct_per_v", "%/V"),
     ("AC transfer at 100 MHz", "transfer_100mhz_pct_per_v", "transfer_100mhz_no_ring_pct_per_v", "%/V"),
     ("counter ground bounce", "peak_aggressor_mv", "peak_aggressor_no_ring_mv", "mV"),
     ("peak ring current", "peak_ring_ua", None, "uA"),
@@ -36,14 +38,6 @@ SUBSTRATE_TABLE = [
     ("peak avss bounce", "peak_avss_bounce_mv", "peak_avss_bounce_no_ring_mv", "mV"),
 ]
 CONTACT_NAMES = {"npn": "npn13G2 array", "nmos": "op-amp NMOS", "rppd": "rppd field", "nwell": "input pair's n-well"}
-FLOATING = list(dict.fromkeys(
-    SUBSTRATE_FIGURES
-    + [name for _, ring, no_ring, _ in SUBSTRATE_TABLE for name in (ring, no_ring) if name]
-    + ["transfer_peak_ghz", "supply_ringing_pct", "transfer_tied_pct_per_v", "transfer_no_ring_tied_pct_per_v"]
-    + [f"body_{group}_100mhz{suffix}_v_per_v" for group in CONTACTS for suffix in ("", "_no_ring")]
-))
-# the tied case's transients run at tt alone
-TIED = ["peak_dev_tied_pct", "peak_dev_no_ring_tied_pct", "period_mean_tied_pct", "period_mean_no_ring_tied_pct"]
 
 FLOW_FIGURES = ([f"{kind}_slack_{library}_ns" for kind in ("setup", "hold") for library in LIBRARIES]
                 + ["drc_violations", "antenna_violations", "core_area_um2"])
@@ -108,7 +102,7 @@ def gather(inputs):
         "codes": [(where, int(value)) for where, value, _, _ in values.get("trim_reach_low", [])],
         "area": inputs["area"], "drc": inputs["drc"], "lvs": inputs["lvs"],
         "peaks": inputs["peaks"], "startup_netlist": netlist_of(spec, "startup"),
-        "substrate": substrate_figures(spec, FLOATING), "tied": substrate_figures(spec, TIED, (CORNER,))[CORNER],
+        "substrate": inputs["substrate"], "rising": inputs["rising"], "record": inputs["record"],
         "substrate_netlist": netlist_of(spec, "substrate"),
         "agreement": [(where, value) for where, value, _, _ in agreement],
         "white": model["white"], "corner_hz": model["corner_hz"],
@@ -121,11 +115,6 @@ def gather(inputs):
 
 
 # blocks
-
-def series(items):
-    items = list(items)
-    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
-
 
 def simulated(netlist):
     """A netlist label of the datasheet as words for a sentence."""
@@ -201,39 +190,59 @@ def substrate_table(substrate, rows=SUBSTRATE_TABLE):
 def substrate_intro(f):
     return (f"The figures below come from the substrate bench of {run_line(f['report'], CONFIG)}, on "
             f"{simulated(f['substrate_netlist'])} and the core's device bodies on the substrate network. The bulk is "
-            f"floating, as the specification's rows read it:")
+            f"floating, the worse case, and the tied case follows further down:")
 
 
 def substrate_details(f):
     substrate = f["substrate"]
     typical = substrate[CORNER]
-    peaks = series(f"{number(values['transfer_peak_ghz'] * 1e3)} MHz at {name}" for name, values in substrate.items())
+    peaks = series(f"{frequency(values['transfer_peak_ghz'])} at {name}" for name, values in substrate.items())
     ring = series(f"{number(typical[f'body_{group}_100mhz_v_per_v'])} ({CONTACT_NAMES[group]})" for group in CONTACTS)
     no_ring = series(number(typical[f"body_{group}_100mhz_no_ring_v_per_v"]) for group in CONTACTS)
     ringing = max(substrate.items(), key=lambda item: item[1]["supply_ringing_pct"])
-    return (f"With the ring the largest transfer lies at {peaks}. The contacts move {ring} V per volt of counter ground "
-            f"at 100 MHz with the ring at {CORNER}, against {no_ring} without it. One clock period after the toggle the "
-            f"counter's ground ringing has decayed to {number(ringing[1]['supply_ringing_pct'])}% of its first swing or "
-            f"less (at {ringing[0]}).")
+    return (f"With the ring the largest transfer in the band lies at {peaks}. The contacts move {ring} V per volt of "
+            f"counter ground at 100 MHz with the ring at {CORNER}, against {no_ring} without it. One clock period after "
+            f"the toggle the counter's ground ringing has decayed to {number(ringing[1]['supply_ringing_pct'])}% of its "
+            f"first swing or less (at {ringing[0]}).")
 
 
 def substrate_block(f):
-    return (f"{substrate_intro(f)}\n\n{substrate_table(f['substrate'])}\n\n"
-            f"{substrate_sentences(f['substrate'])} {substrate_details(f)}")
+    substrate = f["substrate"]
+    sentences = [period_sentence(substrate), resolution_sentence(substrate), benefit_sentence(substrate, ""),
+                 rising_sentence([entry for entry in f["rising"] if entry[1] in ("", "_no_ring")]),
+                 substrate_details(f), record_sentence(f["record"])]
+    return (f"{substrate_intro(f)}\n\n{substrate_table(substrate)}\n\n"
+            + " ".join(sentence for sentence in sentences if sentence))
 
 
-def resolved(value, residual):
-    text = f"{number(value)}%"
-    return f"{text} (below resolution)" if value < RESOLUTION * residual else text
+def tied_transfers(substrate):
+    return series(
+        f"{number(values[named('transfer_pct_per_v', '_tied')])} and "
+        f"{number(values[named('transfer_pct_per_v', '_no_ring_tied')])} %/V at {name}"
+        for name, values in substrate.items()
+    )
 
 
 def tied_block(f):
-    tied, typical = f["tied"], f["substrate"][CORNER]
-    transfers = series(
-        f"{number(values['transfer_tied_pct_per_v'])} and {number(values['transfer_no_ring_tied_pct_per_v'])} %/V at {name}"
-        for name, values in f["substrate"].items()
+    substrate = f["substrate"]
+    ran = {name: values for name, values in substrate.items() if "period_benefit_tied" in values}
+    peaks = series(
+        f"{resolved(values['peak_dev_tied_pct'], values['residual_pct'])} with the ring and "
+        f"{resolved(values['peak_dev_no_ring_tied_pct'], values['residual_pct'])} without at {name}"
+        for name, values in ran.items()
     )
-    return f"""With the bulk tied that way, the substrate bench of {run_line(f["report"], CONFIG)}, on {simulated(f["substrate_netlist"])}, gives at {CORNER} a transient peak of {resolved(tied["peak_dev_tied_pct"], typical["residual_pct"])} with the ring and {resolved(tied["peak_dev_no_ring_tied_pct"], typical["residual_pct"])} without, and a clock-period mean of {resolved(tied["period_mean_tied_pct"], typical["residual_period_pct"])} against {resolved(tied["period_mean_no_ring_tied_pct"], typical["residual_period_pct"])}. The largest AC transfer is {transfers}, with and without the ring."""
+    rising = rising_sentence([entry for entry in f["rising"] if entry[1] in ("_tied", "_no_ring_tied")])
+    sentences = [
+        f"With the bulk tied that way, the substrate bench of {run_line(f['report'], CONFIG)}, on "
+        f"{simulated(f['substrate_netlist'])}, gives a transient peak of {peaks}.",
+        tied_period_sentence(substrate),
+        f"The largest AC transfer in the band is {tied_transfers(substrate)}, with and without the ring.",
+        rising,
+        benefit_sentence(substrate, "_tied"),
+    ]
+    return (" ".join(sentence for sentence in sentences if sentence)
+            + f"\n\n{ring_return_sentence(RING_RETURN)} {return_choice_sentences(substrate)} The worst in-band "
+              f"benefit of each return is:\n\n{return_table(substrate)}")
 
 
 def agreement_sentence(f):

@@ -23,6 +23,11 @@ NETWORKS = ROOT / "build" / "substrate"
 OUTPUTS = 8
 CODE = 18
 RELTOL = 1e-5
+# The start-up's detector npn13G2 sit in deep saturation (about 18 mV across each),
+# and at a clock corner their current convergence test at ngspice's default 1 pA
+# fails at any step size ("timestep too small" in xdet_q1, at random edges once
+# the pads sit on the bulk). 100 pA is still a hundred thousandth of an output.
+ABSTOL = 1e-10
 VDD_LOGIC = {"tt": 1.2, "slow": 1.08, "fast": 1.32}
 AGGRESSOR_UM = 200
 
@@ -40,17 +45,43 @@ PRESET_VALUE = 255
 PRESET_PULSE = (100e-9, 110e-9)
 PRESET_CURRENT = 200e-6
 
-# The extracted core costs about 4 s of CPU a clocked nanosecond, so the window
-# is 0.15 us to keep a run under 10 minutes. Averaged over a clock, the outputs'
-# response peaks 20 to 60 ns after the clock starts and has faded by 150 ns.
+# The extracted core costs about 2 s of CPU a clocked nanosecond, so the window
+# is 0.15 us, which holds the first lobe of the clock-averaged response (its
+# peak comes 20 to 60 ns in). After the lobe the outputs keep a small shift of
+# the other sign while the counter runs, which make substrate-record measures
+# over a whole counter cycle.
 WINDOW = 0.15e-6
 
 # A figure under this many times the residual of the run without network is below resolution.
 RESOLUTION = 3
 
+# At each corner of the clock source's ramps ngspice restarts at steps of about
+# 0.03 ps, and its first steps leave a numerical pulse about 10 ps wide on the
+# outputs (in the run without network it is that run's whole peak). Peaks skip
+# this long after every corner of the clock's ramps, in every run alike, the
+# residual included. A ringing from the substrate lasts hundreds of picoseconds.
+RAMP = 100e-12
+EDGE_SKIP = 20e-12
+
 # AC sweep, past the pad tanks near 10 to 16 GHz
 AC_STOP = 30e9
 SPOT = 100e6
+
+# The networks are quasi-static: they hold while their longest path is short
+# against the wavelength in silicon (8.8 mm at 10 GHz). A network's band ends
+# where k L reaches QUASI_STATIC_KL, with k = 2 pi f sqrt(eps_r) / c and L the
+# longer of the aggressor's distance and the back plane's depth below the surface:
+# 31 GHz for 200 um, 3.1 GHz for 2000 um and 8.3 GHz over a plane 753.75 um down.
+QUASI_STATIC_KL = 0.45
+SILICON_EPS_R = 11.7
+LIGHT = 299792458.0
+
+# Below a few MHz the loop holds the outputs so still that their transfer is
+# under the linear solve's precision: ngspice's two direct solvers (Sparse 1.3
+# and KLU) then differ by up to half on the same matrix. Each sweep runs with
+# both, and only frequencies where the worst output's transfers agree within
+# this fraction count.
+SOLVER_AGREEMENT = 0.01
 
 # The rest of the die's ties (seal ring and pad ring) return the bulk to board
 # ground through their spreading resistance and the ground wires of the pad ring.
@@ -63,23 +94,43 @@ NWELL_NODE = "substrate_nwell"
 NWELL_NET = "substrate_nwell_net"
 NWELL_SOURCE = "xamp_src"
 
-BOUNDARIES = ("floating", "tied")
+BOUNDARIES = ("floating", "tied", "paddle")
 CURRENTS = [f"i(vs{index})" for index in range(1, OUTPUTS + 1)]
 COUNT = [f"v(count{index})" for index in range(counter.WIDTH)]
 CONTACTS = {**BODY_NODES, "nwell": NWELL_NODE}
-UNITS = ("_pct_per_v", "_v_per_v", "_pct", "_ua", "_mv", "_ghz")
+UNITS = ("_pct_per_v", "_v_per_v", "_pct", "_ua", "_mv", "_ghz", "_mhz")
 
 # The pad capacitance has 5 ohm in series, the loss of its ESD diodes. Without it
 # every analog pad is an 11 GHz tank with a Q near 700 that the substrate keeps
 # ringing, and the solver follows that at picosecond steps for the whole window.
-PADS = """* bond wire and pad
-.subckt pad board chip
+# The pad's capacitance and its diodes sit on the die's bulk, not on board ground,
+# so a counter pad puts its edges into the substrate as it does on a die.
+PADS = """* bond wire and pad, its capacitance on the bulk
+.subckt pad board chip bulk
 Lwire board wire 1n
 Rwire wire chip 0.1
 Cpad chip pad_loss 0.2p
-Rpad pad_loss 0 5
+Rpad pad_loss bulk 5
 .ends pad
 """
+
+# Integration requirement: decoupling between avdd and avss on the die, near the
+# IP. Without it the avdd and avss bond wires ring near 5.5 GHz after every clock
+# edge, and that ringing, set by the package, is most of the raw peak. 10 pF
+# against the two 1 nH wires is a 1.6 GHz tank; its 1 ohm damps it to a Q near 0.3.
+DECOUPLING = {"capacitance": 10e-12, "resistance": 1.0}
+
+# Package variants, one change at a time from the first bench's package, which the
+# design notes compare; the bench uses PACKAGE. The reference's pads are avdd, avss
+# and the ring's return, the counter's its two supply pads.
+PACKAGES = {
+    "board": {"reference_pads": False, "counter_pads": False, "decoupling": False},
+    "decoupled": {"reference_pads": False, "counter_pads": False, "decoupling": True},
+    "counter_pads": {"reference_pads": False, "counter_pads": True, "decoupling": False},
+    "every_pad": {"reference_pads": True, "counter_pads": True, "decoupling": False},
+    "physical": {"reference_pads": True, "counter_pads": True, "decoupling": True},
+}
+PACKAGE = "physical"
 
 
 def bond_wires(count, pitch_um=100.0, length_um=1000.0):
@@ -88,13 +139,13 @@ def bond_wires(count, pitch_um=100.0, length_um=1000.0):
     Two 1 mm wires at 100 um pitch are about 0.64 nH, not half of one, so the
     coupling of each pair is kept. Each wire has its own pad capacitance.
     """
-    lines = [".subckt ring_return board chip"]
+    lines = [".subckt ring_return board chip bulk"]
     for index in range(count):
         lines += [
             f"Lwire{index} board wire{index} {wire_inductance(length_um):.4g}",
             f"Rwire{index} wire{index} chip 0.1",
             f"Cpad{index} chip pad_loss{index} 0.2p",
-            f"Rpad{index} pad_loss{index} 0 5",
+            f"Rpad{index} pad_loss{index} bulk 5",
         ]
     for first in range(count):
         for second in range(first + 1, count):
@@ -132,24 +183,41 @@ def mutual_inductance(spacing_um, length_um):
     )
 
 
-# ring returns compared in the design notes; the bench uses RING_RETURN
+# The ring's paths to board ground. Every one is swept at every corner on both
+# bulk boundaries, and the bench uses RING_RETURN: the cheapest return whose worst
+# in-band benefit on either boundary is within RETURN_MARGIN of the best return's.
+# A down-bond or one bond wire costs one pad, four wires four pads.
 DOWN_BOND = 0.5e-9
 WIRES = {"one_wire": 1, "two_wires": 2, "four_wires": 4}
 RING_RETURNS = {name: bond_wires(count) for name, count in WIRES.items()}
-RING_RETURNS["down_bond"] = f""".subckt ring_return board chip
+RING_RETURNS["down_bond"] = f""".subckt ring_return board chip bulk
 Lbond board wire {DOWN_BOND:g}
 Rbond wire chip 0.1
 Cpad chip pad_loss 0.2p
-Rpad pad_loss 0 5
+Rpad pad_loss bulk 5
 .ends ring_return
 """
-RING_RETURN = "four_wires"
+RING_RETURN_NAMES = {
+    "one_wire": "one 1 mm bond wire and pad",
+    "two_wires": "two 1 mm bond wires and pads at 100 um pitch",
+    "four_wires": "four 1 mm bond wires and pads at 100 um pitch",
+    "down_bond": f"a down-bond of {DOWN_BOND * 1e9:g} nH from one ring pad to the package paddle",
+}
+# cheapest first, in pads and wires
+RETURN_COST = ("down_bond", "one_wire", "two_wires", "four_wires")
+RETURN_MARGIN = 0.10
+RING_RETURN = "down_bond"
 
 REFERENCE = """Vsup avdd_board 0 {{vdd}}
-Xpad_avdd avdd_board avdd pad
-Xpad_avss 0 avss pad
-Xring_return 0 ring ring_return
+Xpad_avdd avdd_board avdd {bulk} pad
+Xpad_avss 0 avss {bulk} pad
+{ring_return}
 Xdut avdd avss ring trim0 trim1 trim2 trim3 trim4 out1 out2 out3 out4 out5 out6 out7 out8 wacbiasguard
+{decoupling}"""
+
+DECOUPLING_LINES = """* decoupling between avdd and avss, an integration requirement of the datasheet
+Cdecouple avdd decouple {capacitance:g}
+Rdecouple decouple avss {resistance:g}
 """
 
 NETWORK = """* substrate network, with ammeters on the ties and the ring
@@ -162,8 +230,8 @@ Vtie ties avss 0
 # would outlast a clock period and its size would be set by that arbitrary figure.
 AGGRESSOR = """* counter supply: pads, rails and decap
 Vlogic vdd_logic_board 0 PWL(0 0 {power_start} 0 {power_done} {{vdd_logic}})
-Xpad_vdd_logic vdd_logic_board vdd_logic_pad pad
-Xpad_vss_logic 0 vss_logic_pad pad
+Xpad_vdd_logic vdd_logic_board vdd_logic_pad {bulk} pad
+Xpad_vss_logic 0 vss_logic_pad {bulk} pad
 Rrail_vdd vdd_logic_pad counter_vdd 2
 Rrail_vss vss_logic_pad counter_vss 2
 Xdecap counter_vdd decap cap_cmim w=36.5u l=36.5u
@@ -172,7 +240,7 @@ Rdecap decap counter_vss 3
 * clock from 50 ohm with 100 ps edges, held low until the window
 {clock}
 Rclock clock_source clock_in 50
-Xclock_buffer clock clock_in counter_vdd counter_vss sg13g2_buf_2
+{buffer}
 
 * reset released in the quiet phase, long before the baseline
 Vreset reset_source 0 PWL(0 0 {release} 0 {release_done} {{vdd_logic}})
@@ -218,6 +286,9 @@ op
 wrdata operating.data {currents}
 ac dec 20 1k {stop}
 wrdata transfer.data {magnitudes}
+option klu
+ac dec 20 1k {stop}
+wrdata transfer_check.data {magnitudes}
 .endc
 .end
 """
@@ -256,8 +327,33 @@ def spread(times, values, start, stop):
     return float(v.max() - v.min())
 
 
-def peak_deviation(times, values, reference, start, stop):
+def source_corners(start, stop, first=FIRST_EDGE, period=PERIOD, ramp=RAMP):
+    """Times where the clock source's ramps start and end, between start and stop."""
+    count = max(int(np.ceil((stop - start - first) / period)) + 1, 0)
+    rising = start + first + period * np.arange(count)
+    corners = np.sort(np.concatenate([rising, rising + ramp, rising + period / 2, rising + period / 2 + ramp]))
+    return corners[(corners >= start) & (corners <= stop)]
+
+
+def away_from(times, corners, skip=EDGE_SKIP):
+    """True for each sample that lies more than skip after the last of corners before it."""
+    times = np.asarray(times, dtype=float)
+    corners = np.sort(np.asarray(corners, dtype=float))
+    if corners.size == 0:
+        return np.ones(times.shape, dtype=bool)
+    last = np.searchsorted(corners, times, side="right") - 1
+    after = times - corners[np.clip(last, 0, None)]
+    return ~((last >= 0) & (after <= skip))
+
+
+def peak_deviation(times, values, reference, start, stop, corners=None):
+    """Largest deviation from reference between start and stop, samples just after corners left out."""
     t, v = window(times, values, start, stop)
+    if corners is not None:
+        keep = away_from(t, corners)
+        if np.count_nonzero(keep) < 2:
+            raise MeasureError(f"fewer than two samples between {start:.4g} and {stop:.4g} s lie clear of the edges")
+        v = v[keep]
     return float(np.max(np.abs(v - reference)))
 
 
@@ -320,12 +416,13 @@ def output_deviations(times, currents, quiet, clocked):
     if not currents:
         raise MeasureError("no output currents")
     edges = clock_edges(*clocked)
+    corners = source_corners(*clocked)
     rows = []
     for current in currents:
         base = baseline(times, current, *quiet)
         rows.append(
             {
-                "peak_pct": percent(peak_deviation(times, current, base, *clocked), base),
+                "peak_pct": percent(peak_deviation(times, current, base, *clocked, corners), base),
                 "period_pct": percent(period_mean(times, current, base, edges), base),
             }
         )
@@ -341,6 +438,104 @@ def value_at(frequencies, values, frequency):
     if not frequencies[0] <= frequency <= frequencies[-1]:
         raise MeasureError(f"{frequency:.4g} Hz lies outside the sweep")
     return float(np.interp(np.log(frequency), np.log(frequencies), values))
+
+
+def valid_band_hz(path_um, kl=QUASI_STATIC_KL):
+    """Highest frequency at which a path of path_um is short enough for a quasi-static network."""
+    if not (np.isfinite(path_um) and path_um > 0):
+        raise MeasureError(f"a path of {path_um} um has no band of validity")
+    return kl * LIGHT / (2 * np.pi * np.sqrt(SILICON_EPS_R) * path_um * 1e-6)
+
+
+def network_path_um(text):
+    """The longest path a network models: the aggressor's distance, or the back plane's depth if that is longer."""
+    aggressor = re.search(r"^\*.*\baggressor (\S+) um away", text, re.M)
+    if not aggressor:
+        raise SpiceError("the network's header does not give the aggressor's distance")
+    path = float(aggressor.group(1))
+    plane = re.search(r"^\*.*\ba uniform slab (\S+) um thick on the back plane", text, re.M)
+    if plane:
+        path = max(path, float(plane.group(1)))
+    elif re.search(r"^\.subckt\s+substrate\s.*\bplane\b", text, re.M | re.I):
+        raise SpiceError("the network has a back plane but its header does not give the plane's depth")
+    return path
+
+
+def resolved(first, second, agreement=SOLVER_AGREEMENT):
+    """Points where two solutions of the same sweep agree within agreement of the larger."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.ndim != 1:
+        raise MeasureError("the two solutions of the sweep differ in length")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError("a solution of the sweep holds non-finite values")
+    return np.abs(first - second) <= agreement * np.maximum(np.abs(first), np.abs(second))
+
+
+def in_band(frequencies, band, good=None):
+    """The points of a rising sweep at or below band, and among them only the resolved ones if good is given."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("the frequency axis is not a rising sweep")
+    inside = frequencies <= band * (1 + 1e-9)
+    if good is not None:
+        good = np.asarray(good, dtype=bool)
+        if good.shape != frequencies.shape:
+            raise MeasureError("the resolved points do not match the sweep")
+        inside &= good
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two resolved points of the sweep lie below the band's end at {band:.4g} Hz")
+    return inside
+
+
+def band_maximum(frequencies, values, inside):
+    """Largest value over the points inside, its frequency, and whether it is the last of them.
+
+    A maximum on the last point inside the band (or the sweep) may still be rising,
+    so it is flagged rather than read as the curve's peak.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if frequencies.shape != values.shape or np.shape(inside) != frequencies.shape:
+        raise MeasureError("the curve and its sweep differ in length")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the transfer has no finite values")
+    points = np.flatnonzero(inside)
+    if points.size == 0:
+        raise MeasureError("no point of the sweep lies inside the band")
+    index = int(points[np.argmax(values[points])])
+    return float(values[index]), float(frequencies[index]), index == points[-1]
+
+
+def worst_curve_pct(transfer, operating):
+    """At each frequency, the largest transfer of any output in percent of its DC current per volt."""
+    curves = [100.0 * np.asarray(transfer[f"mag({name})"], dtype=float) / abs(float(operating[name][0]))
+              for name in CURRENTS]
+    for name in CURRENTS:
+        if not np.isfinite(operating[name][0]) or operating[name][0] == 0:
+            raise MeasureError(f"a DC current of {operating[name][0]} in {name} can't scale a transfer")
+    return np.max(curves, axis=0)
+
+
+def worst_ratio(frequencies, without, with_ring, inside):
+    """Smallest ratio over frequency of the transfer without the ring to that with it, and where it sits.
+
+    Both curves share the frequency axis; only the points inside count.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    without = np.asarray(without, dtype=float)
+    with_ring = np.asarray(with_ring, dtype=float)
+    if not (frequencies.shape == without.shape == with_ring.shape == np.shape(inside)) or frequencies.ndim != 1:
+        raise MeasureError("the two transfers do not share the frequency axis")
+    inside = np.asarray(inside, dtype=bool)
+    if np.count_nonzero(inside) < 1:
+        raise MeasureError("no point of the sweep lies inside the band")
+    for curve in (without[inside], with_ring[inside]):
+        if not np.all(np.isfinite(curve)) or np.any(curve <= 0):
+            raise MeasureError("a transfer holds a value that can't form a ratio")
+    ratios = without[inside] / with_ring[inside]
+    index = int(np.argmin(ratios))
+    return float(ratios[index]), float(frequencies[inside][index])
 
 
 def transfer_pct_per_v(magnitudes, dc):
@@ -375,12 +570,12 @@ def count_at(times, bits, at, vdd_logic):
 
 # figures of one run
 
-def transient_figures(times, columns, vdd_logic, clocked=True):
+def transient_figures(times, columns, vdd_logic, clocked=True, window=WINDOW):
     held = count_at(times, [columns[name] for name in COUNT], QUIET, vdd_logic)
     if held != PRESET_VALUE:
         raise MeasureError(f"the counter holds {held}, not {PRESET_VALUE}, when the clock starts")
     quiet = (QUIET - BASELINE, QUIET)
-    window_ = (QUIET, QUIET + WINDOW)
+    window_ = (QUIET, QUIET + window)
     rows = output_deviations(times, [columns[name] for name in CURRENTS], quiet, window_)
     index, peak = worst(row["peak_pct"] for row in rows)
     period_index, period = worst(row["period_pct"] for row in rows)
@@ -405,20 +600,32 @@ def deviation(times, values, quiet, clocked):
     return peak_deviation(times, values, baseline(times, values, *quiet), *clocked)
 
 
-def ac_figures(frequencies, operating, transfer):
-    peaks = [transfer_pct_per_v(transfer[f"mag({name})"], operating[name][0]) for name in CURRENTS]
-    index, peak = worst(peaks)
-    worst_curve = transfer[f"mag({CURRENTS[index]})"]
+def ac_figures(frequencies, operating, transfer, band, check):
+    """Maxima inside the network's band of validity, the 100 MHz spot values, and the worst curve.
+
+    check is the same sweep from the other solver; points where the two differ
+    are left out of the maxima.
+    """
+    curve = worst_curve_pct(transfer, operating)
+    good = resolved(curve, worst_curve_pct(check, operating))
+    inside = in_band(frequencies, band, good)
+    peak, at, at_end = band_maximum(frequencies, curve, inside)
     spot = [percent(value_at(frequencies, transfer[f"mag({name})"], SPOT), operating[name][0]) for name in CURRENTS]
     figures = {
         "transfer_pct_per_v": peak,
-        "transfer_peak_ghz": float(frequencies[int(np.argmax(worst_curve))]) / 1e9,
+        "transfer_peak_ghz": at / 1e9,
         "transfer_100mhz_pct_per_v": worst(spot)[1],
+        "band_ghz": min(band, float(frequencies[-1])) / 1e9,
+        "at_band_end": at_end,
+        "resolved_from_mhz": float(np.asarray(frequencies)[inside][0]) / 1e6,
+        "frequencies": np.asarray(frequencies, dtype=float),
+        "worst_curve": curve,
+        "inside": inside,
     }
     for group, node in CONTACTS.items():
-        curve = transfer[f"mag(v({node}))"]
-        figures[f"body_{group}_v_per_v"] = float(np.max(curve))
-        figures[f"body_{group}_100mhz_v_per_v"] = value_at(frequencies, curve, SPOT)
+        values = transfer[f"mag(v({node}))"]
+        figures[f"body_{group}_v_per_v"] = band_maximum(frequencies, values, inside)[0]
+        figures[f"body_{group}_100mhz_v_per_v"] = value_at(frequencies, values, SPOT)
     return figures
 
 
@@ -461,36 +668,81 @@ def network_nodes(ports, aggressor):
 
 
 def boundary(ports, kind):
-    """How the bulk returns to board ground: far floating, far through the die's other ties, or a back plane."""
+    """How the bulk returns to board ground.
+
+    floating: far alone; tied: far through the die's other ties, and a back plane
+    through the paddle as well; paddle: far or the back plane through the paddle
+    alone, so that every network returns through the same impedance.
+    """
     if kind not in BOUNDARIES:
         raise SpiceError(f"unknown far boundary {kind!r}; the boundaries are {', '.join(BOUNDARIES)}")
+    node = "plane" if "plane" in ports else "far"
     ties = "Rfar_ties {node} far_ties {resistance:g}\nLfar_ties far_ties 0 {inductance:g}\n"
-    if "plane" in ports:
-        if kind == "floating":
-            raise SpiceError("a back plane can't float: it is the paddle")
-        paddle = "Rpaddle plane paddle {resistance:g}\nLpaddle paddle 0 {inductance:g}\n".format(**PADDLE)
-        return ties.format(node="plane", **FAR_TIES) + paddle
+    paddle = "Rpaddle {node} paddle {resistance:g}\nLpaddle paddle 0 {inductance:g}\n"
     if kind == "floating":
+        if node == "plane":
+            raise SpiceError("a back plane can't float: it is the paddle")
         return ""
-    return ties.format(node="far", **FAR_TIES)
+    if kind == "paddle":
+        return paddle.format(node=node, **PADDLE)
+    if node == "plane":
+        return ties.format(node=node, **FAR_TIES) + paddle.format(node=node, **PADDLE)
+    return ties.format(node=node, **FAR_TIES)
 
 
-def common(models, cells, network, aggressor, kind, ring_return=RING_RETURN):
-    """Models, cells, fixture, pads and the reference, with the network when there is one."""
+def pad_bulk(ports):
+    """The node that the pads' capacitance returns to: the network's far bulk, or board ground without one.
+
+    Without a network there is no substrate to carry the pads' edges, so their
+    capacitance goes to the quiet board ground and the run keeps only the
+    counter's coupling through other paths.
+    """
+    if ports is None:
+        return "0"
+    return "far" if "far" in ports else "plane"
+
+
+def ring_return_line(ports, bulk, ring_pad=True):
+    """The ring's pad and return.
+
+    Without the ring's taps the die keeps the ring's metal, pad and return, so
+    that the ring's benefit compares the same package. ring_pad False leaves
+    them out of a die without the ring, and the ring's metal joins avss so that
+    its node has a DC path.
+    """
+    if ports is not None and "ring" not in ports and not ring_pad:
+        return "* no ring, no ring pad\nVring_none ring avss 0"
+    return f"Xring_return 0 ring {bulk} ring_return"
+
+
+def common(models, cells, network, aggressor, kind, ring_return=RING_RETURN, reltol=RELTOL, package=PACKAGE,
+           ring_pad=True):
+    """Models, cells, fixture, pads and the reference, with the network when there is one.
+
+    Returns the text, whether the network has a ring, and the node under the counter's pads.
+    """
+    if ring_return not in RING_RETURNS:
+        raise SpiceError(f"unknown ring return {ring_return!r}; the returns are {', '.join(sorted(RING_RETURNS))}")
+    if package not in PACKAGES:
+        raise SpiceError(f"unknown package {package!r}; the packages are {', '.join(PACKAGES)}")
+    ports = network_ports(network.read_text()) if network is not None else None
+    bulk = pad_bulk(ports)
+    choice = PACKAGES[package]
     parts = [
         models,
-        f".options reltol={RELTOL:g} method=gear",
+        f".options reltol={reltol:g} method=gear abstol={ABSTOL:g}",
         cells,
         without_includes(ROOT / "cells" / "wacbiasguard.spice"),
         on_chip((ROOT / "benches" / "fixture.spice").read_text()),
         f".param code={CODE}",
         PADS,
         RING_RETURNS[ring_return],
-        REFERENCE,
+        REFERENCE.format(bulk=bulk if choice["reference_pads"] else "0",
+                         ring_return=ring_return_line(ports, bulk if choice["reference_pads"] else "0", ring_pad),
+                         decoupling=DECOUPLING_LINES.format(**DECOUPLING) if choice["decoupling"] else ""),
     ]
     ring = False
     if network is not None:
-        ports = network_ports(network.read_text())
         ring = "ring" in ports
         parts.append(f".include {network.resolve()}")
         parts.append(
@@ -500,7 +752,7 @@ def common(models, cells, network, aggressor, kind, ring_return=RING_RETURN):
                 boundary=boundary(ports, kind),
             )
         )
-    return "\n".join(parts), ring
+    return "\n".join(parts), ring, bulk if choice["counter_pads"] else "0"
 
 
 def preset(kinds, value=PRESET_VALUE):
@@ -518,9 +770,16 @@ def preset(kinds, value=PRESET_VALUE):
     return "\n".join(lines)
 
 
-def transient_deck(models, cells, network, counter_file, kind="floating", clocked=True, ring_return=RING_RETURN):
-    """The counter beside the reference; network None leaves the substrate out (bodies on avss)."""
-    text, ring = common(models, cells, network, "counter_vss", kind, ring_return)
+def transient_deck(models, cells, network, counter_file, kind="floating", clocked=True, ring_return=RING_RETURN,
+                   window=WINDOW, reltol=RELTOL, edges_only=False, package=PACKAGE, ring_pad=True):
+    """The counter beside the reference; network None leaves the substrate out (bodies on avss).
+
+    edges_only keeps the clock source's edges but drives 10 fF with them and holds
+    the counter still, so the run has the edges' time steps without their activity.
+    """
+    if edges_only and not clocked:
+        raise SpiceError("the clock's edges alone need the clock running")
+    text, ring, bulk = common(models, cells, network, "counter_vss", kind, ring_return, reltol, package, ring_pad)
     kinds = counter.flop_kinds(Path(counter_file).read_text())
     bits = [f"count{index}" for index in range(counter.WIDTH)]
     if clocked:
@@ -537,11 +796,14 @@ def transient_deck(models, cells, network, counter_file, kind="floating", clocke
         bits=" ".join(bits),
         loads="\n".join(f"Cload{index} {bit} counter_vss 10f" for index, bit in enumerate(bits)),
         preset=preset(kinds),
+        bulk=bulk,
+        buffer=("Cclock_load clock_in 0 10f\nVclock_held clock 0 0" if edges_only
+                else "Xclock_buffer clock clock_in counter_vdd counter_vss sg13g2_buf_2"),
     )
     saved = CURRENTS + (["i(vtie)"] if network is not None else []) + (["i(vring_tap)"] if ring else [])
     saved += ["v(avss)", "v(counter_vss)"] + COUNT
     control = TRANSIENT.format(
-        saved=" ".join(saved), optran=OPTRAN, step="0.1n", stop=f"{QUIET + WINDOW:.6g}", max_step=f"{MAX_STEP:g}"
+        saved=" ".join(saved), optran=OPTRAN, step="0.1n", stop=f"{QUIET + window:.6g}", max_step=f"{MAX_STEP:g}"
     )
     title = network.stem if network is not None else "no network"
     stdcell = counter.cell_netlist()
@@ -555,8 +817,8 @@ def ac_names():
     return [f"mag({name})" for name in CURRENTS] + [f"mag(v({node}))" for node in CONTACTS.values()]
 
 
-def ac_deck(models, cells, network, kind="floating", ring_return=RING_RETURN):
-    text, _ = common(models, cells, network, "aggressor", kind, ring_return)
+def ac_deck(models, cells, network, kind="floating", ring_return=RING_RETURN, reltol=RELTOL, ring_pad=True):
+    text, _, _ = common(models, cells, network, "aggressor", kind, ring_return, reltol, ring_pad=ring_pad)
     control = AC.format(optran=OPTRAN, currents=" ".join(CURRENTS), stop=f"{AC_STOP:g}", magnitudes=" ".join(ac_names()))
     return "\n".join([f"* wacbiasguard substrate transfer, {network.stem}, far {kind}", text, control])
 
@@ -570,21 +832,26 @@ def network_file(label, folder=NETWORKS):
     return path
 
 
-def run_ac(folder, models, cells, network, kind, ring_return=RING_RETURN):
+def run_ac(folder, models, cells, network, kind, ring_return=RING_RETURN, reltol=RELTOL, ring_pad=True):
     where = Path(folder)
-    run_ngspice(where, "transfer", ac_deck(models, cells, network, kind, ring_return))
+    run_ngspice(where, "transfer", ac_deck(models, cells, network, kind, ring_return, reltol, ring_pad))
     _, operating = read_table(where / "operating.data", CURRENTS)
     frequencies, transfer = read_table(where / "transfer.data", ac_names())
-    return ac_figures(frequencies, operating, transfer)
+    check_frequencies, check = read_table(where / "transfer_check.data", ac_names())
+    if not np.array_equal(frequencies, check_frequencies):
+        raise MeasureError(f"{where}: the two solvers' sweeps have different frequencies")
+    band = valid_band_hz(network_path_um(network.read_text()))
+    return ac_figures(frequencies, operating, transfer, band, check)
 
 
 def run_transient(folder, models, cells, network, counter_file, vdd_logic, kind="floating", clocked=True,
-                  ring_return=RING_RETURN):
+                  ring_return=RING_RETURN, window=WINDOW, reltol=RELTOL, edges_only=False, package=PACKAGE):
     where = Path(folder)
-    text, saved = transient_deck(models, cells, network, counter_file, kind, clocked, ring_return)
+    text, saved = transient_deck(models, cells, network, counter_file, kind, clocked, ring_return, window, reltol,
+                                 edges_only, package)
     _, seconds = run_ngspice(where, "transient", text)
     times, columns = read_table(where / "transient.data", saved)
-    figures = transient_figures(times, columns, vdd_logic, clocked)
+    figures = transient_figures(times, columns, vdd_logic, clocked and not edges_only, window)
     figures["run_seconds"] = seconds
     return figures
 
@@ -602,16 +869,15 @@ def prepare(folder, netlist):
 
 
 # network and far boundary of each run, by figure suffix
-# The specification's rows read the far-floating case; the tied one is printed beside it.
-# Its transients run at tt alone, because five transients at three corners would
-# take 80 minutes of CPU; its AC runs at every corner.
+# The specification's rows read the far-floating case; the tied one is printed beside it
+# and has its own rows, its transients and AC runs at every corner.
 RUNS = {
     "": ("ring", "floating"),
     "_no_ring": ("no_ring", "floating"),
     "_tied": ("ring", "tied"),
     "_no_ring_tied": ("no_ring", "tied"),
 }
-TIED_TRANSIENTS = ("tt",)
+TIED_TRANSIENTS = ("tt", "slow", "fast")
 # the comparison's networks, every one with far through the die's other ties
 COMPARED = {
     "no_measure": "no_ring",
@@ -625,6 +891,7 @@ COMPARED = {
 
 def measure(folder, models, netlist, vdd_logic, jobs=5, networks=NETWORKS, ac_only=False, ring_return=RING_RETURN,
             tied_transients=True):
+    """Transients, transfers of the bench's return, the comparison's transfers, and the other returns' transfers."""
     counter_file, plain, moved, counts = prepare(folder, netlist)
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -639,18 +906,31 @@ def measure(folder, models, netlist, vdd_logic, jobs=5, networks=NETWORKS, ac_on
                 transients[suffix] = pool.submit(
                     run_transient, folder / f"{label}_{kind}", models, moved, network_file(label, networks),
                     counter_file, vdd_logic, kind, True, ring_return)
-        # each network and boundary once: the comparison's ring and no-ring runs are the tied ones
-        runs = list(RUNS.values()) + [(label, "tied") for label in COMPARED.values()]
         ac = {}
-        for label, kind in runs:
-            if (label, kind) not in ac:
-                ac[label, kind] = pool.submit(run_ac, folder / f"{label}_{kind}", models, moved,
-                                              network_file(label, networks), kind, ring_return)
+
+        def transfer(label, kind, path):
+            key = (label, kind, path)
+            if key not in ac:
+                where = folder / (f"{label}_{kind}" if path == ring_return else f"{label}_{kind}_{path}")
+                ac[key] = pool.submit(run_ac, where, models, moved, network_file(label, networks), kind, path)
+            return key
+
+        # each network, boundary and return once: the comparison's ring and no-ring runs are the tied ones
+        runs = {suffix: transfer(label, kind, ring_return) for suffix, (label, kind) in RUNS.items()}
+        compared = {name: transfer(label, "tied", ring_return) for name, label in COMPARED.items()}
+        returns = {path: {suffix: transfer(label, kind, path) for suffix, (label, kind) in RUNS.items()}
+                   for path in RING_RETURNS}
+        # a die with neither the ring nor its pad and return
+        bare = {suffix: pool.submit(run_ac, folder / f"no_ring_{kind}_bare", models, moved,
+                                    network_file("no_ring", networks), kind, ring_return, ring_pad=False)
+                for suffix, kind in (("", "floating"), ("_tied", "tied"))}
         return (
             {suffix: future.result() for suffix, future in transients.items()},
-            {suffix: ac[run].result() for suffix, run in RUNS.items()},
-            {name: ac[label, "tied"].result() for name, label in COMPARED.items()},
+            {suffix: ac[key].result() for suffix, key in runs.items()},
+            {name: ac[key].result() for name, key in compared.items()},
             counts,
+            {path: {suffix: ac[key].result() for suffix, key in keys.items()} for path, keys in returns.items()},
+            {suffix: future.result() for suffix, future in bare.items()},
         )
 
 
@@ -666,13 +946,29 @@ TRANSIENT_ORDER = [
     "peak_dev_pct", "period_mean_pct", "worst_output", "period_worst_output", "peak_ring_ua", "peak_tie_ua",
     "peak_avss_bounce_mv", "peak_aggressor_mv", "supply_ringing_pct",
 ]
-AC_ORDER = ["transfer_pct_per_v", "transfer_peak_ghz", "transfer_100mhz_pct_per_v"] + [
+AC_ORDER = ["transfer_pct_per_v", "transfer_peak_ghz", "transfer_100mhz_pct_per_v", "band_ghz", "resolved_from_mhz"] + [
     f"body_{group}{spot}_v_per_v" for group in CONTACTS for spot in ("", "_100mhz")
 ]
 
 
-def report(transients, transfers, compared, counts):
-    lines = [f"moved bodies: {counts['npn']} npn13G2, {counts['nmos']} sg13_hv_nmos, {counts['rppd']} rppd"]
+def ring_benefit(without, with_ring):
+    """The worst ratio over the points both transfers resolve inside their bands, and its frequency."""
+    if not np.array_equal(without["frequencies"], with_ring["frequencies"]):
+        raise MeasureError("the transfers with and without the ring have different sweeps")
+    return worst_ratio(without["frequencies"], without["worst_curve"], with_ring["worst_curve"],
+                       without["inside"] & with_ring["inside"])
+
+
+def band_end_lines(name, values):
+    if not values["at_band_end"]:
+        return []
+    return [f"{name}: the maximum sits on the last resolved point of the band ({values['transfer_peak_ghz']:.3g} GHz "
+            f"of {values['band_ghz']:.3g} GHz) and may still be rising"]
+
+
+def report(transients, transfers, compared, counts, returns=None, bare=None):
+    lines = [f"moved bodies: {counts['npn']} npn13G2, {counts['nmos']} sg13_hv_nmos, {counts['rppd']} rppd",
+             f"ring return: {RING_RETURN_NAMES[RING_RETURN]}"]
     figures = {}
     residual = transients.get("_residual")
     for suffix, values in transients.items():
@@ -695,12 +991,24 @@ def report(transients, transfers, compared, counts):
             figures["period_benefit_tied"] = benefit(
                 transients["_no_ring_tied"]["period_mean_pct"], transients["_tied"]["period_mean_pct"])
     for suffix, values in transfers.items():
+        lines += band_end_lines(named("transfer_pct_per_v", suffix), values)
         for name in AC_ORDER:
             figures[named(name, suffix)] = values[name]
-    figures["ring_benefit"] = benefit(transfers["_no_ring"]["transfer_pct_per_v"], transfers[""]["transfer_pct_per_v"])
-    figures["ring_benefit_tied"] = benefit(
-        transfers["_no_ring_tied"]["transfer_pct_per_v"], transfers["_tied"]["transfer_pct_per_v"])
+    for suffix in ("", "_tied"):
+        ratio, at = ring_benefit(transfers[f"_no_ring{suffix}"], transfers[suffix])
+        figures[f"ring_benefit{suffix}"] = ratio
+        figures[f"ring_benefit{suffix}_ghz"] = at / 1e9
+        figures[f"ring_benefit{suffix}_of_maxima"] = benefit(
+            transfers[f"_no_ring{suffix}"]["transfer_pct_per_v"], transfers[suffix]["transfer_pct_per_v"])
+    for suffix, values in (bare or {}).items():
+        ratio, at = ring_benefit(values, transfers[suffix])
+        figures[f"ring_benefit{suffix}_bare"] = ratio
+        figures[f"ring_benefit{suffix}_bare_ghz"] = at / 1e9
+    for path, runs in (returns or {}).items():
+        for suffix in ("", "_tied"):
+            figures[f"ring_benefit{suffix}_{path}"] = ring_benefit(runs[f"_no_ring{suffix}"], runs[suffix])[0]
     for configuration, values in compared.items():
+        lines += band_end_lines(f"{configuration}_transfer_pct_per_v", values)
         for name in AC_ORDER:
             figures[f"{configuration}_{name}"] = values[name]
     lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
@@ -743,10 +1051,10 @@ def main(argv=None):
 
     try:
         name, folder, models, netlist, vdd_logic = point(arguments)
-        transients, transfers, compared, counts = measure(
+        transients, transfers, compared, counts, returns, bare = measure(
             folder, models, netlist, vdd_logic, arguments.jobs, arguments.networks, arguments.ac_only,
             arguments.ring_return, name in TIED_TRANSIENTS)
-        print(report(transients, transfers, compared, counts))
+        print(report(transients, transfers, compared, counts, returns, bare))
     except (SpiceError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

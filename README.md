@@ -57,7 +57,7 @@ The figures below were made with these tools on the build machine. `.ci/run` ins
 Only the core (generator, op-amp and ring) is drawn. The benches simulate it from its extracted layout, Magic's through `make extract`, which puts the schematic's selft=0 back on the npn13G2 (see the `tool:` rows in `signoff/pending`), and simulate the start-up, mirror and trim as schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, worst-case resistors, capacitors and bipolars) and fast (ff, 3.6 V, 125 C, best-case). `make signoff` runs both configurations, and `make datasheet` then writes the marked blocks of this file from their reports and bench folders. Each block names the run it comes from and that run's verdict.
 
 <!-- results: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-The rows of the specification come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS). A figure is the worst over the points of its row, and its source is what the bench simulated: the Python model, the schematic, or the extracted layout of the core with the other blocks as schematics. The counter's rows have no netlist of the IP, because their benches run the counter alone. A stretch row gates nothing.
+The rows of the specification come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN). A figure is the worst over the points of its row, and its source is what the bench simulated: the Python model, the schematic, or the extracted layout of the core with the other blocks as schematics. The counter's rows have no netlist of the IP, because their benches run the counter alone. A stretch row gates nothing.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -73,8 +73,8 @@ The rows of the specification come from `signoff run signoff/wacbiasguard.toml` 
 | supply_current | at most 120 uA | 45.82 uA | tt | extracted core, other blocks schematic | met |
 | phase_margin | at least 45 deg | 76.35 deg | slow | extracted core, other blocks schematic | met |
 | npn_vce | at most 1 V | 0.7691 V | slow | extracted core, other blocks schematic | met |
-| substrate | at most 1 % | 4.93e-03 % | fast | extracted core, other blocks schematic | met |
-| substrate_stretch | at most 0.3 % | 4.93e-03 % | fast | extracted core, other blocks schematic | met, stretch |
+| substrate | at most 1 % | 9.03e-03 % | fast | extracted core, other blocks schematic | met |
+| substrate_stretch | at most 0.3 % | 9.03e-03 % | fast | extracted core, other blocks schematic | met, stretch |
 | model_agreement | at most 1 % | 0.01207 % | slow | Python model against transistors | met |
 | counter_bench | at most 0 | 0 | tt | no netlist of the IP | met |
 | counter_reset | at most 0 | 0 | tt | no netlist of the IP | met |
@@ -82,15 +82,15 @@ The rows of the specification come from `signoff run signoff/wacbiasguard.toml` 
 | counter_hold_slack | at least 0 ns | 0.1468 ns | tt | no netlist of the IP | met |
 | counter_route | at most 0 | 0 | tt | no netlist of the IP | met |
 
-`signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 14:33 UTC, verdict PASS) judges the drawn core alone. The kit's DRC deck finds no violation, LVS reports 124 devices and 12 ports match, and the core is 23184 um2 (core.area_um2).
-<!-- end of results, digest d2b5e0653c78 -->
+`signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 18:43 UTC, verdict PASS) judges the drawn core alone. The kit's DRC deck finds no violation, LVS reports 124 devices and 12 ports match, and the core is 23184 um2 (core.area_um2).
+<!-- end of results, digest 9e8c486c9bc6 -->
 
 `make rules` measures two of the kit's rules on the drawn core with our own script: LU.b, which asks for a substrate tie within 20 um of every N+ area outside a well, and the spacing beside wide metal.
 
 Our own rows stand beside the locked ones. They hold the start-up from every state (from a pgate held at avdd, after a 200 us supply ramp, and over mismatch seeds at the slow and fast corners), the trimmed outputs over mismatch at the process ends, the trim's reach and the ratios of the substrate bench.
 
 <!-- own-rows: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-Our own rows come from the same run, `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS):
+Our own rows come from the same run, `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN):
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -111,19 +111,21 @@ Our own rows come from the same run, `signoff run signoff/wacbiasguard.toml` (si
 | output_after_trim_seeds | at most 5 % | 2.1 % | slow, -40 C, 2.7 V, sample 5 | extracted core, other blocks schematic | met |
 | trim_reach_low | at least 2 | 8 | fast | extracted core, other blocks schematic | met |
 | trim_reach_high | at most 29 | 26 | slow | extracted core, other blocks schematic | met |
-| substrate_no_ring | at least 1 | 2.823 | fast | extracted core, other blocks schematic | met |
-| substrate_period_benefit | at least 2 | 2.56 | fast | extracted core, other blocks schematic | met |
-| substrate_supply_ringing | at most 10 % | 0.2053 % | slow | extracted core, other blocks schematic | met |
+| substrate_no_ring | at least 1 | 1.432 | slow | extracted core, other blocks schematic | met |
+| substrate_no_ring_tied | at least 1 | 1.314 | fast | extracted core, other blocks schematic | met |
+| substrate_period_benefit | at least 2 | 2.521 | fast | extracted core, other blocks schematic | met |
+| substrate_period_benefit_tied | at least 2 | 1.528 | fast | extracted core, other blocks schematic | pending (missed after three recorded trials of the ring: 1.65 at tt with the 2 um ring (the ring's tied period mean within three times the residual); 8 um gave 1.86, four bond wires 1.73, and 20 um 2.11, its period mean under the resolution too and the core about 55% larger (design notes, section Substrate bench)) |
+| substrate_supply_ringing | at most 10 % | 0.2167 % | slow | extracted core, other blocks schematic | met |
 
 The trim search picks code 18 at tt, code 26 at slow and code 8 at fast.
-<!-- end of own-rows, digest 14b17acf65e4 -->
+<!-- end of own-rows, digest 7e7e13476d8b -->
 
 The loop bench reaches its operating point through a 60 us start-up transient of its own and prints the output current there, which the rows loop_op_low and loop_op_high hold to the working state. The line bench starts the same way at 2.7 V, then steps the supply by 0.1 V every 20 us up to 3.6 V in one transient and reads each point at the end of its step, and the rows line_op_low and line_op_high hold the lowest and highest output over the steps. The held start-up bench starts from pgate held at avdd, so its operating point is the off state by design, and its row startup_held_from_off holds that current below 0.1 uA. signoff still notes that these operating points came from a transient, because the transient is ours. The loop bench also prints the return ratio's phase at 10 Hz, which the row loop_negative_feedback holds within 90 deg of zero.
 
 The startup bench ramps the supply from zero in 10 us.
 
 <!-- startup: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-During the ramp the start-up drives the outputs above their final value. The peaks below come from the startup bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS), on the extracted core with the other blocks as schematics, and no limit applies to them:
+During the ramp the start-up drives the outputs above their final value. The peaks below come from the startup bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN), on the extracted core with the other blocks as schematics, and no limit applies to them:
 
 | Corner | Temperature | Peak output current | Peak supply current, outputs included |
 |---|---|---|---|
@@ -134,40 +136,51 @@ During the ramp the start-up drives the outputs above their final value. The pea
 | slow | 125 C | 13.1 uA | 150 uA |
 | fast | -40 C | 34.1 uA | 382 uA |
 | fast | 125 C | 14.5 uA | 171 uA |
-<!-- end of startup, digest 9db1e7289c73 -->
+<!-- end of startup, digest 2186a337c436 -->
 
-The substrate bench runs the whole reference with the extracted core, its device bodies and the input pair's n-well moved onto the nodes of the substrate networks of `make substrate`, beside the transistor-level counter at 100 MHz 200 um away. The column loads, their 1 pF lines and the trim sources return to the on-chip avss, behind the avss pad. The counter is preset to 255, reset is released 0.5 us into the quiet phase with the clock still, and the baseline is taken over the last microsecond before the clock starts. Over the 0.15 us after the all-bits toggle the bench takes each output's peak deviation and its largest clock-period mean, the bias shift that a column integrates. The residual of the same transient with the network left out (bodies on avss) is the resolution, and a figure within three times it is reported as below resolution. The AC run drives the counter's ground and sweeps to 30 GHz, past the pad tanks. The bench is the command `python3 -m wacbiasguard.substrate_bench`, which also runs by hand with `--corner` and `--netlist build/core_extracted.spice`.
+The substrate bench runs the whole reference with the extracted core, its device bodies and the input pair's n-well moved onto the nodes of the substrate networks of `make substrate`, beside the transistor-level counter at 100 MHz 200 um away. The column loads, their 1 pF lines and the trim sources return to the on-chip avss, behind the avss pad. Every pad (1 nH of bond wire, 0.2 pF with 5 Ohm of ESD loss) puts its capacitance on the die's bulk, the network's far node, so the counter's pads feed their edges into the substrate as they do on a die. Between avdd and avss sits 10 pF with 1 Ohm in series, the decoupling that the datasheet asks of the integrator. The counter is preset to 255, reset is released 0.5 us into the quiet phase with the clock still, and the baseline is taken over the last microsecond before the clock starts. Over the 0.15 us after the all-bits toggle the bench takes each output's largest clock-period mean, the bias shift that a column integrates, and its peak deviation. The peak skips the first 20 ps after every corner of the clock source's ramps, in every run alike, because ngspice restarts there at femtosecond steps and leaves a numerical pulse about 10 ps wide. The residual of the same transient with the network left out (bodies on avss, pads on board ground) is the resolution, and a figure within three times it is reported as below resolution. The AC run drives the counter's ground and sweeps to 30 GHz, past the pad tanks, once with each of ngspice's two direct solvers. Only frequencies where the two agree within 1% count, which drops the lowest decades, where the loop holds the outputs so still that their transfer lies under the solve's precision. The networks are quasi-static, so each transfer's maximum is read inside its network's band of validity, up to k L = 0.45 with L the aggressor's distance or the back plane's depth (31 GHz for 200 um, 3.1 GHz for 2000 um, 8.3 GHz over the plane), and a maximum on the band's last point is flagged. Against a complex-conductivity solution of the layered silicon the network's G + jwC is within about 5% and 1.5 degrees up to 30 GHz, worst near 5 GHz, and the quasi-static model ends at that band. The ring's AC benefit is the worst ratio, frequency by frequency inside the band, of the transfer without the ring to the transfer with it, printed beside the ratio of the two maxima. The bench is the command `python3 -m wacbiasguard.substrate_bench`, which also runs by hand with `--corner` and `--netlist build/core_extracted.spice`.
 
 <!-- substrate: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-The figures below come from the substrate bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS), on the extracted core with the other blocks as schematics and the core's device bodies on the substrate network. The bulk is floating, as the specification's rows read it:
+The figures below come from the substrate bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN), on the extracted core with the other blocks as schematics and the core's device bodies on the substrate network. The bulk is floating, the worse case, and the tied case follows further down:
 
 | Figure | tt, ring | tt, no ring | slow, ring | slow, no ring | fast, ring | fast, no ring |
 |---|---|---|---|---|---|---|
-| peak deviation (peak_dev_pct) | 2.68e-03 % | 5.80e-03 % | 1.47e-03 % | 3.51e-03 % | 4.93e-03 % | 0.01091 % |
-| residual peak, no network | 1.23e-03 % |  | 1.00e-03 % |  | 1.20e-03 % |  |
-| clock-period mean (period_mean_pct) | 1.33e-04 % | 3.52e-04 % | 1.16e-04 % | 3.34e-04 % | 1.47e-04 % | 3.77e-04 % |
-| residual period mean, no network | 1.43e-05 % |  | 7.91e-06 % |  | 2.57e-05 % |  |
-| largest AC transfer to 30 GHz | 3.239 %/V | 9.156 %/V | 3.692 %/V | 10.51 %/V | 2.979 %/V | 8.412 %/V |
-| AC transfer at 100 MHz | 0.04739 %/V | 0.1275 %/V | 0.0582 %/V | 0.1569 %/V | 0.03317 %/V | 0.08905 %/V |
-| counter ground bounce | 12.85 mV | 12.86 mV | 6.898 mV | 6.902 mV | 25.76 mV | 25.78 mV |
-| peak ring current | 1.709 uA |  | 1.38 uA |  | 3.67 uA |  |
-| peak tie current | 0.469 uA | 1.146 uA | 0.3847 uA | 0.8128 uA | 0.8392 uA | 2.2 uA |
-| peak avss bounce | 0.08371 mV | 0.1582 mV | 0.04364 mV | 0.08797 mV | 0.1623 mV | 0.311 mV |
+| clock-period mean (period_mean_pct) | 1.37e-04 % | 3.57e-04 % | 1.14e-04 % | 3.33e-04 % | 1.54e-04 % | 3.87e-04 % |
+| residual period mean, no network | 1.42e-05 % |  | 7.98e-06 % |  | 2.56e-05 % |  |
+| peak deviation (peak_dev_pct) | 4.41e-03 % | 4.82e-03 % | 2.42e-03 % | 3.70e-03 % | 9.03e-03 % | 0.01191 % |
+| residual peak, no network | 2.68e-05 % |  | 1.52e-05 % |  | 3.92e-05 % |  |
+| largest AC transfer in the band | 3.235 %/V | 9.147 %/V | 3.691 %/V | 10.47 %/V | 2.977 %/V | 8.406 %/V |
+| AC transfer at 100 MHz | 0.04331 %/V | 0.1078 %/V | 0.05318 %/V | 0.1327 %/V | 0.03031 %/V | 0.07529 %/V |
+| counter ground bounce | 13.05 mV | 13 mV | 6.917 mV | 6.998 mV | 23.77 mV | 22.89 mV |
+| peak ring current | 3.309 uA |  | 1.887 uA |  | 8.077 uA |  |
+| peak tie current | 0.9744 uA | 0.5891 uA | 0.4373 uA | 0.3123 uA | 2.049 uA | 1.27 uA |
+| peak avss bounce | 2.519 mV | 2.49 mV | 2.175 mV | 2.146 mV | 2.887 mV | 2.857 mV |
 
-Averaged over a clock period, the deviation a column integrates, the ring cuts the response by 2.56 to 2.89 times. Up to 30 GHz it cuts the peak AC transfer by 2.82 to 2.85 times. At tt and slow a transient peak lies within 3 times the residual of the run without network, so it is below resolution. With the ring the largest transfer lies at 5.17 MHz at tt, 5.803 MHz at slow and 4.103 MHz at fast. The contacts move 0.02015 (npn13G2 array), 0.01433 (op-amp NMOS), 0.02492 (rppd field) and 0.03458 (input pair's n-well) V per volt of counter ground at 100 MHz with the ring at tt, against 0.05602, 0.03777, 0.08063 and 0.09801 without it. One clock period after the toggle the counter's ground ringing has decayed to 0.2053% of its first swing or less (at slow).
-<!-- end of substrate, digest 7bdc9c8609c9 -->
+A column integrates its bias, so the figure that matters is the clock-period mean of an output's deviation. Its largest value in the bench's 0.15 us window is 1.37e-04% with the ring and 3.57e-04% without it at tt, and the ring cuts it by 2.52 to 2.93 times over the corners. With the bulk floating, the transfer without the ring is at least 1.43 times that with it at every frequency inside the band, the worst point lying at 9.447 GHz at slow, and the ratio of the two maxima is 2.82 to 2.84. With the ring the largest transfer in the band lies at 5.17 MHz at tt, 5.803 MHz at slow and 4.103 MHz at fast. The contacts move 0.01838 (npn13G2 array), 0.01307 (op-amp NMOS), 0.02275 (rppd field) and 0.03157 (input pair's n-well) V per volt of counter ground at 100 MHz with the ring at tt, against 0.04723, 0.03189, 0.06806 and 0.08275 without it. One clock period after the toggle the counter's ground ringing has decayed to 0.2167% of its first swing or less (at slow). A record of one whole counter cycle at tt, made by make substrate-record (python -m wacbiasguard.substrate_record) and written 2026-12-25 19:21 UTC, puts the worst output's settled shift after the first lobe at -7.08e-06% with the ring and -5.22e-06% without, against -1.17e-07% without network. Its lobe is 1.37e-04% with the ring and 3.54e-04% without.
+<!-- end of substrate, digest 372c763ddabc -->
 
 The die's other ties (seal ring and pad ring) give the bulk a second return to board ground, which the bench models as 10 Ohm in series with 0.5 nH from the network's far node.
 
 <!-- substrate-tied: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-With the bulk tied that way, the substrate bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS), on the extracted core with the other blocks as schematics, gives at tt a transient peak of 1.47e-03% (below resolution) with the ring and 1.84e-03% (below resolution) without, and a clock-period mean of 3.85e-05% (below resolution) against 6.65e-05%. The largest AC transfer is 1.293 and 1.46 %/V at tt, 1.479 and 1.674 %/V at slow and 1.159 and 1.339 %/V at fast, with and without the ring.
-<!-- end of substrate-tied, digest 76ba30d976be -->
+With the bulk tied that way, the substrate bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN), on the extracted core with the other blocks as schematics, gives a transient peak of 4.33e-03% with the ring and 4.42e-03% without at tt, 2.31e-03% with the ring and 3.26e-03% without at slow and 9.12e-03% with the ring and 0.0113% without at fast. The tied transients run at every corner, where the clock-period mean is 4.25e-05% (below resolution) with the ring and 7.03e-05% without at tt, 1.99e-05% (below resolution) with the ring and 4.58e-05% without at slow and 5.70e-05% (below resolution) with the ring and 8.70e-05% without at fast, so the ring cuts it by 1.53 to 2.31 times. The largest AC transfer in the band is 0.7059 and 1.46 %/V at tt, 0.8064 and 1.674 %/V at slow and 0.6491 and 1.339 %/V at fast, with and without the ring. With the bulk tied, the transfer without the ring is at least 1.31 times that with it at every frequency inside the band, the worst point lying at 6.68 GHz at fast, and the ratio of the two maxima is 2.06 to 2.08.
 
-The tied case's transients run at tt only, to keep CI's CPU time in bounds, and its AC runs at every corner. The ring returns to board ground through four 1 mm bond wires in parallel (0.48 nH with their mutual inductance), the choice of a sweep kept in doc/design_notes.md, and the datasheet states it as an integration requirement.
+Integration requirement: the ring must return to board ground through a down-bond of 0.5 nH from one ring pad to the package paddle, as the substrate bench models it. The bench sweeps every return at every corner on both boundaries and uses the cheapest in pads and wires (down-bond, 1 bond wire, 2 bond wires and 4 bond wires, in that order) whose worst in-band benefit stays within 10% of the best return's on both boundaries. This run's figures keep that choice at every corner. The wire returns ring against their pad above about 7 GHz, which takes the worst in-band benefit of 1 bond wire, 2 bond wires and 4 bond wires below 1. The worst in-band benefit of each return is:
 
-The bench runs five transients at tt and three at slow and fast, and its AC runs, about five at a time, inside the 90 minutes that its configuration gives it. The transients take most of that time.
+| Ring return | tt, floating | tt, tied | slow, floating | slow, tied | fast, floating | fast, tied |
+|---|---|---|---|---|---|---|
+| a down-bond of 0.5 nH from one ring pad to the package paddle (in use) | 1.43 | 1.32 | 1.43 | 1.32 | 1.43 | 1.31 |
+| one 1 mm bond wire and pad | 0.02 | 0.05 | 0.04 | 0.02 | 0.02 | 0.06 |
+| two 1 mm bond wires and pads at 100 um pitch | 0.14 | 0.15 | 0.14 | 0.16 | 0.14 | 0.15 |
+| four 1 mm bond wires and pads at 100 um pitch | 0.04 | 0.15 | 0.04 | 0.14 | 0.03 | 0.14 |
+<!-- end of substrate-tied, digest dd170b4eec64 -->
 
-The comparison of "Modeling and Simulation of Substrate Noise in Mixed-Signal Circuits Applied to a Special VCO" (section 6) runs on the drawn core with `make substrate-compare` (tt, transients included, outside CI), and doc/substrate_comparison.md keeps its figures in a table with a bar chart of the period means. Every configuration there ties the bulk through the die's other ties, and a back plane 750 um under the epi also returns through the package paddle (0.1 Ohm and 0.5 nH). At 100 MHz the transfer to an output falls from no measure to the back plane, the ring, ring and back plane, and the counter 2000 um away, in that order. A plane ten times deeper helps almost nothing, so the plane helps because it lies only 750 um down. Grounding the bulk as such is already in the tied boundary. In the transients the worst clock-period mean falls in the same order, and every peak lies within three times the residual peak. As that paper recommends, the ring together with the back plane is the best measure that leaves the counter where it is. The AC transfers and contact potentials of all these networks run in the substrate bench at every corner.
+Both boundaries run at every corner, transients and AC. The ring returns to board ground through a down-bond of 0.5 nH from one ring pad to the package paddle. It was chosen on the worst in-band benefit: one, two or four 1 mm bond wires ring against their pads between about 7 and 17 GHz and there pass more of the counter's ground to the outputs than no ring at all, while the down-bond keeps a benefit above 1 over the whole band. The ring's benefit compares the same package, the ring's pad and return kept on the die without the ring. The bench prints the benefit of every return on both boundaries, and also the benefit against a die with neither the ring nor its pad, which falls under 1 near 10.6 GHz for every return, so the ring's return must be as short as the package allows. The datasheet gives them all. With the bulk tied the ring's clock-period benefit at tt is under the own row's 2 (`signoff/pending`), and the ring's clock-period mean there lies within three times the residual. A ring 8 or 20 um wide instead of 2 um, and four wires as its return, were tried against it, and the design notes keep their figures.
+
+The bench runs five transients and 20 AC runs at each corner, about five at a time, inside the 90 minutes that its configuration gives it.
+
+`make substrate-package` runs the ring's transient at tt with the package changed one step at a time from the first bench's (pads on board ground, no decoupling), and the design notes keep its table. `make substrate-record` runs one full counter cycle (2.56 us) at tt with and without the ring and without network, about 1.5 hours a run, and writes the lobe and the settled shift that the outputs hold after it to doc/substrate_record.md.
+
+The comparison of "Modeling and Simulation of Substrate Noise in Mixed-Signal Circuits Applied to a Special VCO" (section 6) runs on the drawn core with `make substrate-compare` (tt, transients included, outside CI), and doc/substrate_comparison.md keeps its figures in a table with a bar chart of the period means. Every configuration there ties the bulk through the die's other ties, and a back plane 750 um under the epi also returns through the package paddle (0.1 Ohm and 0.5 nH). A second table runs every network with the bulk returned through the paddle alone, so that the returns are equal. At 100 MHz the transfer to an output falls from no measure to the deep back plane, the back plane, the ring, ring and back plane, and the counter 2000 um away, in that order, with either return. A plane ten times deeper helps almost nothing, so the plane helps because it lies only 750 um down. In the transients the ring, ring and back plane, and separation leave period means within three times the residual, and the table marks them as below resolution. The residual itself comes from the solver's time steps, not from a coupling path: without the network the outputs do not move at all with the counter held still. As that paper recommends, the ring together with the back plane gives the lowest transfer that leaves the counter where it is. The AC transfers and contact potentials of all these networks run in the substrate bench at every corner, and the full-cycle record's settled shift is in the comparison too.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at 2.7 V, and slow MOS against best-case passives and the reverse) are run outside CI by `make crossings`, and doc/crossings.md gives their figures.
 
@@ -176,23 +189,23 @@ The crossings of the specification's ranges (slow and cold, fast and hot at 2.7 
 `wacbiasguard.model` solves the generator from its own equations, I_leg = (VBE(Q1) - VBE(Q2) + offset) / R1 + VBE(Q1) / R2, with the design's counts (eight emitters, 5 and 38 rppd units, the trim weights) as constants and every device law taken from block runs at the corner: the npn13G2 VBE against current and temperature, the rppd unit and the trim sections against temperature, the mirror's ratio, output conductance and line term, and the op-amp's offset and gain measured on the extracted core with its inputs forced. The model bench (`python3 -m wacbiasguard.model_bench`, which `make model` runs by hand) makes those runs, fits the model, runs the whole reference over -40 to 125 C at code 18 and prints the worst distance between the two. The same bench runs .noise on the whole reference and checks that the rppd resistors make noise there, a small-signal estimate because ngspice has no periodic noise analysis. The model also gives each contributor's mismatch as a sigma.
 
 <!-- model: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-In `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS) the model agrees with the transistors within 6.02e-03% at tt, 0.01207% at slow and 0.01102% at fast (model_agreement). The .noise run at tt (the model bench of that run, on the extracted core with the other blocks as schematics) gives one output 4.28 pA/rtHz of white noise and a 1/f corner near 5642 Hz. The model puts the mismatch between outputs at a sigma of 0.4181% at tt, against 0.4249% in the mismatch row (tt, sigma of 30 samples), on the extracted core with the other blocks as schematics.
-<!-- end of model, digest 454a3dc6a599 -->
+In `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN) the model agrees with the transistors within 6.02e-03% at tt, 0.01207% at slow and 0.01102% at fast (model_agreement). The .noise run at tt (the model bench of that run, on the extracted core with the other blocks as schematics) gives one output 4.28 pA/rtHz of white noise and a 1/f corner near 5642 Hz. The model puts the mismatch between outputs at a sigma of 0.4181% at tt, against 0.4249% in the mismatch row (tt, sigma of 30 samples), on the extracted core with the other blocks as schematics.
+<!-- end of model, digest 3450e39b42de -->
 
 ## Counter
 
 The aggressor counter has a self-checking testbench (`tb/counter_tb.sv`) around a reference model, run in Icarus on the RTL and on the Yosys netlist with the kit's cell models through reset, free counting, two wraps from 255 to 0 and resets in mid-count, and a reset test (`tb/counter_reset_tb.sv`) that fails on any unknown output after reset. One short script (`flow/counter/`, run by `python3 -m wacbiasguard.counter_flow`) takes the counter through the stock OpenROAD flow on the ihp-sg13g2 platform at 100 MHz, repairing at the slow and fast libraries, and then times the routed design at each with a 5% derate.
 
 <!-- counter: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-In `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS) the routed counter has a setup slack of 6.843 ns at slow and 7.399 ns at fast and a hold slack of 0.4247 ns at slow and 0.1468 ns at fast, with the derate. The flow leaves 0 routing and 0 antenna violations in 6024 um2 of core area. In Icarus the self-checking bench finds 0 failures on the RTL and 0 on the gate netlist, and the reset test leaves 0 unknown output bits on the RTL and 0 on the gate netlist after reset.
-<!-- end of counter, digest f96657393cdc -->
+In `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN) the routed counter has a setup slack of 6.843 ns at slow and 7.399 ns at fast and a hold slack of 0.4247 ns at slow and 0.1468 ns at fast, with the derate. The flow leaves 0 routing and 0 antenna violations in 6024 um2 of core area. In Icarus the self-checking bench finds 0 failures on the RTL and 0 on the gate netlist, and the reset test leaves 0 unknown output bits on the RTL and 0 on the gate netlist after reset.
+<!-- end of counter, digest 4be31a9ca672 -->
 
 ## Planted faults
 
 Each configuration carries slips a designer could make, as patches in `tests/cases/faults/` that signoff's faults check applies to a copy of the project. Each slip must turn a passing check into a failing one.
 
 <!-- faults: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-The faults check planted each slip in a copy of the project, in `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS) and `signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 14:33 UTC, verdict PASS):
+The faults check planted each slip in a copy of the project, in `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN) and `signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 18:43 UTC, verdict PASS):
 
 | Fault | Slip | Configuration | Result |
 |---|---|---|---|
@@ -200,7 +213,7 @@ The faults check planted each slip in a copy of the project, in `signoff run sig
 | `opamp_tail_on_output` | the op-amp's tail gate on amp_out, in schematic and layout | wacbiasguard | caught by spec:loop_negative_feedback: -179.77 deg (at least -90, at most 90) at fast; 3 values from -179.77 to -179.63, 3 outside |
 | `q2_dropped` | seven Q2 emitters in place of eight, in schematic and layout | wacbiasguard | caught by spec:model_agreement: 3.588 % (at most 1) at fast; 3 values from 3.5367 to 3.588, 3 outside |
 | `r2b_unit_in_r2a` | one unit of R2b wired into R2a in the layout | core | caught by lvs:core: rppd: 6 in the layout, 4 in the schematic (parallel ones as one); 18 nets in the layout, 16 in the schematic; in the layout, port r2a_bot also has 1 rppd end; in the layout, port r2b_bot also has 1 rppd end; unmatched nets of the layout: net@(174,29.33) (1 rppd end), net@(176,29.33) (1 rppd end) |
-<!-- end of faults, digest 6882336e1acf -->
+<!-- end of faults, digest 9fa902bc1ee4 -->
 
 `make datasheet` writes the datasheet, doc/datasheet.md, with its plots, and the marked blocks of this file from the same runs.
 
@@ -224,7 +237,9 @@ Both commands first make the project's own Python environment in build/venv from
 | `make extract` | Magic's extraction of the core through `signoff extract`, with selft=0 put back on the npn13G2, into build/core_extracted.spice |
 | `make counter` | the 8-bit counter of rtl/counter.sv mapped by Yosys to sg13g2 cells, as a SPICE netlist in build/counter.spice |
 | `make substrate` | the six substrate networks of the drawn core that the substrate bench reads, in build/substrate: ring and no ring at 200 um, no ring at 2000 um, back plane with and without the ring, and a back plane ten times deeper |
-| `make substrate-compare` | the back-plane comparison at tt with its transients, outside CI (about 15 minutes on 4 cores), into doc/substrate_comparison.md and doc/plots/substrate_comparison.png |
+| `make substrate-compare` | the back-plane comparison at tt with its transients, outside CI, into doc/substrate_comparison.md and doc/plots/substrate_comparison.png; it reads doc/substrate_record.json, and `--reltol` runs it at another tolerance |
+| `make substrate-record` | one full counter cycle at tt with and without the ring and without network, outside CI (three runs of about 1.5 hours), into doc/substrate_record.md and doc/substrate_record.json |
+| `make substrate-package` | the ring's transient at tt for each package variant of the substrate bench, outside CI (five runs of about 5 minutes), as a table on standard output |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI, written to doc/crossings.md |
 | `make tables` | sg13_hv gm/ID, intrinsic gain and transit frequency against current density at four lengths and the three corners, in build/tables |
 | `make model` | the model bench at tt (`CORNER=slow` for another corner): block runs, the fit, the whole reference over temperature and the .noise run, into build/model/tt (parameters.json, curves.csv, noise.csv) |
@@ -232,7 +247,7 @@ Both commands first make the project's own Python environment in build/venv from
 | `make counter-bench` | the counter's self-checking bench and reset test in Icarus, on the RTL and on the Yosys netlist with the kit's cell models |
 | `make counter-flow` | the counter through the stock OpenROAD flow into build/counter_flow, then its timing at the slow and fast libraries with a 5% derate |
 
-Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run whose only failures stand in `signoff/pending` ends SIGNOFF OPEN. The pending list now holds only `tool:` rows, the listed misses of the published substrate cases and two items of later work, and none of them fails a check. `.ci/run` installs make, Icarus Verilog and python3-venv from the distribution's packages if they are missing, checks the other tools and calls `make test`, which makes build/venv itself. Most of the time of `make signoff` on this tree (the six substrate networks, then both configurations) goes to the substrate bench's transients.
+Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. A run whose only failures stand in `signoff/pending` ends SIGNOFF OPEN. The pending list now holds `tool:` rows, the listed misses of the published substrate cases, two items of later work, and the ring's clock-period benefit with the bulk tied (substrate_period_benefit_tied), which misses its 2 at tt and fast after three recorded trials of the ring. Only that row fails a check, and signoff ends SIGNOFF OPEN on it. `.ci/run` installs make, Icarus Verilog and python3-venv from the distribution's packages if they are missing, checks the other tools and calls `make test`, which makes build/venv itself. Most of the time of `make signoff` on this tree (the six substrate networks, then both configurations) goes to the substrate bench's transients.
 
 ## Layout
 

@@ -28,7 +28,7 @@ Each output is meant for a diode-connected NMOS column load near 1 V. The testbe
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 15:04 UTC, verdict PASS). A row must hold at every corner and point listed under its conditions, and its figure is the worst value over them. The netlist column says which blocks the bench simulated from their extracted layout.
+The figures come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN). A row must hold at every corner and point listed under its conditions, and its figure is the worst value over them. The netlist column says which blocks the bench simulated from their extracted layout.
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors, bipolars |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The figures come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, rep
 | supply current at 3.3 V, outputs excluded | tt | at most 120 uA | 45.82 uA | tt | extracted core, other blocks schematic | met |
 | op-amp loop phase margin | tt, slow, fast | at least 45 deg | 76.35 deg | slow | extracted core, other blocks schematic | met |
 | largest npn13G2 collector-emitter voltage, -40 to 125 C | tt, slow, fast | at most 1 V | 0.7691 V | slow | extracted core, other blocks schematic | met |
-| peak output deviation, 8-bit counter at 100 MHz 200 um away; extracted with the substrate network | tt, slow, fast | at most 1 % | 4.93e-03 % | fast | extracted core, other blocks schematic | met |
+| peak output deviation, 8-bit counter at 100 MHz 200 um away; extracted with the substrate network | tt, slow, fast | at most 1 % | 9.03e-03 % | fast | extracted core, other blocks schematic | met |
 | model against transistors, output current over temperature | tt, slow, fast | at most 1 % | 0.01207 % | slow | Python model against transistors | met |
 | counter self-checking bench failures | tt | at most 0 | 0 | tt | no netlist of the IP | met |
 | counter outputs unknown after reset in Icarus | tt | at most 0 | 0 | tt | no netlist of the IP | met |
@@ -62,7 +62,7 @@ A pending row is not yet signed off, whatever its figure. The stretch rows gate 
 | Parameter | Conditions | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|---|
 | temperature coefficient, stretch | tt | at most 80 ppm/C | 31.83 ppm/C | tt | extracted core, other blocks schematic | met |
-| peak output deviation from the counter, stretch | tt, slow, fast | at most 0.3 % | 4.93e-03 % | fast | extracted core, other blocks schematic | met |
+| peak output deviation from the counter, stretch | tt, slow, fast | at most 0.3 % | 9.03e-03 % | fast | extracted core, other blocks schematic | met |
 
 The same run holds our own rows on start-up from every state, over mismatch and on the trim's reach:
 
@@ -85,13 +85,15 @@ The same run holds our own rows on start-up from every state, over mismatch and 
 | each output within 5% of 10 uA after trim, with mismatch, which the trim cannot correct | slow, fast; -40, 125 C; 2.7 V; 5 mismatch seeds | at most 5 % | 2.1 % | slow, -40 C, 2.7 V, sample 5 | extracted core, other blocks schematic | met |
 | the chosen code leaves two codes of range below it | tt, slow, fast | at least 2 | 8 | fast | extracted core, other blocks schematic | met |
 | the chosen code leaves two codes of range above it | tt, slow, fast | at most 29 | 26 | slow | extracted core, other blocks schematic | met |
-| peak AC transfer from the counter's ground to an output up to 30 GHz without the ring, over the same with it | tt, slow, fast | at least 1 | 2.823 | fast | extracted core, other blocks schematic | met |
-| largest clock-period mean deviation of an output without the ring, over the same with it | tt, slow, fast | at least 2 | 2.56 | fast | extracted core, other blocks schematic | met |
-| counter ground swing left one clock period after the all-bits toggle, against its first nanosecond | tt, slow, fast | at most 10 % | 0.2053 % | slow | extracted core, other blocks schematic | met |
+| AC transfer from the counter's ground to the worst output without the ring, over the same with it, at the worst frequency of the networks' valid band; bulk floating | tt, slow, fast | at least 1 | 1.432 | slow | extracted core, other blocks schematic | met |
+| as substrate_no_ring, with the bulk tied to board ground through the die's other ties | tt, slow, fast | at least 1 | 1.314 | fast | extracted core, other blocks schematic | met |
+| largest clock-period mean deviation of an output without the ring, over the same with it; bulk floating | tt, slow, fast | at least 2 | 2.521 | fast | extracted core, other blocks schematic | met |
+| as substrate_period_benefit, with the bulk tied to board ground through the die's other ties | tt, slow, fast | at least 2 | 1.528 | fast | extracted core, other blocks schematic | pending (missed after three recorded trials of the ring: 1.65 at tt with the 2 um ring (the ring's tied period mean within three times the residual); 8 um gave 1.86, four bond wires 1.73, and 20 um 2.11, its period mean under the resolution too and the core about 55% larger (design notes, section Substrate bench)) |
+| counter ground swing left one clock period after the all-bits toggle, against its first nanosecond | tt, slow, fast | at most 10 % | 0.2167 % | slow | extracted core, other blocks schematic | met |
 
 ## Area
 
-The core (generator, op-amp and guard ring) is 23184 um2 (core.area_um2), from `signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 14:33 UTC, verdict PASS), in which the kit's DRC deck finds no violation and LVS reports 124 devices and 12 ports match. The start-up, mirror and trim blocks have no layout yet and are simulated as schematics.
+The core (generator, op-amp and guard ring) is 23184 um2 (core.area_um2), from `signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 18:43 UTC, verdict PASS), in which the kit's DRC deck finds no violation and LVS reports 124 devices and 12 ports match. The start-up, mirror and trim blocks have no layout yet and are simulated as schematics.
 
 ![The drawn core](core_layout.png)
 
@@ -137,19 +139,60 @@ The loop bench breaks the loop between amp_out and pgate with Tian's probe, in t
 
 ## Substrate coupling
 
-The substrate bench runs the reference beside an 8-bit counter clocked at 100 MHz, 200 um away, with the extracted core's device bodies on a method-of-images substrate network of resistors and capacitors. The counter is preset to 255 so that its first edge toggles every bit. The figures below keep the bulk floating (the worse case), with the column loads on the on-chip avss. The peak and the clock-period mean of the output deviation, the residual of the same run without network, and the AC transfer from the counter's ground to an output up to 30 GHz are, with and without the ring:
+The substrate bench of the same run places the reference beside an 8-bit counter clocked at 100 MHz, 200 um away, with the extracted core's device bodies on a method-of-images substrate network of resistors and capacitors. The counter is preset to 255 so that its first edge toggles every bit. The bulk is floating (the worse case) unless a figure says it is tied, and the column loads sit on the on-chip avss.
 
-| Corner | Peak, ring | Peak, no ring | Period mean, ring | Period mean, no ring | Residual, peak and period mean | Transfer, ring | Transfer, no ring |
-|---|---|---|---|---|---|---|---|
-| tt | 2.68e-03 % | 5.80e-03 % | 1.33e-04 % | 3.52e-04 % | 1.23e-03 %, 1.43e-05 % | 3.239 %/V | 9.156 %/V |
-| slow | 1.47e-03 % | 3.51e-03 % | 1.16e-04 % | 3.34e-04 % | 1.00e-03 %, 7.91e-06 % | 3.692 %/V | 10.51 %/V |
-| fast | 4.93e-03 % | 0.01091 % | 1.47e-04 % | 3.77e-04 % | 1.20e-03 %, 2.57e-05 % | 2.979 %/V | 8.412 %/V |
+A column integrates its bias, so the figure that matters is the clock-period mean of an output's deviation. Its largest value in the bench's 0.15 us window is 1.37e-04% with the ring and 3.57e-04% without it at tt, and the ring cuts it by 2.52 to 2.93 times over the corners. The raw peak depends on the package far more than the clock-period mean does. In the design notes' table of one change at a time (section Substrate bench), the decoupling alone lowers the peak several times and the pads' capacitance on the bulk raises it several times, while the clock-period mean stays about the same.
 
-Averaged over a clock period, the deviation a column integrates, the ring cuts the response by 2.56 to 2.89 times. Up to 30 GHz it cuts the peak AC transfer by 2.82 to 2.85 times. At tt and slow a transient peak lies within 3 times the residual of the run without network, so it is below resolution. The plot shows both at tt (extracted core with the substrate network).
+| Corner | Period mean, ring | Period mean, no ring | Peak, ring | Peak, no ring | Residual, period mean and peak |
+|---|---|---|---|---|---|
+| tt | 1.37e-04 % | 3.57e-04 % | 4.41e-03 % | 4.82e-03 % | 1.42e-05 %, 2.68e-05 % |
+| slow | 1.14e-04 % | 3.33e-04 % | 2.42e-03 % | 3.70e-03 % | 7.98e-06 %, 1.52e-05 % |
+| fast | 1.54e-04 % | 3.87e-04 % | 9.03e-03 % | 0.01191 % | 2.56e-05 %, 3.92e-05 % |
 
-Integration requirement: the ring must return to board ground through 4 bond wires of 1 mm in parallel at 100 um pitch, each with its own pad (about 0.48 nH together with their mutual inductance), as the substrate bench models it. A single wire of 0.87 nH raises the transfer near 30 GHz with the bulk tied (design notes, section Substrate bench).
+The residual is the same transient with the network left out.
+
+Every pad of the bench, the counter's included, has 0.2 pF with 5 Ohm in series for the loss of its ESD diodes, returned to the die's bulk (the network's far node) and not to board ground. The counter's pads therefore put their edges into the substrate.
+
+Integration requirement: a decoupling capacitor of 10 pF with 1 Ohm in series must be placed between avdd and avss on the die, near the IP. It is not drawn in the IP because it serves the analog supply that the IP shares with the array. Without it the avdd and avss bond wires ring near 5.5 GHz after every clock edge, and that ringing sets most of the raw peak.
+
+The bench's window holds only the first lobe of the response. While the counter keeps running, the outputs then hold a shift, which a record of one whole counter cycle measures: 256 clock periods (2.565 us from the first edge) at tt, on core_extracted.spice with the bulk floating, made by make substrate-record (python -m wacbiasguard.substrate_record) and written 2026-12-25 19:21 UTC. The lobe is the largest clock-period mean of periods 0 to 13 and the settled shift the mean over periods 14 to 255, both of the worst output in percent of its quiet baseline and with their sign. The run without network is the resolution, and a settled shift under 3 times its own is below resolution.
+
+| Run | Lobe | Settled shift | Spread of the settled period means |
+|---|---|---|---|
+| ring | 1.37e-04 % (out5) | -7.08e-06 % (out1) | 1.07e-05 % |
+| no ring | 3.54e-04 % (out4) | -5.22e-06 % (out4) | 2.94e-05 % |
+| no network | 1.42e-05 % (out4) | -1.17e-07 % (out1), the resolution | 5.42e-07 % |
+
+Without the ring the settled shift is 0.74 times that with it.
+
+The AC run drives the counter's ground and takes the transfer to the worst output, in percent of its DC current per volt. Only frequencies inside the network's quasi-static band count, and of those only the ones where ngspice's two solvers (Sparse and KLU) agree within 1%. The solvers agree from 1 kHz to 2.901 MHz up, depending on the run, and the band ends at 30 GHz. With the bulk tied, the network's far node returns to board ground through the die's other ties (10 Ohm and 0.5 nH).
+
+| Corner | Floating, ring | Floating, no ring | Tied, ring | Tied, no ring |
+|---|---|---|---|---|
+| tt | 3.235 %/V at 5.17 MHz | 9.147 %/V at 5.17 MHz | 0.7059 %/V at 5.17 MHz | 1.46 %/V at 5.17 MHz |
+| slow | 3.691 %/V at 5.803 MHz | 10.47 %/V at 5.803 MHz | 0.8064 %/V at 5.803 MHz | 1.674 %/V at 5.803 MHz |
+| fast | 2.977 %/V at 4.103 MHz | 8.406 %/V at 4.103 MHz | 0.6491 %/V at 4.103 MHz | 1.339 %/V at 4.103 MHz |
+
+The ring's benefit is the worst ratio, frequency by frequency inside the band, of the transfer without the ring to that with it, and the ratio of the two maxima stands beside it. The period mean's benefit is the same ratio of the clock-period means, where the transient ran.
+
+| Corner | Floating, worst in band | Floating, ratio of maxima | Tied, worst in band | Tied, ratio of maxima | Period mean, floating | Period mean, tied |
+|---|---|---|---|---|---|---|
+| tt | 1.43 at 9.447 GHz | 2.83 | 1.32 at 6.68 GHz | 2.07 | 2.61 | 1.65 |
+| slow | 1.43 at 9.447 GHz | 2.84 | 1.32 at 6.68 GHz | 2.08 | 2.93 | 2.31 |
+| fast | 1.43 at 9.447 GHz | 2.82 | 1.31 at 6.68 GHz | 2.06 | 2.52 | 1.53 |
+
+With the bulk floating, the transfer without the ring is at least 1.43 times that with it at every frequency inside the band, the worst point lying at 9.447 GHz at slow, and the ratio of the two maxima is 2.82 to 2.84. With the bulk tied, the transfer without the ring is at least 1.31 times that with it at every frequency inside the band, the worst point lying at 6.68 GHz at fast, and the ratio of the two maxima is 2.06 to 2.08. The tied transients run at every corner, where the clock-period mean is 4.25e-05% (below resolution) with the ring and 7.03e-05% without at tt, 1.99e-05% (below resolution) with the ring and 4.58e-05% without at slow and 5.70e-05% (below resolution) with the ring and 8.70e-05% without at fast, so the ring cuts it by 1.53 to 2.31 times. The plot shows the deviation and the transfer at tt with the bulk floating (extracted core with the substrate network).
 
 ![Substrate deviation](plots/substrate.png)
+
+Integration requirement: the ring must return to board ground through a down-bond of 0.5 nH from one ring pad to the package paddle, as the substrate bench models it. The bench sweeps every return at every corner on both boundaries and uses the cheapest in pads and wires (down-bond, 1 bond wire, 2 bond wires and 4 bond wires, in that order) whose worst in-band benefit stays within 10% of the best return's on both boundaries. This run's figures keep that choice at every corner. The wire returns ring against their pad above about 7 GHz, which takes the worst in-band benefit of 1 bond wire, 2 bond wires and 4 bond wires below 1. These benefits compare the same package, the ring's pad and return kept on the die without the ring. Against a die with neither, the worst in-band ratio is 0.14 floating at 10.6 GHz and 0.16 tied at 10.6 GHz. There the ring's pad and its return resonate and carry more of the counter's ground to the outputs than a die without them, so the ring's return must be as short as the package allows. An integrator can choose another return by its worst in-band benefit below:
+
+| Ring return | tt, floating | tt, tied | slow, floating | slow, tied | fast, floating | fast, tied |
+|---|---|---|---|---|---|---|
+| a down-bond of 0.5 nH from one ring pad to the package paddle (in use) | 1.43 | 1.32 | 1.43 | 1.32 | 1.43 | 1.31 |
+| one 1 mm bond wire and pad | 0.02 | 0.05 | 0.04 | 0.02 | 0.02 | 0.06 |
+| two 1 mm bond wires and pads at 100 um pitch | 0.14 | 0.15 | 0.14 | 0.16 | 0.14 | 0.15 |
+| four 1 mm bond wires and pads at 100 um pitch | 0.04 | 0.15 | 0.04 | 0.14 | 0.03 | 0.14 |
 
 ## Noise
 

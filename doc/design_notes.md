@@ -135,7 +135,44 @@ Two wires are not half of one, because of their mutual inductance, and each extr
 
 **Far floating hides the distance.** With the bulk floating, the core's own ties and ring return all of the counter's substrate current. Tied to board ground through the die's other ties (10 Ohm and 0.5 nH), the transfer at 100 MHz falls from 0.052 to 0.011 %/V with the ring and from 0.136 to 0.022 %/V without it, and the tt transient's period mean falls to 3.8e-5% with the ring (within three times the residual) and 6.9e-5% without. The specification's rows keep the floating case, the worse one, and the tied one is printed beside it.
 
-**Five substrate transients at three corners cost 80 minutes of CPU.** Each transient of the extracted core takes 6 to 7 minutes. The tied case's transients therefore run at tt only, and its AC runs at every corner, which keeps the bench at about 36 CPU minutes at tt and 22 at slow and fast.
+**Five substrate transients at three corners cost 80 minutes of CPU.** Each transient of the extracted core took 6 to 7 minutes, so the tied case's transients first ran at tt only. On the physical package below a transient takes 4 to 6 minutes, and both boundaries now run at every corner.
+
+**The raw peak measured the package.** Every pad's 0.2 pF went to board ground, so the counter's pads put nothing into the bulk, and nothing decoupled avdd from avss, whose two bond wires rang near 5.5 GHz after every clock edge. We changed one thing at a time with the ring and the bulk floating (`make substrate-package`, tt, extracted core, ring returned by a down-bond):
+
+| Package | Peak (%) | Period mean (%) | avss bounce (mV) |
+|---|---|---|---|
+| every pad's capacitance on board ground, no decoupling | 0.00237 | 1.34e-4 | 0.044 |
+| as that, with 10 pF and 1 Ohm between avdd and avss | 0.00042 | 1.34e-4 | 0.043 |
+| as the first, with the counter's pads on the bulk | 0.0167 | 1.36e-4 | 0.19 |
+| as the first, with every pad on the bulk | 0.0212 | 1.37e-4 | 2.54 |
+| every pad on the bulk and the decoupling (the bench now) | 0.00441 | 1.37e-4 | 2.52 |
+
+The peak moves fifty times with the package while the period mean stays within 3%. The pads now sit on the network's far node, and the decoupling stays out of the IP. It serves the analog supply that the IP shares with the array and sits best at the pads, where the bond-wire loop closes, and 10 pF of cap_cmim would add about 6700 um2, 29% of the core. The datasheet states it as an integration requirement, and the bench places it.
+
+**The residual's peak was a numerical pulse.** In the run without network the largest deviation was a pulse about 10 ps wide just after a corner of the clock source's ramp, where ngspice restarts at femtosecond steps. Peaks now skip 20 ps after every ramp corner in every run. The residual's peak fell from 0.0012% to 2.7e-5% at tt, and the ring's peak (0.0044%) is a ringing that starts 0.27 ns after an edge and is kept.
+
+**The AC transfers below a few MHz were the solver's.** The same deck solved with KLU instead of Sparse 1.3 gave 1.28e-8 A/V at 1 kHz against 1.86e-8, and gmin of 1e-15 gave 5.06e-8. Above about 4 MHz the two solvers agree within 0.1%. At low frequency the loop holds the outputs still, and their transfer lies under the precision of the linear solve. Each sweep now runs with both solvers, and only frequencies where the worst output's transfers agree within 1% count. Before this the no-ring transfer at 1 kHz depended on the number of ring pads, which it can't.
+
+**The ring's return was chosen at the wrong frequency.** The four bond wires were picked on the tied transfer at 30 GHz, the sweep's last point. Taken frequency by frequency inside the band, the wires ring against their pads between about 7 and 17 GHz and pass more of the counter's ground to the outputs there than no ring at all. Substrate bench AC runs at tt (worst in-band benefit, bulk floating and tied) give 0.017 and 0.048 for one wire, 0.14 and 0.15 for two, 0.036 and 0.15 for four, and 1.43 and 1.32 for a down-bond of 0.5 nH to the paddle, with the same order at slow and fast. The down-bond is also the cheapest return, so the bench uses it, and it prints every return's benefit at every corner.
+
+**The ring's return resonates against a die without it.** The benefit compares the same package: the die without the ring keeps the ring's metal, pad and return. We also ran the no-ring die with neither (the ring's metal on avss). Against it every return passes more of the counter's ground to the outputs near 10.6 GHz than no ring at all, worst in-band ratios of 0.14 floating and 0.16 tied with the down-bond, and 0.47 and 0.48 with one wire (signoff run at every corner, within 3% of each other). The frequency points to the return's inductance resonating with the pad's 0.2 pF and the ring's capacitance. The bench prints this bare comparison beside the rows' figures, and the datasheet asks for the shortest return the package allows.
+
+**The start-up detector stopped the transients on the physical package.** With the pads on the bulk, runs stopped with "timestep too small" in xdet_q1 at a clock corner, at random edges: the tied ring transient at 30 ns into the window, the full-cycle records at 185 and 240 ns. The eight detector npn13G2 sit in deep saturation (18 mV across each), and their current convergence test at ngspice's default abstol of 1 pA failed at any step size. itl4 of 100, chgtol, vntol of 0.1 uV, trap, maxord 2 and the eight devices as one instance all still stopped somewhere. gmin of 1e-13 or abstol of 100 pA got through, and both gave the same tied period mean (4.246e-5% and 4.250e-5%). The bench now runs with abstol 1e-10, a hundred thousandth of an output, and every run since has finished.
+
+**Two tries did not resolve every configuration of the comparison.** Ring, ring and back plane, and separation keep period means under three times the residual (doc/substrate_comparison.md, `make substrate-compare` at tt). A lower residual was the first try: reltol 1e-6 raised the residual instead, as the next note says. The full-cycle record was the second (`make substrate-record`, tt, floating): averaged over periods 14 to 255 the settled shift is resolved, -7.1e-6% with the ring and -5.2e-6% without against -1.2e-7% without network, but the ring does not lower it (0.74), and the period means that it averages scatter by 1.1e-5% and 2.9e-5%, so that ratio is uncertain too. The four other configurations would need 1.5 hours each and were not recorded. With the old package the review found -1.7e-5% and -9.7e-5%.
+
+**The residual is the solver's, and a tighter tolerance does not lower it.** Without the network nothing but the ideal board ground joins the counter to the reference. With the counter held still the outputs do not move at all, with the clock's edges alone (the counter held, the source into 10 fF) the peak stays and the period mean falls to a tenth, and with reltol 1e-6 instead of 1e-5 the period-mean residual rose from 1.42e-5% to 2.5e-5% (a hand run of the bench's deck without network at tt, abstol still at its default). So the residual follows the time steps that the counter's activity forces, and it is no coupling path that the bench could remove. The comparison's doc gives the runs.
+
+**The ring's period benefit with the bulk tied stays under 2.** At tt the ring's tied period mean is 4.25e-5% against 7.03e-5% without it, a benefit of 1.65, and the ring's figure lies within three times the residual (1.42e-5%). Three trials of the ring at tt (hand runs of the bench's tied transient, with networks built from layout/core.py `--ring-width`; the extracted core as drawn):
+
+| Trial | Tied period mean (%) | Tied period benefit | Floating period benefit | Worst in-band AC benefit, tied |
+|---|---|---|---|---|
+| ring 2 um, down-bond (the design) | 4.25e-5 | 1.65 | 2.61 | 1.32 |
+| ring 8 um | 3.78e-5 | 1.86 | 3.30 | 1.48 |
+| ring 20 um | 3.33e-5 | 2.11 | 4.36 | 1.68 |
+| ring 2 um, four bond wires | 4.06e-5 | 1.73 | | 0.74 |
+
+The signoff run gives 1.65 at tt, 2.31 at slow and 1.53 at fast for the design, with the ring's tied period mean within three times the residual at every corner. Only the 20 um ring reaches 2, and its tied period mean is under the resolution too, so the benefit is not resolved. It would grow the core from 23184 to about 36000 um2. The design keeps the 2 um ring, and substrate_period_benefit_tied stays pending with the 20 um ring's 2.11 as its best figure. The wider rings move the aggressor 6 and 18 um further from the inner devices, because the distance counts from the ring's outer edge.
 
 ## Counter's logic and flow
 
