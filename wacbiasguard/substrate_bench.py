@@ -365,10 +365,14 @@ def clock_edges(start, stop, first=FIRST_EDGE, period=PERIOD):
     return edges
 
 
+def period_means(times, values, reference, edges, period=PERIOD):
+    """Mean deviation from reference over each clock period, in order."""
+    return np.array([baseline(times, values, edge, edge + period) - reference for edge in edges])
+
+
 def period_mean(times, values, reference, edges, period=PERIOD):
     """Largest deviation from reference of the mean over one clock period, with its sign kept out."""
-    means = [baseline(times, values, edge, edge + period) - reference for edge in edges]
-    return float(np.max(np.abs(means)))
+    return float(np.max(np.abs(period_means(times, values, reference, edges, period))))
 
 
 def percent(part, whole):

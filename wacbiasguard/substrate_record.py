@@ -24,7 +24,8 @@ from . import counter
 from .spice import SpiceError, run_ngspice
 from .substrate_bench import (
     BASELINE, CURRENTS, NETWORKS, PERIOD, QUIET, RESOLUTION, RING_RETURN, RING_RETURN_NAMES, MeasureError, baseline,
-    clock_edges, count_at, network_file, percent, point, prepare, read_table, transient_deck, COUNT, PRESET_VALUE,
+    clock_edges, count_at, network_file, percent, period_means, point, prepare, read_table, transient_deck, COUNT,
+    PRESET_VALUE,
 )
 
 GENERATOR = "make substrate-record (python -m wacbiasguard.substrate_record)"
@@ -42,11 +43,6 @@ RUNS = [
     ("no ring", "no_ring", "floating"),
     ("no network", None, "floating"),
 ]
-
-
-def period_means(times, values, reference, edges, period=PERIOD):
-    """Mean deviation from reference over each clock period, in order."""
-    return np.array([baseline(times, values, edge, edge + period) - reference for edge in edges])
 
 
 def signed_worst(values):
