@@ -13,6 +13,7 @@ Vpull pgate start_pgate 0
 
 .control
 save i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vs6) i(vs7) i(vs8) i(vsup) i(vinject) i(vpull)
+save v(na) v(xdut.r1_bot) v(xdut.xstart.rep) v(xdut.xstart.detc)
 tran 50n 260u uic
 
 let last = length(time) - 1
@@ -31,9 +32,22 @@ let final_max_ua = vecmax(final) * 1e6
 let injection_na = (abs(i(vinject)[last]) + abs(i(vpull)[last])) * 1e9
 let idd_ua = (-i(vsup)[last] - 8 * mean(final)) * 1e6
 
+* largest npn13G2 collector-emitter voltage over the run
+* Every emitter is on avss, so each collector's node voltage is its VCE: Q1 on na,
+* Q2 on r1_bot, the start-up's replica on rep and its eight detectors on detc.
+let vce = vector(4)
+let vce[0] = vecmax(v(na))
+let vce[1] = vecmax(v(xdut.r1_bot))
+let vce[2] = vecmax(v(xdut.xstart.rep))
+let vce[3] = vecmax(v(xdut.xstart.detc))
+let vce_max_v = vecmax(vce)
+let vce_detector_v = vce[3]
+
 echo "final_min_ua = $&final_min_ua"
 echo "final_max_ua = $&final_max_ua"
 echo "injection_na = $&injection_na"
 echo "idd_ua = $&idd_ua"
+echo "vce_max_v = $&vce_max_v"
+echo "vce_detector_v = $&vce_detector_v"
 .endc
 .end

@@ -33,7 +33,7 @@ let vce = vector(4)
 let vce[0] = vecmax(v(xdut.na))
 let vce[1] = vecmax(v(xdut.xblocks.r1_bot))
 let vce[2] = vecmax(v(xdut.xblocks.xstart.rep))
-let vce[3] = vecmax(v(xdut.xblocks.xstart.det))
+let vce[3] = vecmax(v(xdut.xblocks.xstart.detc))
 let vce_max_v = vecmax(vce)
 
 echo "tc_ppm = $&tc_ppm"

@@ -9,7 +9,8 @@ its extraction, the substrate bench and the README), which ran variants of
 the benches' own decks. Rows 36 to 39 and 43 come from a later review of the
 landed tree, which measured the drawn core in its GDS and tried the project
 from a clean shell. Rows 40 to 42 and 45 to 49 come from the same review's
-reruns of the substrate bench with one change at a time. Each line below is a case that broke the plan, what was changed, and the
+reruns of the substrate bench with one change at a time, and row 50 from a
+power-up of the whole reference. Each line below is a case that broke the plan, what was changed, and the
 run or test that now covers it. No limit was eased. "Pending" means the part
 that carries the check is not built yet and stands in ``signoff/pending``.
 
@@ -494,3 +495,9 @@ that carries the check is not built yet and stands in ``signoff/pending``.
        the cheapest within 10% of the best: a down-bond to the paddle. The
        bench prints every return's benefit and the datasheet gives them.
      - substrate bench at every corner; datasheet.
+   * - 50
+     - The detector npn13G2 collectors rose with avdd while the core was off,
+       up to 2.5 V across them.
+     - serious
+     - An NMOS cascode, its gate one PMOS threshold above rep.
+     - Rows ``startup_vce``, ``startup_held_vce`` and ``startup_slow_vce``.

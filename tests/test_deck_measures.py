@@ -39,10 +39,10 @@ def with_one(expression, other, position):
 def test_tempco_box_and_vce(tmp_path, position):
     # one output at 100 ppm/C, the others at 30: the box gives 100 / (1 + 100e-6 x 15.5)
     currents = with_one("10u * (1 + 100e-6 * (temper - 27))", "10u * (1 + 30e-6 * (temper - 27))", position)
-    det = "0.95 - 0.001 * temper" if position else "0.3"
-    figures = run_deck(tmp_path, "tempco", stand_in(currents, det=det, na="0.7 - 0.002 * (temper - 27)"))
+    detc = "0.95 - 0.001 * temper" if position else "0.3"
+    figures = run_deck(tmp_path, "tempco", stand_in(currents, detc=detc, na="0.7 - 0.002 * (temper - 27)"))
     assert figures["tc_ppm"] == pytest.approx(100 / (1 + 100e-6 * 15.5), rel=1e-3)
-    # the largest node is na at -40 C (0.834 V), or det at -40 C (0.99 V)
+    # the largest node is na at -40 C (0.834 V), or the detectors' collectors at -40 C (0.99 V)
     assert figures["vce_max_v"] == pytest.approx(0.99 if position else 0.834, abs=1e-4)
 
 
@@ -120,3 +120,51 @@ def test_startup_peaks(tmp_path, position):
     assert figures["out_peak_ua"] == pytest.approx(30.0, rel=1e-3)
     assert figures["idd_peak_ua"] == pytest.approx(total.max() * 1e6, rel=2e-3)
     assert figures["idd_peak_ua"] > 100 + 40 + 80
+
+
+# collector nodes of the stand-in, each at its own level, so a swapped node shows
+COLLECTORS = {"na": 0.70, "r1_bot": 0.65, "rep": 0.60, "detc": 0.30}
+
+
+def collectors_with_bump(node, bump):
+    levels = {name: str(level) for name, level in COLLECTORS.items()}
+    levels[node] = f"{COLLECTORS[node]} + {bump}"
+    return levels
+
+
+@pytest.mark.parametrize("node", list(COLLECTORS))
+def test_startup_vce_peak_of_every_npn(tmp_path, node):
+    # one collector rises to 0.95 V for about 2 us during the ramp
+    levels = collectors_with_bump(node, f"{0.95 - COLLECTORS[node]} * exp(-((time - 4u) / 1u) ^ 2)")
+    figures = run_deck(tmp_path, "startup", stand_in(["10u"] * 8, **levels))
+    assert figures["vce_max_v"] == pytest.approx(0.95, abs=1e-3)
+    assert figures["vce_detector_v"] == pytest.approx(0.95 if node == "detc" else COLLECTORS["detc"], abs=1e-3)
+
+
+@pytest.mark.parametrize("node, expected", [("detc", 0.9), ("na", 0.8)])
+def test_startup_held_vce_reads_the_held_state(tmp_path, node, expected):
+    # the detectors' collectors at 0.9 V while pgate is held, or na at 0.8 V after it is let go
+    levels = dict(COLLECTORS)
+    levels = {name: str(level) for name, level in levels.items()}
+    levels["detc"] = "time < 5u ? 0.9 : 0.3" if node == "detc" else "0.3"
+    levels["na"] = "time > 30u ? 0.8 : 0.7" if node == "na" else "0.7"
+    currents = ["time < 5u ? 0.1u : 10u"] * 8
+    figures = run_deck(tmp_path, "startup_held", stand_in(currents, **levels))
+    assert figures["vce_max_v"] == pytest.approx(expected, abs=1e-3)
+    assert figures["vce_detector_v"] == pytest.approx(0.9 if node == "detc" else 0.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("node", ["detc", "rep"])
+def test_startup_slow_vce_peak_mid_ramp(tmp_path, node):
+    # one collector reaches 0.92 V halfway up the 200 us ramp
+    levels = collectors_with_bump(node, f"{0.92 - COLLECTORS[node]} * exp(-((time - 100u) / 10u) ^ 2)")
+    figures = run_deck(tmp_path, "startup_slow", stand_in(["10u"] * 8, **levels))
+    assert figures["vce_max_v"] == pytest.approx(0.92, abs=1e-3)
+    assert figures["vce_detector_v"] == pytest.approx(0.92 if node == "detc" else COLLECTORS["detc"], abs=1e-3)
+
+
+def test_startup_vce_fails_without_the_detector_node(tmp_path):
+    # a netlist whose start-up has no detc node: the deck must stop, not read a zero
+    text = stand_in(["10u"] * 8).replace("Bdetc detc avss", "Bdetc detector_collectors avss")
+    with pytest.raises(AssertionError, match="detc"):
+        run_deck(tmp_path, "startup", text)

@@ -3,7 +3,7 @@
 STAND_IN = """* stand-in for wacbiasguard with known currents and node voltages
 .subckt startup pgate na avdd avss
 Brep rep avss V = {rep}
-Bdet det avss V = {det}
+Bdetc detc avss V = {detc}
 Binject avdd na I = {inject}
 Bpull pgate avss I = {pull}
 .ends startup
@@ -33,9 +33,9 @@ Xblocks avdd avss ring trim0 trim1 trim2 trim3 trim4 out1 out2 out3 out4 out5 ou
 """
 
 
-def stand_in(currents, rep="0.6", det="0.3", inject="0", pull="0", na="0.7", r1_bot="0.65", supply="40u"):
+def stand_in(currents, rep="0.6", detc="0.3", inject="0", pull="0", na="0.7", r1_bot="0.65", supply="40u"):
     """Stand-in text; currents holds eight B-source expressions in amperes."""
     outputs = "\n".join(f"Bout{index} avdd out{index} I = {expression}" for index, expression in enumerate(currents, 1))
     return STAND_IN.format(
-        outputs=outputs, rep=rep, det=det, inject=inject, pull=pull, na=na, r1_bot=r1_bot, supply=supply
+        outputs=outputs, rep=rep, detc=detc, inject=inject, pull=pull, na=na, r1_bot=r1_bot, supply=supply
     )
