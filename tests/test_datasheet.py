@@ -172,6 +172,67 @@ def test_row_without_a_report_item_fails():
         datasheet.figure_rows([dict(LINE, name="tempco")], values, report, SPEC)
 
 
+def vce_entry(name, bench, value, where, status="met", pending=""):
+    row = {"name": name, "figure": f"{bench}.vce_max_v", "max": 1.0, "unit": "V", "about": name}
+    return {"row": row, "value": value, "where": where, "netlist": "extracted core, other blocks schematic",
+            "status": status, "pending": pending}
+
+
+def vce_entries(operating, transients, statuses=("met",) * 4):
+    benches = ["tempco", "startup", "startup_held", "startup_slow"]
+    names = [datasheet.VCE_ROW, *datasheet.VCE_TRANSIENT_ROWS]
+    places = ["slow", "slow temp=-40", "fast temp=-40", "tt temp=125"]
+    values = [operating, *transients]
+    return [LINE_ENTRY] + [vce_entry(name, bench, value, where, status)
+                           for name, bench, value, where, status in zip(names, benches, values, places, statuses)]
+
+
+LINE_ENTRY = {"row": LINE, "value": 0.03, "where": "fast", "netlist": "schematic", "status": "met", "pending": ""}
+
+
+@pytest.mark.parametrize("transients, value, where", [
+    ((0.82, 0.81, 0.6), 0.82, "slow temp=-40 (startup bench)"),
+    ((0.6, 0.81, 0.82), 0.82, "tt temp=125 (startup_slow bench)"),
+    ((0.3, 0.4, 0.5), 0.77, "slow (tempco bench)"),
+])
+def test_npn_vce_takes_the_largest_of_the_operating_point_and_the_start_up(transients, value, where):
+    entries = datasheet.with_transients(vce_entries(0.77, transients))
+    combined = datasheet.entry_of(entries, datasheet.VCE_ROW)
+    assert combined["value"] == pytest.approx(value) and combined["where"] == where
+    assert combined["status"] == "met" and combined["row"]["about"] == datasheet.VCE_ABOUT
+    assert entries[0] is LINE_ENTRY and len(entries) == 5
+    assert datasheet.entry_of(entries, "startup_vce")["value"] == pytest.approx(transients[0])
+    table = datasheet.characteristics_table([combined], CORNERS)
+    assert f"| {datasheet.number(value)} V | {datasheet.place(where)} |" in table
+    text = readme.covers_text(entries)
+    assert "npn_vce figure is the largest of the tempco bench's" in text
+    assert "startup_vce, startup_held_vce and startup_slow_vce" in text
+
+
+@pytest.mark.parametrize("statuses, expected", [
+    (("met", "met", "not met", "met"), "not met"),
+    (("met", "pending", "met", "met"), "pending"),
+    (("not met", "met", "met", "not run"), "not run"),
+])
+def test_npn_vce_takes_the_worst_status(statuses, expected):
+    entries = vce_entries(0.77, (0.82, 1.2, 0.6), statuses)
+    entries[2]["pending"] = "listed" if statuses[1] == "pending" else ""
+    combined = datasheet.entry_of(datasheet.with_transients(entries), datasheet.VCE_ROW)
+    assert combined["status"] == expected and combined["value"] == pytest.approx(1.2)
+    assert combined["pending"] == ("listed" if expected == "pending" else "")
+
+
+def test_npn_vce_without_a_start_up_row_fails():
+    entries = [entry for entry in vce_entries(0.77, (0.8, 0.8, 0.8)) if entry["row"]["name"] != "startup_held_vce"]
+    with pytest.raises(DatasheetError, match="startup_held_vce"):
+        datasheet.with_transients(entries)
+
+
+def test_rows_without_npn_vce_pass_unchanged():
+    assert datasheet.with_transients([LINE_ENTRY]) == [LINE_ENTRY]
+    assert readme.covers_text([LINE_ENTRY]) == ""
+
+
 def test_conditions_and_places():
     row = {"name": "r", "max": 5, "at": {"temp": [-40, 27, 125], "vdd": [2.7, 3.3, 3.6]}}
     assert datasheet.conditions(row, CORNERS) == "tt, slow, fast; -40, 27, 125 C; 2.7, 3.3, 3.6 V"
@@ -710,6 +771,7 @@ def readme_against_datasheet(readme_text, datasheet_text):
     rows = datasheet.read_limits(datasheet.ROOT / "signoff" / "wacbiasguard.limits.toml")[0]
     rows += datasheet.read_limits(datasheet.ROOT / "signoff" / "wacbiasguard.toml")[0]
     about = {row["name"]: row.get("about", row["name"]) for row in rows}
+    about[datasheet.VCE_ROW] = datasheet.VCE_ABOUT
     sheet = {cells["Parameter"]: cells for table in tables(datasheet_text) for cells in table if "Parameter" in cells}
     runs = set(re.findall(RUN, datasheet_text))
     bodies = block_texts(readme_text)
@@ -760,6 +822,9 @@ def test_readme_blocks_carry_the_fixture_figures(tmp_path):
     assert substrate.index("| clock-period mean") < substrate.index("| peak deviation")
     assert "At tt and slow a transient peak" in substrate and "(at slow)" in substrate
     assert "at least 2.18 times" in substrate and "2.89 to 2.93" in substrate
+    assert "times over the corners. That benefit is for the counter's supply decoupled on the die" in substrate
+    assert "cap_cmim 36.5 um square with 3 Ohm in series behind 2 Ohm rails. With the cap_cmim alone" in substrate
+    assert "both fall within 3 times the residual, so no benefit is resolved there" in substrate
     assert "settled shift after the first lobe at -1.70e-05% with the ring and -5.20e-05% without" in substrate
     assert "written 2026-12-25 19:40 UTC" in substrate
     assert "1.40e-03% (below resolution) with the ring and 1.90e-03% (below resolution) without at tt" in tied
@@ -790,6 +855,8 @@ def test_document_carries_the_substrate_section(tmp_path):
     text = (tmp_path / "datasheet.md").read_text()
     section = text[text.index("## Substrate coupling"):text.index("## Noise")]
     assert "{" not in text and "1.41e-04% with the ring and 3.82e-04% without it at tt" in section
+    assert "Every figure reads the current into each load device, behind the line's 1 pF" in section
+    assert "cap_cmim 36.5 um square with 3 Ohm in series behind 2 Ohm rails" in section
     assert "| tt | 2.31 at 12.6 GHz | 2.91 | 1.12 at 22.4 GHz | 1.44 | 2.71 | 1.82 |" in section
     assert "written 2026-12-25 19:40 UTC" in section and "through a down-bond of 0.5 nH" in section
     assert "The white level is 0.5 pA/rtHz" in text
@@ -936,3 +1003,43 @@ def test_the_bare_die_comparison_names_the_worst_corner(order):
     substrate = {"tt": {"ring_benefit_bare": 1.4, "ring_benefit_bare_ghz": 9.4,
                         "ring_benefit_tied_bare": 1.3, "ring_benefit_tied_bare_ghz": 6.7}}
     assert "resonate" not in datasheet.bare_sentence(substrate)
+
+
+# the counter's decoupling and the meters, as the substrate text states them
+
+def test_counter_decoupling_is_read_from_the_bench():
+    assert datasheet.counter_decoupling() == (36.5, 3.0, 2.0)
+    text = datasheet.AGGRESSOR.replace("w=36.5u l=36.5u", "w=20u l=20u").replace("counter_vss 3\n", "counter_vss 7\n")
+    assert datasheet.counter_decoupling(text) == (20.0, 7.0, 2.0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Xdecap counter_vdd decap cap_cmim w=36.5u l=36.5u\n", "", "no longer"),
+    ("Rrail_vss vss_logic_pad counter_vss 2", "Rrail_vss vss_logic_pad counter_vss 5", "no longer"),
+    ("w=36.5u l=36.5u", "w=36.5u l=20u", "not square"),
+])
+def test_changed_counter_decoupling_fails(old, new, message):
+    assert old in datasheet.AGGRESSOR
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.counter_decoupling(datasheet.AGGRESSOR.replace(old, new))
+
+
+def test_meters_read_the_load_device_behind_the_line():
+    fixture = (datasheet.ROOT / "benches" / "fixture.spice").read_text()
+    assert datasheet.load_meter(fixture) == 1.0
+    assert datasheet.current_text() == "the current into each load device, behind the line's 1 pF"
+    halved = re.sub(r"^(Cline\d out\d 0) 1p$", r"\1 0.5p", fixture, flags=re.M)
+    assert datasheet.load_meter(halved) == 0.5
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Cline5 out5 0 1p", "Cline5 line5 0 1p", "output 5"),
+    ("Vs2 out2 line2 0", "Vs2 line2 out2 0", "output 2"),
+    ("Xload8 line8 0 column_load", "Xload8 out8 0 column_load", "output 8"),
+    ("Cline3 out3 0 1p", "Cline3 out3 0 2p", "differ"),
+])
+def test_moved_meter_or_line_fails(old, new, message):
+    fixture = (datasheet.ROOT / "benches" / "fixture.spice").read_text()
+    assert old in fixture
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.load_meter(fixture.replace(old, new))

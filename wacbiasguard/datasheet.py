@@ -22,7 +22,7 @@ from . import plots
 from .loop import LoopError, phase_margin, read_probe, return_ratio
 from .spice import SpiceError, corner, model_lines, read_wrdata, spiceinit
 from .substrate_bench import (
-    AGGRESSOR_UM, BASELINE, CONTACTS, DECOUPLING, FAR_TIES, FIRST_EDGE, PADS, PERIOD, PRESET_VALUE, QUIET,
+    AGGRESSOR, AGGRESSOR_UM, BASELINE, CONTACTS, DECOUPLING, FAR_TIES, FIRST_EDGE, PADS, PERIOD, PRESET_VALUE, QUIET,
     RESOLUTION, RETURN_COST, RETURN_MARGIN, RING_RETURN, RING_RETURN_NAMES, SOLVER_AGREEMENT, WINDOW, WIRES, named,
     parallel_inductance,
 )
@@ -339,6 +339,39 @@ def figure_rows(limits, values, report, spec_folder):
                 entry["status"] = STATUS[item["status"]]
         entries.append(entry)
     return entries
+
+
+# npn_vce reads the tempco sweep's operating points, and these rows read the same npn13G2 over the start-up
+VCE_ROW = "npn_vce"
+VCE_TRANSIENT_ROWS = ("startup_vce", "startup_held_vce", "startup_slow_vce")
+VCE_ABOUT = "largest npn13G2 collector-emitter voltage, -40 to 125 C, at the operating point and over the start-up transients"
+SEVERITY = ("met", "pending", "not met", "not measured", "not run")
+
+
+def with_transients(entries):
+    """The entries with npn_vce's figure, place and status taken over its own points and the start-up rows."""
+    names = [entry["row"]["name"] for entry in entries]
+    if VCE_ROW not in names:
+        return entries
+    missing = [name for name in VCE_TRANSIENT_ROWS if name not in names]
+    if missing:
+        raise DatasheetError(f"row {VCE_ROW} covers the start-up transients, but the run has no row {', '.join(missing)}")
+    parts = [entry_of(entries, name) for name in (VCE_ROW,) + VCE_TRANSIENT_ROWS]
+    if any(part["status"] not in SEVERITY for part in parts):
+        raise DatasheetError(f"row {VCE_ROW}: unknown status among {[part['status'] for part in parts]}")
+    measured = [part for part in parts if part["value"] is not None]
+    largest = max(measured, key=lambda part: part["value"]) if measured else None
+    bench = largest["row"]["figure"].split(".")[0] if largest else ""
+    combined = {
+        "row": dict(parts[0]["row"], about=VCE_ABOUT),
+        "value": largest["value"] if largest else None,
+        "where": f"{largest['where']} ({bench} bench)" if largest else "",
+        "netlist": "; ".join(dict.fromkeys(part["netlist"] for part in parts if part["netlist"])),
+        "status": max((part["status"] for part in parts), key=SEVERITY.index),
+        "pending": "; ".join(part["pending"] for part in parts if part["pending"]),
+        "covers": list(VCE_TRANSIENT_ROWS),
+    }
+    return [combined if entry["row"]["name"] == VCE_ROW else entry for entry in entries]
 
 
 def startup_peaks(spec_folder):
@@ -736,14 +769,52 @@ def pad_model(text=PADS):
     return float(capacitance.group(2)), float(loss.group(3))
 
 
+def counter_decoupling(text=AGGRESSOR):
+    """Side (um) and series loss (Ohm) of the counter's on-die decoupling, and its rails' resistance (Ohm)."""
+    rails = re.findall(r"^Rrail_v(?:dd|ss) \S+ counter_v(?:dd|ss) (\S+)$", text, re.M)
+    cap = re.search(r"^Xdecap counter_vdd (\S+) cap_cmim w=(\S+)u l=(\S+)u$", text, re.M)
+    loss = re.search(r"^Rdecap (\S+) counter_vss (\S+)$", text, re.M)
+    if len(rails) != 2 or rails[0] != rails[1] or not cap or not loss or cap.group(1) != loss.group(1):
+        raise DatasheetError("the substrate bench's counter supply is no longer two equal rails and a cap_cmim "
+                             "with its series loss, which the datasheet's benefit text states")
+    if cap.group(2) != cap.group(3):
+        raise DatasheetError(f"the counter's cap_cmim is {cap.group(2)} by {cap.group(3)} um, not square")
+    return float(cap.group(2)), float(loss.group(2)), float(rails[0])
+
+
+def load_meter(fixture):
+    """The line capacitance (pF) on the pin side of each output's meter, which then reads the load device's current."""
+    capacitances = set()
+    for index in range(1, OUTPUTS + 1):
+        meter = re.search(rf"^Vs{index} out{index} line{index} 0$", fixture, re.M)
+        load = re.search(rf"^Xload{index} line{index} \S+ column_load$", fixture, re.M)
+        line = re.search(rf"^Cline{index} out{index} \S+ (\S+)p$", fixture, re.M)
+        if not meter or not load or not line:
+            raise DatasheetError(f"output {index} of the fixture no longer has its meter between the line's "
+                                 f"capacitance and the load device, which the substrate text states")
+        capacitances.add(line.group(1))
+    if len(capacitances) != 1:
+        raise DatasheetError(f"the fixture's lines differ: {', '.join(sorted(capacitances))} pF")
+    return float(capacitances.pop())
+
+
+def current_text(fixture_path=ROOT / "benches" / "fixture.spice"):
+    return (f"the current into each load device, behind the line's {load_meter(fixture_path.read_text()):g} pF")
+
+
 def period_sentence(substrate):
     typical = substrate[CORNER]
+    side, loss, rail = counter_decoupling()
     return (f"A column integrates its bias, so the figure that matters is the clock-period mean of an output's "
             f"deviation. Its largest value in the bench's {WINDOW * 1e6:.2g} us window is "
             f"{resolved(typical['period_mean_pct'], typical['residual_period_pct'])} with the ring and "
             f"{resolved(typical['period_mean_no_ring_pct'], typical['residual_period_pct'])} without it at {CORNER}, "
             f"and the ring cuts it by {ratios(values['period_benefit'] for values in substrate.values())} times "
-            f"over the corners.")
+            f"over the corners. That benefit is for the counter's supply decoupled on the die as the bench builds it, "
+            f"by a cap_cmim {side:g} um square with {loss:g} Ohm in series behind {rail:g} Ohm rails. With the cap_cmim "
+            f"alone taken out the benefit stays, but with the counter's pads wired straight to it and no cap_cmim the "
+            f"period means with and without the ring both fall within {RESOLUTION:g} times the residual, so no benefit "
+            f"is resolved there (one-off runs at {CORNER} in the design notes).")
 
 
 PACKAGE = ("The raw peak depends on the package far more than the clock-period mean does. In the design notes' table "
@@ -983,7 +1054,8 @@ def substrate_section(f):
         f"{1e-6 / PERIOD:.0f} MHz, {AGGRESSOR_UM} um away, with the extracted core's device bodies on a "
         f"method-of-images substrate network of resistors and capacitors. The counter is preset to {PRESET_VALUE} so "
         f"that its first edge toggles every bit. The bulk is floating (the worse case) unless a figure says it is "
-        f"tied, and the column loads sit on the on-chip avss.",
+        f"tied, and the column loads sit on the on-chip avss. Every figure reads {current_text()}, which is the "
+        f"current that sets a column's bias.",
         f"{period_sentence(substrate)} {PACKAGE}",
         transient_table(substrate),
         " ".join(part for part in ("The residual is the same transient with the network left out.",
@@ -1071,7 +1143,7 @@ A pending row is not yet signed off, whatever its figure. The stretch rows gate 
 
 {characteristics_table(stretch, f["corners"])}
 
-The same run holds our own rows on start-up from every state, over mismatch and on the trim's reach:
+The same run holds our own rows on start-up from every state, on the npn13G2 collector-emitter voltage over the start-up transients, over mismatch and on the trim's reach:
 
 {characteristics_table(own, f["corners"])}
 
@@ -1147,7 +1219,7 @@ def read_inputs(build, model_folder, locked_rows=None, own_rows=None, record=REC
         "spec": spec, "report": report, "core_report": core_report, "values": values, "corners": corners,
         "locked": {row["name"] for row in locked_rows}, "model": model, "model_folder": model_folder,
         "area": float(area), "drc": check_text(core_report, "drc"), "lvs": check_text(core_report, "lvs"),
-        "entries": figure_rows(locked_rows + own_rows, values, report, spec),
+        "entries": with_transients(figure_rows(locked_rows + own_rows, values, report, spec)),
         "peaks": startup_peaks(spec), "substrate": substrate, "rising": rising, "record": substrate_record,
     }
 

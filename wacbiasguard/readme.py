@@ -146,11 +146,22 @@ def rows_table(entries):
     return "\n".join(lines)
 
 
+def covers_text(entries):
+    """A paragraph for each row whose figure takes in other rows, or nothing."""
+    text = ""
+    for entry in entries:
+        if entry.get("covers"):
+            bench = entry["row"]["figure"].split(".")[0]
+            text += (f"\nThe {entry['row']['name']} figure is the largest of the {bench} bench's operating points and of the "
+                     f"rows {series(entry['covers'])}, which read every npn13G2 over the start-up transients.\n")
+    return text
+
+
 def results_block(f):
     return f"""The rows of the specification come from {run_line(f["report"], CONFIG)}. A figure is the worst over the points of its row, and its source is what the bench simulated: the Python model, the schematic, or the extracted layout of the core with the other blocks as schematics. The counter's rows have no netlist of the IP, because their benches run the counter alone. A stretch row gates nothing.
 
 {rows_table(f["locked"])}
-
+{covers_text(f["locked"])}
 {run_line(f["core_report"], CORE)} judges the drawn core alone. The kit's DRC deck finds {f["drc"]}, LVS reports {f["lvs"]}, and the core is {number(f["area"])} um2 (core.area_um2)."""
 
 

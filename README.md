@@ -57,7 +57,7 @@ The figures below were made with these tools on the build machine. `.ci/run` ins
 Only the core (generator, op-amp and ring) is drawn. The benches simulate it from its extracted layout, Magic's through `make extract`, which puts the schematic's selft=0 back on the npn13G2 (see the `tool:` rows in `signoff/pending`), and simulate the start-up, mirror and trim as schematics with estimated wire loads. Corners are tt (3.3 V, 27 C), slow (ss, 2.7 V, -40 C, worst-case resistors, capacitors and bipolars) and fast (ff, 3.6 V, 125 C, best-case). `make signoff` runs both configurations, and `make datasheet` then writes the marked blocks of this file from their reports and bench folders. Each block names the run it comes from and that run's verdict.
 
 <!-- results: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-The rows of the specification come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN). A figure is the worst over the points of its row, and its source is what the bench simulated: the Python model, the schematic, or the extracted layout of the core with the other blocks as schematics. The counter's rows have no netlist of the IP, because their benches run the counter alone. A stretch row gates nothing.
+The rows of the specification come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-26 08:27 UTC, verdict OPEN). A figure is the worst over the points of its row, and its source is what the bench simulated: the Python model, the schematic, or the extracted layout of the core with the other blocks as schematics. The counter's rows have no netlist of the IP, because their benches run the counter alone. A stretch row gates nothing.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
@@ -67,12 +67,12 @@ The rows of the specification come from `signoff run signoff/wacbiasguard.toml` 
 | tempco | at most 150 ppm/C | 31.83 ppm/C | tt | extracted core, other blocks schematic | met |
 | tempco_stretch | at most 80 ppm/C | 31.83 ppm/C | tt | extracted core, other blocks schematic | met, stretch |
 | line_sensitivity | at most 0.5 %/V | 0.03631 %/V | fast | extracted core, other blocks schematic | met |
-| mismatch | at most 0.7 % | 0.4249 % | tt, sigma of 30 samples | extracted core, other blocks schematic | met |
+| mismatch | at most 0.7 % | 0.4081 % | tt, sigma of 30 samples | extracted core, other blocks schematic | met |
 | settling | at most 1 % | 3.57e-05 % | fast, 125 C | extracted core, other blocks schematic | met |
-| startup_off | at most 10 nA | 0.01636 nA | fast, 125 C | extracted core, other blocks schematic | met |
-| supply_current | at most 120 uA | 45.82 uA | tt | extracted core, other blocks schematic | met |
-| phase_margin | at least 45 deg | 76.35 deg | slow | extracted core, other blocks schematic | met |
-| npn_vce | at most 1 V | 0.7691 V | slow | extracted core, other blocks schematic | met |
+| startup_off | at most 10 nA | 0.01635 nA | fast, 125 C | extracted core, other blocks schematic | met |
+| supply_current | at most 120 uA | 46.27 uA | tt | extracted core, other blocks schematic | met |
+| phase_margin | at least 45 deg | 76.55 deg | tt | extracted core, other blocks schematic | met |
+| npn_vce | at most 1 V | 0.8202 V | slow, -40 C (startup bench) | extracted core, other blocks schematic | met |
 | substrate | at most 1 % | 9.03e-03 % | fast | extracted core, other blocks schematic | met |
 | substrate_stretch | at most 0.3 % | 9.03e-03 % | fast | extracted core, other blocks schematic | met, stretch |
 | model_agreement | at most 1 % | 0.01207 % | slow | Python model against transistors | met |
@@ -82,99 +82,104 @@ The rows of the specification come from `signoff run signoff/wacbiasguard.toml` 
 | counter_hold_slack | at least 0 ns | 0.1468 ns | tt | no netlist of the IP | met |
 | counter_route | at most 0 | 0 | tt | no netlist of the IP | met |
 
-`signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 18:43 UTC, verdict PASS) judges the drawn core alone. The kit's DRC deck finds no violation, LVS reports 124 devices and 12 ports match, and the core is 23184 um2 (core.area_um2).
-<!-- end of results, digest 9e8c486c9bc6 -->
+The npn_vce figure is the largest of the tempco bench's operating points and of the rows startup_vce, startup_held_vce and startup_slow_vce, which read every npn13G2 over the start-up transients.
+
+`signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-26 08:02 UTC, verdict PASS) judges the drawn core alone. The kit's DRC deck finds no violation, LVS reports 124 devices and 12 ports match, and the core is 23184 um2 (core.area_um2).
+<!-- end of results, digest 20ab91126f76 -->
 
 `make rules` measures two of the kit's rules on the drawn core with our own script: LU.b, which asks for a substrate tie within 20 um of every N+ area outside a well, and the spacing beside wide metal.
 
-Our own rows stand beside the locked ones. They hold the start-up from every state (from a pgate held at avdd, after a 200 us supply ramp, and over mismatch seeds at the slow and fast corners), the trimmed outputs over mismatch at the process ends, the trim's reach and the ratios of the substrate bench.
+Our own rows stand beside the locked ones. They hold the start-up from every state (from a pgate held at avdd, after a 200 us supply ramp, and over mismatch seeds at the slow and fast corners) and every npn13G2's collector-emitter voltage over those start-up transients, the trimmed outputs over mismatch at the process ends, the trim's reach and the ratios of the substrate bench.
 
 <!-- own-rows: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-Our own rows come from the same run, `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN):
+Our own rows come from the same run, `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-26 08:27 UTC, verdict OPEN):
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | startup_final_low | at least 7.5 uA | 9.104 uA | slow, -40 C | extracted core, other blocks schematic | met |
 | startup_final_high | at most 12.5 uA | 11.04 uA | fast, 125 C | extracted core, other blocks schematic | met |
-| startup_seeds_low | at least 7.5 uA | 8.69 uA | slow, 125 C, sample 7 | extracted core, other blocks schematic | met |
-| startup_seeds_settling | at most 1 % | 4.64e-05 % | fast, -40 C, sample 7 | extracted core, other blocks schematic | met |
+| startup_seeds_low | at least 7.5 uA | 8.632 uA | slow, 125 C, sample 7 | extracted core, other blocks schematic | met |
+| startup_seeds_settling | at most 1 % | 4.56e-05 % | fast, 125 C, sample 6 | extracted core, other blocks schematic | met |
 | startup_held_low | at least 7.5 uA | 9.104 uA | slow, -40 C | extracted core, other blocks schematic | met |
-| startup_held_off | at most 10 nA | 0.01638 nA | fast, 125 C | extracted core, other blocks schematic | met |
+| startup_held_off | at most 10 nA | 0.01642 nA | fast, 125 C | extracted core, other blocks schematic | met |
 | startup_slow_low | at least 7.5 uA | 9.104 uA | slow, -40 C | extracted core, other blocks schematic | met |
 | startup_held_high | at most 12.5 uA | 11.04 uA | fast, 125 C | extracted core, other blocks schematic | met |
 | startup_held_from_off | at most 0.1 uA | 5.29e-05 uA | fast, 125 C | extracted core, other blocks schematic | met |
+| startup_vce | at most 1 V | 0.8202 V | slow, -40 C | extracted core, other blocks schematic | met |
+| startup_held_vce | at most 1 V | 0.815 V | fast, -40 C | extracted core, other blocks schematic | met |
+| startup_slow_vce | at most 1 V | 0.8185 V | slow, -40 C | extracted core, other blocks schematic | met |
 | loop_op_low | at least 7.5 uA | 9.104 uA | slow | extracted core, other blocks schematic | met |
 | loop_op_high | at most 12.5 uA | 11.04 uA | fast | extracted core, other blocks schematic | met |
 | loop_negative_feedback | at least -90 deg and at most 90 deg | -43.33 deg | slow | extracted core, other blocks schematic | met |
 | line_op_low | at least 7.5 uA | 9.104 uA | slow | extracted core, other blocks schematic | met |
 | line_op_high | at most 12.5 uA | 11.04 uA | fast | extracted core, other blocks schematic | met |
-| output_after_trim_seeds | at most 5 % | 2.1 % | slow, -40 C, 2.7 V, sample 5 | extracted core, other blocks schematic | met |
+| output_after_trim_seeds | at most 5 % | 1.926 % | slow, 125 C, 2.7 V, sample 5 | extracted core, other blocks schematic | met |
 | trim_reach_low | at least 2 | 8 | fast | extracted core, other blocks schematic | met |
 | trim_reach_high | at most 29 | 26 | slow | extracted core, other blocks schematic | met |
 | substrate_no_ring | at least 1 | 1.432 | slow | extracted core, other blocks schematic | met |
-| substrate_no_ring_tied | at least 1 | 1.314 | fast | extracted core, other blocks schematic | met |
-| substrate_period_benefit | at least 2 | 2.521 | fast | extracted core, other blocks schematic | met |
-| substrate_period_benefit_tied | at least 2 | 1.528 | fast | extracted core, other blocks schematic | pending (missed after three recorded trials of the ring: 1.65 at tt with the 2 um ring (the ring's tied period mean within three times the residual); 8 um gave 1.86, four bond wires 1.73, and 20 um 2.11, its period mean under the resolution too and the core about 55% larger (design notes, section Substrate bench)) |
-| substrate_supply_ringing | at most 10 % | 0.2167 % | slow | extracted core, other blocks schematic | met |
+| substrate_no_ring_tied | at least 1 | 1.313 | fast | extracted core, other blocks schematic | met |
+| substrate_period_benefit | at least 2 | 2.624 | fast | extracted core, other blocks schematic | met |
+| substrate_period_benefit_tied | at least 2 | 1.63 | fast | extracted core, other blocks schematic | pending (missed after three recorded trials of the ring: 1.76 at tt, 2.42 at slow and 1.63 at fast with the 2 um ring, the ring's tied period mean within three times the residual at slow and fast; the trials ran at tt before the start-up's detector cascode, when the 2 um ring gave 1.65, and a ring 8 um wide gave 1.86, four bond wires 1.73, and 20 um 2.11, its period mean under the resolution too and the core about 55% larger (design notes, section Substrate bench)) |
+| substrate_supply_ringing | at most 10 % | 0.2161 % | slow | extracted core, other blocks schematic | met |
 
 The trim search picks code 18 at tt, code 26 at slow and code 8 at fast.
-<!-- end of own-rows, digest 7e7e13476d8b -->
+<!-- end of own-rows, digest d3044ff138cf -->
 
 The loop bench reaches its operating point through a 60 us start-up transient of its own and prints the output current there, which the rows loop_op_low and loop_op_high hold to the working state. The line bench starts the same way at 2.7 V, then steps the supply by 0.1 V every 20 us up to 3.6 V in one transient and reads each point at the end of its step, and the rows line_op_low and line_op_high hold the lowest and highest output over the steps. The held start-up bench starts from pgate held at avdd, so its operating point is the off state by design, and its row startup_held_from_off holds that current below 0.1 uA. signoff still notes that these operating points came from a transient, because the transient is ours. The loop bench also prints the return ratio's phase at 10 Hz, which the row loop_negative_feedback holds within 90 deg of zero.
 
 The startup bench ramps the supply from zero in 10 us.
 
 <!-- startup: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-During the ramp the start-up drives the outputs above their final value. The peaks below come from the startup bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN), on the extracted core with the other blocks as schematics, and no limit applies to them:
+During the ramp the start-up drives the outputs above their final value. The peaks below come from the startup bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-26 08:27 UTC, verdict OPEN), on the extracted core with the other blocks as schematics, and no limit applies to them:
 
 | Corner | Temperature | Peak output current | Peak supply current, outputs included |
 |---|---|---|---|
 | tt | -40 C | 35.0 uA | 392 uA |
 | tt | 27 C | 26.4 uA | 301 uA |
-| tt | 125 C | 13.9 uA | 161 uA |
-| slow | -40 C | 35.7 uA | 400 uA |
-| slow | 125 C | 13.1 uA | 150 uA |
+| tt | 125 C | 14.5 uA | 169 uA |
+| slow | -40 C | 35.6 uA | 400 uA |
+| slow | 125 C | 13.1 uA | 151 uA |
 | fast | -40 C | 34.1 uA | 382 uA |
-| fast | 125 C | 14.5 uA | 171 uA |
-<!-- end of startup, digest 2186a337c436 -->
+| fast | 125 C | 15.0 uA | 178 uA |
+<!-- end of startup, digest 732d3340f42f -->
 
-The substrate bench runs the whole reference with the extracted core, its device bodies and the input pair's n-well moved onto the nodes of the substrate networks of `make substrate`, beside the transistor-level counter at 100 MHz 200 um away. The column loads, their 1 pF lines and the trim sources return to the on-chip avss, behind the avss pad. Every pad (1 nH of bond wire, 0.2 pF with 5 Ohm of ESD loss) puts its capacitance on the die's bulk, the network's far node, so the counter's pads feed their edges into the substrate as they do on a die. Between avdd and avss sits 10 pF with 1 Ohm in series, the decoupling that the datasheet asks of the integrator. The counter is preset to 255, reset is released 0.5 us into the quiet phase with the clock still, and the baseline is taken over the last microsecond before the clock starts. Over the 0.15 us after the all-bits toggle the bench takes each output's largest clock-period mean, the bias shift that a column integrates, and its peak deviation. The peak skips the first 20 ps after every corner of the clock source's ramps, in every run alike, because ngspice restarts there at femtosecond steps and leaves a numerical pulse about 10 ps wide. The residual of the same transient with the network left out (bodies on avss, pads on board ground) is the resolution, and a figure within three times it is reported as below resolution. The AC run drives the counter's ground and sweeps to 30 GHz, past the pad tanks, once with each of ngspice's two direct solvers. Only frequencies where the two agree within 1% count, which drops the lowest decades, where the loop holds the outputs so still that their transfer lies under the solve's precision. The networks are quasi-static, so each transfer's maximum is read inside its network's band of validity, up to k L = 0.45 with L the aggressor's distance or the back plane's depth (31 GHz for 200 um, 3.1 GHz for 2000 um, 8.3 GHz over the plane), and a maximum on the band's last point is flagged. Against a complex-conductivity solution of the layered silicon the network's G + jwC is within about 5% and 1.5 degrees up to 30 GHz, worst near 5 GHz, and the quasi-static model ends at that band. The ring's AC benefit is the worst ratio, frequency by frequency inside the band, of the transfer without the ring to the transfer with it, printed beside the ratio of the two maxima. The bench is the command `python3 -m wacbiasguard.substrate_bench`, which also runs by hand with `--corner` and `--netlist build/core_extracted.spice`.
+The substrate bench runs the whole reference with the extracted core, its device bodies and the input pair's n-well moved onto the nodes of the substrate networks of `make substrate`, beside the transistor-level counter at 100 MHz 200 um away. The column loads, their 1 pF lines and the trim sources return to the on-chip avss, behind the avss pad. Every pad (1 nH of bond wire, 0.2 pF with 5 Ohm of ESD loss) puts its capacitance on the die's bulk, the network's far node, so the counter's pads feed their edges into the substrate as they do on a die. Between avdd and avss sits 10 pF with 1 Ohm in series, the decoupling that the datasheet asks of the integrator. The counter's supply comes in on its own two pads through 2 Ohm rails, and a cap_cmim 36.5 um square with 3 Ohm in series decouples the rails on the die. The counter is preset to 255, reset is released 0.5 us into the quiet phase with the clock still, and the baseline is taken over the last microsecond before the clock starts. Every transient and AC figure reads the current into each load device, behind the line's 1 pF, which is the current that sets a column's bias. Over the 0.15 us after the all-bits toggle the bench takes each output's largest clock-period mean, the bias shift that a column integrates, and its peak deviation. The peak skips the first 20 ps after every corner of the clock source's ramps, in every run alike, because ngspice restarts there at femtosecond steps and leaves a numerical pulse about 10 ps wide. The residual of the same transient with the network left out (bodies on avss, pads on board ground) is the resolution, and a figure within three times it is reported as below resolution. The AC run drives the counter's ground and sweeps to 30 GHz, past the pad tanks, once with each of ngspice's two direct solvers. Only frequencies where the two agree within 1% count, which drops the lowest decades, where the loop holds the outputs so still that their transfer lies under the solve's precision. The networks are quasi-static, so each transfer's maximum is read inside its network's band of validity, up to k L = 0.45 with L the aggressor's distance or the back plane's depth (31 GHz for 200 um, 3.1 GHz for 2000 um, 8.3 GHz over the plane), and a maximum on the band's last point is flagged. Against a complex-conductivity solution of the layered silicon the network's G + jwC is within about 5% and 1.5 degrees up to 30 GHz, worst near 5 GHz, and the quasi-static model ends at that band. The ring's AC benefit is the worst ratio, frequency by frequency inside the band, of the transfer without the ring to the transfer with it, printed beside the ratio of the two maxima. The bench is the command `python3 -m wacbiasguard.substrate_bench`, which also runs by hand with `--corner` and `--netlist build/core_extracted.spice`.
 
 <!-- substrate: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-The figures below come from the substrate bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN), on the extracted core with the other blocks as schematics and the core's device bodies on the substrate network. The bulk is floating, the worse case, and the tied case follows further down:
+The figures below come from the substrate bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-26 08:27 UTC, verdict OPEN), on the extracted core with the other blocks as schematics and the core's device bodies on the substrate network. The bulk is floating, the worse case, and the tied case follows further down:
 
 | Figure | tt, ring | tt, no ring | slow, ring | slow, no ring | fast, ring | fast, no ring |
 |---|---|---|---|---|---|---|
-| clock-period mean (period_mean_pct) | 1.37e-04 % | 3.57e-04 % | 1.14e-04 % | 3.33e-04 % | 1.54e-04 % | 3.87e-04 % |
-| residual period mean, no network | 1.42e-05 % |  | 7.98e-06 % |  | 2.56e-05 % |  |
-| peak deviation (peak_dev_pct) | 4.41e-03 % | 4.82e-03 % | 2.42e-03 % | 3.70e-03 % | 9.03e-03 % | 0.01191 % |
-| residual peak, no network | 2.68e-05 % |  | 1.52e-05 % |  | 3.92e-05 % |  |
-| largest AC transfer in the band | 3.235 %/V | 9.147 %/V | 3.691 %/V | 10.47 %/V | 2.977 %/V | 8.406 %/V |
-| AC transfer at 100 MHz | 0.04331 %/V | 0.1078 %/V | 0.05318 %/V | 0.1327 %/V | 0.03031 %/V | 0.07529 %/V |
-| counter ground bounce | 13.05 mV | 13 mV | 6.917 mV | 6.998 mV | 23.77 mV | 22.89 mV |
-| peak ring current | 3.309 uA |  | 1.887 uA |  | 8.077 uA |  |
-| peak tie current | 0.9744 uA | 0.5891 uA | 0.4373 uA | 0.3123 uA | 2.049 uA | 1.27 uA |
-| peak avss bounce | 2.519 mV | 2.49 mV | 2.175 mV | 2.146 mV | 2.887 mV | 2.857 mV |
+| clock-period mean (period_mean_pct) | 1.31e-04 % | 3.51e-04 % | 1.11e-04 % | 3.30e-04 % | 1.44e-04 % | 3.78e-04 % |
+| residual period mean, no network | 1.01e-05 % |  | 1.00e-05 % |  | 1.74e-05 % |  |
+| peak deviation (peak_dev_pct) | 4.40e-03 % | 4.82e-03 % | 2.42e-03 % | 3.70e-03 % | 9.03e-03 % | 0.01192 % |
+| residual peak, no network | 1.30e-05 % |  | 1.26e-05 % |  | 2.11e-05 % |  |
+| largest AC transfer in the band | 3.248 %/V | 9.181 %/V | 3.691 %/V | 10.65 %/V | 2.996 %/V | 8.398 %/V |
+| AC transfer at 100 MHz | 0.04329 %/V | 0.1077 %/V | 0.05318 %/V | 0.1322 %/V | 0.03029 %/V | 0.07529 %/V |
+| counter ground bounce | 13.05 mV | 13 mV | 6.917 mV | 6.999 mV | 23.78 mV | 22.89 mV |
+| peak ring current | 3.308 uA |  | 1.886 uA |  | 8.077 uA |  |
+| peak tie current | 0.9742 uA | 0.5887 uA | 0.4373 uA | 0.2776 uA | 2.047 uA | 1.269 uA |
+| peak avss bounce | 2.523 mV | 2.488 mV | 2.174 mV | 2.147 mV | 2.888 mV | 2.857 mV |
 
-A column integrates its bias, so the figure that matters is the clock-period mean of an output's deviation. Its largest value in the bench's 0.15 us window is 1.37e-04% with the ring and 3.57e-04% without it at tt, and the ring cuts it by 2.52 to 2.93 times over the corners. With the bulk floating, the transfer without the ring is at least 1.43 times that with it at every frequency inside the band, the worst point lying at 9.447 GHz at slow, and the ratio of the two maxima is 2.82 to 2.84. With the ring the largest transfer in the band lies at 5.17 MHz at tt, 5.803 MHz at slow and 4.103 MHz at fast. The contacts move 0.01838 (npn13G2 array), 0.01307 (op-amp NMOS), 0.02275 (rppd field) and 0.03157 (input pair's n-well) V per volt of counter ground at 100 MHz with the ring at tt, against 0.04723, 0.03189, 0.06806 and 0.08275 without it. One clock period after the toggle the counter's ground ringing has decayed to 0.2167% of its first swing or less (at slow). A record of one whole counter cycle at tt, made by make substrate-record (python -m wacbiasguard.substrate_record) and written 2026-12-25 19:21 UTC, puts the worst output's settled shift after the first lobe at -7.08e-06% with the ring and -5.22e-06% without, against -1.17e-07% without network. Its lobe is 1.37e-04% with the ring and 3.54e-04% without.
-<!-- end of substrate, digest 372c763ddabc -->
+A column integrates its bias, so the figure that matters is the clock-period mean of an output's deviation. Its largest value in the bench's 0.15 us window is 1.31e-04% with the ring and 3.51e-04% without it at tt, and the ring cuts it by 2.62 to 2.97 times over the corners. That benefit is for the counter's supply decoupled on the die as the bench builds it, by a cap_cmim 36.5 um square with 3 Ohm in series behind 2 Ohm rails. With the cap_cmim alone taken out the benefit stays, but with the counter's pads wired straight to it and no cap_cmim the period means with and without the ring both fall within 3 times the residual, so no benefit is resolved there (one-off runs at tt in the design notes). With the bulk floating, the transfer without the ring is at least 1.43 times that with it at every frequency inside the band, the worst point lying at 9.447 GHz at slow, and the ratio of the two maxima is 2.80 to 2.89. With the ring the largest transfer in the band lies at 5.17 MHz at tt, 5.803 MHz at slow and 4.103 MHz at fast. The contacts move 0.01831 (npn13G2 array), 0.01307 (op-amp NMOS), 0.02274 (rppd field) and 0.03156 (input pair's n-well) V per volt of counter ground at 100 MHz with the ring at tt, against 0.04703, 0.03187, 0.06803 and 0.08271 without it. One clock period after the toggle the counter's ground ringing has decayed to 0.2161% of its first swing or less (at slow). A record of one whole counter cycle at tt, made by make substrate-record (python -m wacbiasguard.substrate_record) and written 2026-12-25 19:21 UTC, puts the worst output's settled shift after the first lobe at -7.08e-06% with the ring and -5.22e-06% without, against -1.17e-07% without network. Its lobe is 1.37e-04% with the ring and 3.54e-04% without.
+<!-- end of substrate, digest 9cdc490f4eee -->
 
 The die's other ties (seal ring and pad ring) give the bulk a second return to board ground, which the bench models as 10 Ohm in series with 0.5 nH from the network's far node.
 
 <!-- substrate-tied: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-With the bulk tied that way, the substrate bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN), on the extracted core with the other blocks as schematics, gives a transient peak of 4.33e-03% with the ring and 4.42e-03% without at tt, 2.31e-03% with the ring and 3.26e-03% without at slow and 9.12e-03% with the ring and 0.0113% without at fast. The tied transients run at every corner, where the clock-period mean is 4.25e-05% (below resolution) with the ring and 7.03e-05% without at tt, 1.99e-05% (below resolution) with the ring and 4.58e-05% without at slow and 5.70e-05% (below resolution) with the ring and 8.70e-05% without at fast, so the ring cuts it by 1.53 to 2.31 times. The largest AC transfer in the band is 0.7059 and 1.46 %/V at tt, 0.8064 and 1.674 %/V at slow and 0.6491 and 1.339 %/V at fast, with and without the ring. With the bulk tied, the transfer without the ring is at least 1.31 times that with it at every frequency inside the band, the worst point lying at 6.68 GHz at fast, and the ratio of the two maxima is 2.06 to 2.08.
+With the bulk tied that way, the substrate bench of `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-26 08:27 UTC, verdict OPEN), on the extracted core with the other blocks as schematics, gives a transient peak of 4.32e-03% with the ring and 4.42e-03% without at tt, 2.31e-03% with the ring and 3.25e-03% without at slow and 9.12e-03% with the ring and 0.01129% without at fast. The tied transients run at every corner, where the clock-period mean is 3.67e-05% with the ring and 6.47e-05% without at tt, 1.78e-05% (below resolution) with the ring and 4.29e-05% without at slow and 4.59e-05% (below resolution) with the ring and 7.48e-05% without at fast, so the ring cuts it by 1.63 to 2.42 times. The largest AC transfer in the band is 0.7058 and 1.46 %/V at tt, 0.6073 and 1.679 %/V at slow and 0.6488 and 1.339 %/V at fast, with and without the ring. With the bulk tied, the transfer without the ring is at least 1.31 times that with it at every frequency inside the band, the worst point lying at 6.68 GHz at fast, and the ratio of the two maxima is 2.06 to 2.76.
 
 Integration requirement: the ring must return to board ground through a down-bond of 0.5 nH from one ring pad to the package paddle, as the substrate bench models it. The bench sweeps every return at every corner on both boundaries and uses the cheapest in pads and wires (down-bond, 1 bond wire, 2 bond wires and 4 bond wires, in that order) whose worst in-band benefit stays within 10% of the best return's on both boundaries. This run's figures keep that choice at every corner. The wire returns ring against their pad above about 7 GHz, which takes the worst in-band benefit of 1 bond wire, 2 bond wires and 4 bond wires below 1. The worst in-band benefit of each return is:
 
 | Ring return | tt, floating | tt, tied | slow, floating | slow, tied | fast, floating | fast, tied |
 |---|---|---|---|---|---|---|
-| a down-bond of 0.5 nH from one ring pad to the package paddle (in use) | 1.43 | 1.32 | 1.43 | 1.32 | 1.43 | 1.31 |
-| one 1 mm bond wire and pad | 0.02 | 0.05 | 0.04 | 0.02 | 0.02 | 0.06 |
-| two 1 mm bond wires and pads at 100 um pitch | 0.14 | 0.15 | 0.14 | 0.16 | 0.14 | 0.15 |
-| four 1 mm bond wires and pads at 100 um pitch | 0.04 | 0.15 | 0.04 | 0.14 | 0.03 | 0.14 |
-<!-- end of substrate-tied, digest dd170b4eec64 -->
+| a down-bond of 0.5 nH from one ring pad to the package paddle (in use) | 1.43 | 1.31 | 1.43 | 1.32 | 1.43 | 1.31 |
+| one 1 mm bond wire and pad | 0.01 | 0.05 | 0.04 | 0.02 | 0.02 | 0.06 |
+| two 1 mm bond wires and pads at 100 um pitch | 0.14 | 0.15 | 0.14 | 0.15 | 0.14 | 0.15 |
+| four 1 mm bond wires and pads at 100 um pitch | 0.04 | 0.15 | 0.04 | 0.15 | 0.03 | 0.14 |
+<!-- end of substrate-tied, digest 5bf347bb4a73 -->
 
-Both boundaries run at every corner, transients and AC. The ring returns to board ground through a down-bond of 0.5 nH from one ring pad to the package paddle. It was chosen on the worst in-band benefit: one, two or four 1 mm bond wires ring against their pads between about 7 and 17 GHz and there pass more of the counter's ground to the outputs than no ring at all, while the down-bond keeps a benefit above 1 over the whole band. The ring's benefit compares the same package, the ring's pad and return kept on the die without the ring. The bench prints the benefit of every return on both boundaries, and also the benefit against a die with neither the ring nor its pad, which falls under 1 near 10.6 GHz for every return, so the ring's return must be as short as the package allows. The datasheet gives them all. With the bulk tied the ring's clock-period benefit at tt is under the own row's 2 (`signoff/pending`), and the ring's clock-period mean there lies within three times the residual. A ring 8 or 20 um wide instead of 2 um, and four wires as its return, were tried against it, and the design notes keep their figures.
+Both boundaries run at every corner, transients and AC. The ring returns to board ground through a down-bond of 0.5 nH from one ring pad to the package paddle. It was chosen on the worst in-band benefit: one, two or four 1 mm bond wires ring against their pads between about 7 and 17 GHz and there pass more of the counter's ground to the outputs than no ring at all, while the down-bond keeps a benefit above 1 over the whole band. The ring's benefit compares the same package, the ring's pad and return kept on the die without the ring. The bench prints the benefit of every return on both boundaries, and also the benefit against a die with neither the ring nor its pad, which falls under 1 near 10.6 GHz for every return, so the ring's return must be as short as the package allows. The datasheet gives them all. With the bulk tied the ring's clock-period benefit is under the own row's 2 at tt and fast (`signoff/pending`), and at fast the ring's clock-period mean lies within three times the residual. A ring 8 or 20 um wide instead of 2 um, and four wires as its return, were tried against it, and the design notes keep their figures.
 
 The bench runs five transients and 20 AC runs at each corner, about five at a time, inside the 90 minutes that its configuration gives it.
 
@@ -189,23 +194,23 @@ The crossings of the specification's ranges (slow and cold, fast and hot at 2.7 
 `wacbiasguard.model` solves the generator from its own equations, I_leg = (VBE(Q1) - VBE(Q2) + offset) / R1 + VBE(Q1) / R2, with the design's counts (eight emitters, 5 and 38 rppd units, the trim weights) as constants and every device law taken from block runs at the corner: the npn13G2 VBE against current and temperature, the rppd unit and the trim sections against temperature, the mirror's ratio, output conductance and line term, and the op-amp's offset and gain measured on the extracted core with its inputs forced. The model bench (`python3 -m wacbiasguard.model_bench`, which `make model` runs by hand) makes those runs, fits the model, runs the whole reference over -40 to 125 C at code 18 and prints the worst distance between the two. The same bench runs .noise on the whole reference and checks that the rppd resistors make noise there, a small-signal estimate because ngspice has no periodic noise analysis. The model also gives each contributor's mismatch as a sigma.
 
 <!-- model: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-In `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN) the model agrees with the transistors within 6.02e-03% at tt, 0.01207% at slow and 0.01102% at fast (model_agreement). The .noise run at tt (the model bench of that run, on the extracted core with the other blocks as schematics) gives one output 4.28 pA/rtHz of white noise and a 1/f corner near 5642 Hz. The model puts the mismatch between outputs at a sigma of 0.4181% at tt, against 0.4249% in the mismatch row (tt, sigma of 30 samples), on the extracted core with the other blocks as schematics.
-<!-- end of model, digest 3450e39b42de -->
+In `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-26 08:27 UTC, verdict OPEN) the model agrees with the transistors within 6.02e-03% at tt, 0.01207% at slow and 0.01102% at fast (model_agreement). The .noise run at tt (the model bench of that run, on the extracted core with the other blocks as schematics) gives one output 4.261 pA/rtHz of white noise and a 1/f corner near 5658 Hz. The model puts the mismatch between outputs at a sigma of 0.4181% at tt, against 0.4081% in the mismatch row (tt, sigma of 30 samples), on the extracted core with the other blocks as schematics.
+<!-- end of model, digest da9047731cb2 -->
 
 ## Counter
 
 The aggressor counter has a self-checking testbench (`tb/counter_tb.sv`) around a reference model, run in Icarus on the RTL and on the Yosys netlist with the kit's cell models through reset, free counting, two wraps from 255 to 0 and resets in mid-count, and a reset test (`tb/counter_reset_tb.sv`) that fails on any unknown output after reset. One short script (`flow/counter/`, run by `python3 -m wacbiasguard.counter_flow`) takes the counter through the stock OpenROAD flow on the ihp-sg13g2 platform at 100 MHz, repairing at the slow and fast libraries, and then times the routed design at each with a 5% derate.
 
 <!-- counter: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-In `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN) the routed counter has a setup slack of 6.843 ns at slow and 7.399 ns at fast and a hold slack of 0.4247 ns at slow and 0.1468 ns at fast, with the derate. The flow leaves 0 routing and 0 antenna violations in 6024 um2 of core area. In Icarus the self-checking bench finds 0 failures on the RTL and 0 on the gate netlist, and the reset test leaves 0 unknown output bits on the RTL and 0 on the gate netlist after reset.
-<!-- end of counter, digest 4be31a9ca672 -->
+In `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-26 08:27 UTC, verdict OPEN) the routed counter has a setup slack of 6.843 ns at slow and 7.399 ns at fast and a hold slack of 0.4247 ns at slow and 0.1468 ns at fast, with the derate. The flow leaves 0 routing and 0 antenna violations in 6024 um2 of core area. In Icarus the self-checking bench finds 0 failures on the RTL and 0 on the gate netlist, and the reset test leaves 0 unknown output bits on the RTL and 0 on the gate netlist after reset.
+<!-- end of counter, digest 359269491b21 -->
 
 ## Planted faults
 
 Each configuration carries slips a designer could make, as patches in `tests/cases/faults/` that signoff's faults check applies to a copy of the project. Each slip must turn a passing check into a failing one.
 
 <!-- faults: written by make datasheet from the signoff runs named in it; edit wacbiasguard/readme.py, not this block -->
-The faults check planted each slip in a copy of the project, in `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN) and `signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 18:43 UTC, verdict PASS):
+The faults check planted each slip in a copy of the project, in `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-26 08:27 UTC, verdict OPEN) and `signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-26 08:02 UTC, verdict PASS):
 
 | Fault | Slip | Configuration | Result |
 |---|---|---|---|
@@ -213,7 +218,7 @@ The faults check planted each slip in a copy of the project, in `signoff run sig
 | `opamp_tail_on_output` | the op-amp's tail gate on amp_out, in schematic and layout | wacbiasguard | caught by spec:loop_negative_feedback: -179.77 deg (at least -90, at most 90) at fast; 3 values from -179.77 to -179.63, 3 outside |
 | `q2_dropped` | seven Q2 emitters in place of eight, in schematic and layout | wacbiasguard | caught by spec:model_agreement: 3.588 % (at most 1) at fast; 3 values from 3.5367 to 3.588, 3 outside |
 | `r2b_unit_in_r2a` | one unit of R2b wired into R2a in the layout | core | caught by lvs:core: rppd: 6 in the layout, 4 in the schematic (parallel ones as one); 18 nets in the layout, 16 in the schematic; in the layout, port r2a_bot also has 1 rppd end; in the layout, port r2b_bot also has 1 rppd end; unmatched nets of the layout: net@(174,29.33) (1 rppd end), net@(176,29.33) (1 rppd end) |
-<!-- end of faults, digest 9fa902bc1ee4 -->
+<!-- end of faults, digest 2d9f652254a3 -->
 
 `make datasheet` writes the datasheet, doc/datasheet.md, with its plots, and the marked blocks of this file from the same runs.
 

@@ -32,14 +32,14 @@ The first run stopped at ff_wcs_cold, where ngspice's transient fallback stalled
 
 | Crossing | op_out_min_ua | op_out_max_ua | phase_margin_deg | crossover_mhz |
 |---|---|---|---|---|
-| ss_cold | 9.104 | 9.104 | 76.35 | 1.7 |
-| ss_hot | 9.152 | 9.152 | 85.03 | 0.7863 |
-| ff_hot_low | 11.04 | 11.04 | 77 | 1.042 |
-| ff_cold_high | 11.03 | 11.03 | 65.56 | 2.181 |
-| ss_bcs_cold | 11.02 | 11.02 | 68.13 | 2.02 |
-| ss_bcs_hot | 11.04 | 11.04 | 78.74 | 0.9742 |
-| ff_wcs_cold | 9.106 | 9.106 | 74.71 | 1.827 |
-| ff_wcs_hot | 9.154 | 9.154 | 83.3 | 0.8516 |
+| ss_cold | 9.104 | 9.104 | 85.71 | 1.579 |
+| ss_hot | 9.152 | 9.152 | 85.11 | 0.7841 |
+| ff_hot_low | 11.04 | 11.04 | 76.54 | 1.056 |
+| ff_cold_high | 11.03 | 11.03 | 65.54 | 2.182 |
+| ss_bcs_cold | 11.02 | 11.02 | 69.36 | 1.978 |
+| ss_bcs_hot | 11.04 | 11.04 | 78.48 | 0.9819 |
+| ff_wcs_cold | 9.106 | 9.106 | 73.96 | 1.851 |
+| ff_wcs_hot | 9.154 | 9.154 | 83.9 | 0.8356 |
 
 ### line
 
@@ -50,22 +50,22 @@ The first run stopped at ff_wcs_cold, where ngspice's transient fallback stalled
 | ff_hot_low | 0.03631 | 11.04 | 11.04 |
 | ff_cold_high | 0.01818 | 11.02 | 11.03 |
 | ss_bcs_cold | 0.02181 | 11.02 | 11.03 |
-| ss_bcs_hot | 0.04327 | 11.04 | 11.04 |
-| ff_wcs_cold | 0.01538 | 9.105 | 9.106 |
-| ff_wcs_hot | 0.03059 | 9.154 | 9.156 |
+| ss_bcs_hot | 0.04328 | 11.04 | 11.04 |
+| ff_wcs_cold | 0.01537 | 9.105 | 9.106 |
+| ff_wcs_hot | 0.0306 | 9.154 | 9.156 |
 
 ### startup
 
 | Crossing | settle_error_pct | final_min_ua | final_max_ua | injection_na | out_peak_ua | idd_peak_ua |
 |---|---|---|---|---|---|---|
-| ss_cold | 1.268e-06 | 9.104 | 9.104 | 3.489e-06 | 35.66 | 399.9 |
-| ss_hot | 2.456e-06 | 9.152 | 9.152 | 0.004801 | 13.06 | 149.9 |
-| ff_hot_low | 2.041e-05 | 11.04 | 11.04 | 0.007515 | 13.3 | 157 |
-| ff_cold_high | 3.417e-05 | 11.03 | 11.03 | 0.0003103 | 34.15 | 382.2 |
-| ss_bcs_cold | 2.797e-05 | 11.02 | 11.02 | 2.389e-06 | 38.29 | 433.5 |
-| ss_bcs_hot | 3.439e-05 | 11.04 | 11.04 | 0.004814 | 14.88 | 172.8 |
-| ff_wcs_cold | 2.52e-06 | 9.106 | 9.106 | 0.0003059 | 30.22 | 336.2 |
-| ff_wcs_hot | 2.249e-06 | 9.154 | 9.154 | 0.007456 | 11.86 | 137.7 |
+| ss_cold | 1.268e-06 | 9.104 | 9.104 | 3.668e-06 | 35.63 | 399.8 |
+| ss_hot | 2.457e-06 | 9.152 | 9.152 | 0.004797 | 13.13 | 150.8 |
+| ff_hot_low | 2.041e-05 | 11.04 | 11.04 | 0.00751 | 13.68 | 163.1 |
+| ff_cold_high | 3.417e-05 | 11.03 | 11.03 | 0.00031 | 34.14 | 382.3 |
+| ss_bcs_cold | 2.797e-05 | 11.02 | 11.02 | 2.143e-06 | 38.16 | 432.6 |
+| ss_bcs_hot | 3.438e-05 | 11.04 | 11.04 | 0.004799 | 14.94 | 173.6 |
+| ff_wcs_cold | 2.519e-06 | 9.106 | 9.106 | 0.0003062 | 30.25 | 336.8 |
+| ff_wcs_hot | 2.249e-06 | 9.154 | 9.154 | 0.00745 | 12.34 | 145.3 |
 
 ### trim
 
@@ -82,19 +82,19 @@ The first run stopped at ff_wcs_cold, where ngspice's transient fallback stalled
 
 ## Verdicts
 
-Every row (output_after_trim, output_corners, line_sensitivity, settling, startup_off, phase_margin, startup_final_low, startup_final_high, loop_op_low, loop_op_high, loop_negative_feedback, line_op_low, line_op_high, trim_reach_low, trim_reach_high) was met at every crossing.
+Every row (output_after_trim, output_corners, line_sensitivity, settling, startup_off, phase_margin, startup_final_low, startup_final_high, startup_vce, loop_op_low, loop_op_high, loop_negative_feedback, line_op_low, line_op_high, trim_reach_low, trim_reach_high) was met at every crossing.
 
 ## Run
 
-This run started at 2026-12-25 15:28 (UTC). Each crossing took, in seconds of wall-clock time:
+This run started at 2026-12-26 06:02 (UTC). Each crossing took, in seconds of wall-clock time:
 
 | Crossing | Time (s) | Netlists | Command |
 |---|---|---|---|
-| ss_cold | 24 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_cold --out build/crossings/ss_cold -j 3` |
-| ss_hot | 17 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_hot --out build/crossings/ss_hot -j 3` |
-| ff_hot_low | 17 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_hot_low --out build/crossings/ff_hot_low -j 3` |
-| ff_cold_high | 18 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_cold_high --out build/crossings/ff_cold_high -j 3` |
-| ss_bcs_cold | 23 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_bcs_cold --out build/crossings/ss_bcs_cold -j 3` |
-| ss_bcs_hot | 21 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_bcs_hot --out build/crossings/ss_bcs_hot -j 3` |
-| ff_wcs_cold | 19 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_wcs_cold --out build/crossings/ff_wcs_cold -j 3` |
-| ff_wcs_hot | 16 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_wcs_hot --out build/crossings/ff_wcs_hot -j 3` |
+| ss_cold | 32 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_cold --out build/crossings/ss_cold -j 3` |
+| ss_hot | 28 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_hot --out build/crossings/ss_hot -j 3` |
+| ff_hot_low | 27 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_hot_low --out build/crossings/ff_hot_low -j 3` |
+| ff_cold_high | 29 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_cold_high --out build/crossings/ff_cold_high -j 3` |
+| ss_bcs_cold | 32 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_bcs_cold --out build/crossings/ss_bcs_cold -j 3` |
+| ss_bcs_hot | 29 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ss_bcs_hot --out build/crossings/ss_bcs_hot -j 3` |
+| ff_wcs_cold | 28 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_wcs_cold --out build/crossings/ff_wcs_cold -j 3` |
+| ff_wcs_hot | 21 | Schematic of startup, mirror, trim; extraction of core | `signoff sim build/crossings/crossings.toml loop startup line trim --corner ff_wcs_hot --out build/crossings/ff_wcs_hot -j 3` |

@@ -28,7 +28,7 @@ Each output is meant for a diode-connected NMOS column load near 1 V. The testbe
 
 ## Electrical characteristics
 
-The figures come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-25 19:32 UTC, verdict OPEN). A row must hold at every corner and point listed under its conditions, and its figure is the worst value over them. The netlist column says which blocks the bench simulated from their extracted layout.
+The figures come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, report.json of 2026-12-26 08:27 UTC, verdict OPEN). A row must hold at every corner and point listed under its conditions, and its figure is the worst value over them. The netlist column says which blocks the bench simulated from their extracted layout.
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors, bipolars |
 |---|---|---|---|---|
@@ -43,12 +43,12 @@ The figures come from `signoff run signoff/wacbiasguard.toml` (signoff 1.6c, rep
 | main function: each output within 5% of 10 uA after trim at every corner | tt, slow, fast | at most 5 % | 0.9229 % | slow | extracted core, other blocks schematic | met |
 | temperature coefficient, box method, -40 to 125 C, worst output | tt | at most 150 ppm/C | 31.83 ppm/C | tt | extracted core, other blocks schematic | met |
 | line sensitivity from 2.7 to 3.6 V, worst output | tt, slow, fast | at most 0.5 %/V | 0.03631 %/V | fast | extracted core, other blocks schematic | met |
-| output-to-output mismatch sigma, which the common trim cannot correct | tt; 30 mismatch seeds, sigma | at most 0.7 % | 0.4249 % | tt, sigma of 30 samples | extracted core, other blocks schematic | met |
+| output-to-output mismatch sigma, which the common trim cannot correct | tt; 30 mismatch seeds, sigma | at most 0.7 % | 0.4081 % | tt, sigma of 30 samples | extracted core, other blocks schematic | met |
 | every output within 1% of final 20 us after a 10 us supply ramp | tt, slow, fast; -40, 125 C | at most 1 % | 3.57e-05 % | fast, 125 C | extracted core, other blocks schematic | met |
-| start-up injection once the core conducts | tt, slow, fast; -40, 125 C | at most 10 nA | 0.01636 nA | fast, 125 C | extracted core, other blocks schematic | met |
-| supply current at 3.3 V, outputs excluded | tt | at most 120 uA | 45.82 uA | tt | extracted core, other blocks schematic | met |
-| op-amp loop phase margin | tt, slow, fast | at least 45 deg | 76.35 deg | slow | extracted core, other blocks schematic | met |
-| largest npn13G2 collector-emitter voltage, -40 to 125 C | tt, slow, fast | at most 1 V | 0.7691 V | slow | extracted core, other blocks schematic | met |
+| start-up injection once the core conducts | tt, slow, fast; -40, 125 C | at most 10 nA | 0.01635 nA | fast, 125 C | extracted core, other blocks schematic | met |
+| supply current at 3.3 V, outputs excluded | tt | at most 120 uA | 46.27 uA | tt | extracted core, other blocks schematic | met |
+| op-amp loop phase margin | tt, slow, fast | at least 45 deg | 76.55 deg | tt | extracted core, other blocks schematic | met |
+| largest npn13G2 collector-emitter voltage, -40 to 125 C, at the operating point and over the start-up transients | tt, slow, fast | at most 1 V | 0.8202 V | slow, -40 C (startup bench) | extracted core, other blocks schematic | met |
 | peak output deviation, 8-bit counter at 100 MHz 200 um away; extracted with the substrate network | tt, slow, fast | at most 1 % | 9.03e-03 % | fast | extracted core, other blocks schematic | met |
 | model against transistors, output current over temperature | tt, slow, fast | at most 1 % | 0.01207 % | slow | Python model against transistors | met |
 | counter self-checking bench failures | tt | at most 0 | 0 | tt | no netlist of the IP | met |
@@ -64,36 +64,39 @@ A pending row is not yet signed off, whatever its figure. The stretch rows gate 
 | temperature coefficient, stretch | tt | at most 80 ppm/C | 31.83 ppm/C | tt | extracted core, other blocks schematic | met |
 | peak output deviation from the counter, stretch | tt, slow, fast | at most 0.3 % | 9.03e-03 % | fast | extracted core, other blocks schematic | met |
 
-The same run holds our own rows on start-up from every state, over mismatch and on the trim's reach:
+The same run holds our own rows on start-up from every state, on the npn13G2 collector-emitter voltage over the start-up transients, over mismatch and on the trim's reach:
 
 | Parameter | Conditions | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|---|
 | every output at least 7.5 uA at 60 us after the ramp, untrimmed | tt, slow, fast; -40, 125 C | at least 7.5 uA | 9.104 uA | slow, -40 C | extracted core, other blocks schematic | met |
 | every output at most 12.5 uA at 60 us after the ramp, untrimmed | tt, slow, fast; -40, 125 C | at most 12.5 uA | 11.04 uA | fast, 125 C | extracted core, other blocks schematic | met |
-| every output at least 7.5 uA at 60 us, over mismatch seeds | slow, fast; -40, 125 C; 10 mismatch seeds | at least 7.5 uA | 8.69 uA | slow, 125 C, sample 7 | extracted core, other blocks schematic | met |
-| every output within 1% of final 20 us after the ramp, over mismatch seeds | slow, fast; -40, 125 C; 10 mismatch seeds | at most 1 % | 4.64e-05 % | fast, -40 C, sample 7 | extracted core, other blocks schematic | met |
+| every output at least 7.5 uA at 60 us, over mismatch seeds | slow, fast; -40, 125 C; 10 mismatch seeds | at least 7.5 uA | 8.632 uA | slow, 125 C, sample 7 | extracted core, other blocks schematic | met |
+| every output within 1% of final 20 us after the ramp, over mismatch seeds | slow, fast; -40, 125 C; 10 mismatch seeds | at most 1 % | 4.56e-05 % | fast, 125 C, sample 6 | extracted core, other blocks schematic | met |
 | every output at least 7.5 uA 60 us after pgate is let go from avdd | tt, slow, fast; -40, 125 C | at least 7.5 uA | 9.104 uA | slow, -40 C | extracted core, other blocks schematic | met |
-| start-up injection once the core conducts, after pgate is let go from avdd | tt, slow, fast; -40, 125 C | at most 10 nA | 0.01638 nA | fast, 125 C | extracted core, other blocks schematic | met |
+| start-up injection once the core conducts, after pgate is let go from avdd | tt, slow, fast; -40, 125 C | at most 10 nA | 0.01642 nA | fast, 125 C | extracted core, other blocks schematic | met |
 | every output at least 7.5 uA after a 200 us supply ramp | tt, slow, fast; -40, 125 C | at least 7.5 uA | 9.104 uA | slow, -40 C | extracted core, other blocks schematic | met |
 | every output at most 12.5 uA 60 us after pgate is let go from avdd | tt, slow, fast; -40, 125 C | at most 12.5 uA | 11.04 uA | fast, 125 C | extracted core, other blocks schematic | met |
 | the held bench starts from the off state: every output below 0.1 uA at its operating point | tt, slow, fast; -40, 125 C | at most 0.1 uA | 5.29e-05 uA | fast, 125 C | extracted core, other blocks schematic | met |
+| largest npn13G2 collector-emitter voltage over the 10 us supply ramp and the 50 us after it, the start-up's detector included | tt, slow, fast; -40, 125 C | at most 1 V | 0.8202 V | slow, -40 C | extracted core, other blocks schematic | met |
+| largest npn13G2 collector-emitter voltage with pgate held at avdd and after it is let go | tt, slow, fast; -40, 125 C | at most 1 V | 0.815 V | fast, -40 C | extracted core, other blocks schematic | met |
+| largest npn13G2 collector-emitter voltage over the 200 us supply ramp and the 60 us after it | tt, slow, fast; -40, 125 C | at most 1 V | 0.8185 V | slow, -40 C | extracted core, other blocks schematic | met |
 | the loop is opened at the working point: every output at least 7.5 uA there, untrimmed | tt, slow, fast | at least 7.5 uA | 9.104 uA | slow | extracted core, other blocks schematic | met |
 | the loop is opened at the working point: every output at most 12.5 uA there, untrimmed | tt, slow, fast | at most 12.5 uA | 11.04 uA | fast | extracted core, other blocks schematic | met |
 | the opened loop is negative feedback: return ratio phase at 10 Hz within a quarter turn of 0 | tt, slow, fast | at least -90 deg and at most 90 deg | -43.33 deg | slow | extracted core, other blocks schematic | met |
 | the supply sweep stays at the working point: every output at least 7.5 uA, untrimmed | tt, slow, fast | at least 7.5 uA | 9.104 uA | slow | extracted core, other blocks schematic | met |
 | the supply sweep stays at the working point: every output at most 12.5 uA, untrimmed | tt, slow, fast | at most 12.5 uA | 11.04 uA | fast | extracted core, other blocks schematic | met |
-| each output within 5% of 10 uA after trim, with mismatch, which the trim cannot correct | slow, fast; -40, 125 C; 2.7 V; 5 mismatch seeds | at most 5 % | 2.1 % | slow, -40 C, 2.7 V, sample 5 | extracted core, other blocks schematic | met |
+| each output within 5% of 10 uA after trim, with mismatch, which the trim cannot correct | slow, fast; -40, 125 C; 2.7 V; 5 mismatch seeds | at most 5 % | 1.926 % | slow, 125 C, 2.7 V, sample 5 | extracted core, other blocks schematic | met |
 | the chosen code leaves two codes of range below it | tt, slow, fast | at least 2 | 8 | fast | extracted core, other blocks schematic | met |
 | the chosen code leaves two codes of range above it | tt, slow, fast | at most 29 | 26 | slow | extracted core, other blocks schematic | met |
 | AC transfer from the counter's ground to the worst output without the ring, over the same with it, at the worst frequency of the networks' valid band; bulk floating | tt, slow, fast | at least 1 | 1.432 | slow | extracted core, other blocks schematic | met |
-| as substrate_no_ring, with the bulk tied to board ground through the die's other ties | tt, slow, fast | at least 1 | 1.314 | fast | extracted core, other blocks schematic | met |
-| largest clock-period mean deviation of an output without the ring, over the same with it; bulk floating | tt, slow, fast | at least 2 | 2.521 | fast | extracted core, other blocks schematic | met |
-| as substrate_period_benefit, with the bulk tied to board ground through the die's other ties | tt, slow, fast | at least 2 | 1.528 | fast | extracted core, other blocks schematic | pending (missed after three recorded trials of the ring: 1.65 at tt with the 2 um ring (the ring's tied period mean within three times the residual); 8 um gave 1.86, four bond wires 1.73, and 20 um 2.11, its period mean under the resolution too and the core about 55% larger (design notes, section Substrate bench)) |
-| counter ground swing left one clock period after the all-bits toggle, against its first nanosecond | tt, slow, fast | at most 10 % | 0.2167 % | slow | extracted core, other blocks schematic | met |
+| as substrate_no_ring, with the bulk tied to board ground through the die's other ties | tt, slow, fast | at least 1 | 1.313 | fast | extracted core, other blocks schematic | met |
+| largest clock-period mean deviation of an output without the ring, over the same with it; bulk floating | tt, slow, fast | at least 2 | 2.624 | fast | extracted core, other blocks schematic | met |
+| as substrate_period_benefit, with the bulk tied to board ground through the die's other ties | tt, slow, fast | at least 2 | 1.63 | fast | extracted core, other blocks schematic | pending (missed after three recorded trials of the ring: 1.76 at tt, 2.42 at slow and 1.63 at fast with the 2 um ring, the ring's tied period mean within three times the residual at slow and fast; the trials ran at tt before the start-up's detector cascode, when the 2 um ring gave 1.65, and a ring 8 um wide gave 1.86, four bond wires 1.73, and 20 um 2.11, its period mean under the resolution too and the core about 55% larger (design notes, section Substrate bench)) |
+| counter ground swing left one clock period after the all-bits toggle, against its first nanosecond | tt, slow, fast | at most 10 % | 0.2161 % | slow | extracted core, other blocks schematic | met |
 
 ## Area
 
-The core (generator, op-amp and guard ring) is 23184 um2 (core.area_um2), from `signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-25 18:43 UTC, verdict PASS), in which the kit's DRC deck finds no violation and LVS reports 124 devices and 12 ports match. The start-up, mirror and trim blocks have no layout yet and are simulated as schematics.
+The core (generator, op-amp and guard ring) is 23184 um2 (core.area_um2), from `signoff run signoff/core.toml` (signoff 1.6c, report.json of 2026-12-26 08:02 UTC, verdict PASS), in which the kit's DRC deck finds no violation and LVS reports 124 devices and 12 ports match. The start-up, mirror and trim blocks have no layout yet and are simulated as schematics.
 
 ![The drawn core](core_layout.png)
 
@@ -103,7 +106,7 @@ The model bench of the same signoff run fits the model to its block runs, and th
 
 ![Output current against temperature](plots/temperature.png)
 
-Against supply the outputs move by 0.0255 %/V in our own sweep at tt (extracted core, other blocks schematic). The line bench gives 0.02502 %/V at tt and 0.03631 %/V at fast, its worst corner.
+Against supply the outputs move by 0.0274 %/V in our own sweep at tt (extracted core, other blocks schematic). The line bench gives 0.02502 %/V at tt and 0.03631 %/V at fast, its worst corner.
 
 ![Output current against supply](plots/supply.png)
 
@@ -121,33 +124,33 @@ The settling row above asks every output to be within 1% of its final value 20 u
 |---|---|---|---|
 | tt | -40 C | 35.0 uA | 392 uA |
 | tt | 27 C | 26.4 uA | 301 uA |
-| tt | 125 C | 13.9 uA | 161 uA |
-| slow | -40 C | 35.7 uA | 400 uA |
-| slow | 125 C | 13.1 uA | 150 uA |
+| tt | 125 C | 14.5 uA | 169 uA |
+| slow | -40 C | 35.6 uA | 400 uA |
+| slow | 125 C | 13.1 uA | 151 uA |
 | fast | -40 C | 34.1 uA | 382 uA |
-| fast | 125 C | 14.5 uA | 171 uA |
+| fast | 125 C | 15.0 uA | 178 uA |
 
-The largest peaks are 35.7 uA on an output (slow, -40 C) and 400 uA from the supply (slow, -40 C). The waveform below comes from our own run at tt (extracted core, other blocks schematic).
+The largest peaks are 35.6 uA on an output (slow, -40 C) and 400 uA from the supply (slow, -40 C). The waveform below comes from our own run at tt (extracted core, other blocks schematic).
 
 ![Start-up](plots/startup.png)
 
 ## Loop stability
 
-The loop bench breaks the loop between amp_out and pgate with Tian's probe, in the whole reference at its working point. The curves are the bench's own data from the signoff run (extracted core, other blocks schematic). The phase margin is 76.8 deg at tt (crossover 1.39 MHz), 76.3 deg at slow (crossover 1.70 MHz), 76.8 deg at fast (crossover 1.06 MHz).
+The loop bench breaks the loop between amp_out and pgate with Tian's probe, in the whole reference at its working point. The curves are the bench's own data from the signoff run (extracted core, other blocks schematic). The phase margin is 76.5 deg at tt (crossover 1.40 MHz), 85.7 deg at slow (crossover 1.58 MHz), 76.8 deg at fast (crossover 1.06 MHz).
 
 ![Loop gain and phase](plots/loop.png)
 
 ## Substrate coupling
 
-The substrate bench of the same run places the reference beside an 8-bit counter clocked at 100 MHz, 200 um away, with the extracted core's device bodies on a method-of-images substrate network of resistors and capacitors. The counter is preset to 255 so that its first edge toggles every bit. The bulk is floating (the worse case) unless a figure says it is tied, and the column loads sit on the on-chip avss.
+The substrate bench of the same run places the reference beside an 8-bit counter clocked at 100 MHz, 200 um away, with the extracted core's device bodies on a method-of-images substrate network of resistors and capacitors. The counter is preset to 255 so that its first edge toggles every bit. The bulk is floating (the worse case) unless a figure says it is tied, and the column loads sit on the on-chip avss. Every figure reads the current into each load device, behind the line's 1 pF, which is the current that sets a column's bias.
 
-A column integrates its bias, so the figure that matters is the clock-period mean of an output's deviation. Its largest value in the bench's 0.15 us window is 1.37e-04% with the ring and 3.57e-04% without it at tt, and the ring cuts it by 2.52 to 2.93 times over the corners. The raw peak depends on the package far more than the clock-period mean does. In the design notes' table of one change at a time (section Substrate bench), the decoupling alone lowers the peak several times and the pads' capacitance on the bulk raises it several times, while the clock-period mean stays about the same.
+A column integrates its bias, so the figure that matters is the clock-period mean of an output's deviation. Its largest value in the bench's 0.15 us window is 1.31e-04% with the ring and 3.51e-04% without it at tt, and the ring cuts it by 2.62 to 2.97 times over the corners. That benefit is for the counter's supply decoupled on the die as the bench builds it, by a cap_cmim 36.5 um square with 3 Ohm in series behind 2 Ohm rails. With the cap_cmim alone taken out the benefit stays, but with the counter's pads wired straight to it and no cap_cmim the period means with and without the ring both fall within 3 times the residual, so no benefit is resolved there (one-off runs at tt in the design notes). The raw peak depends on the package far more than the clock-period mean does. In the design notes' table of one change at a time (section Substrate bench), the decoupling alone lowers the peak several times and the pads' capacitance on the bulk raises it several times, while the clock-period mean stays about the same.
 
 | Corner | Period mean, ring | Period mean, no ring | Peak, ring | Peak, no ring | Residual, period mean and peak |
 |---|---|---|---|---|---|
-| tt | 1.37e-04 % | 3.57e-04 % | 4.41e-03 % | 4.82e-03 % | 1.42e-05 %, 2.68e-05 % |
-| slow | 1.14e-04 % | 3.33e-04 % | 2.42e-03 % | 3.70e-03 % | 7.98e-06 %, 1.52e-05 % |
-| fast | 1.54e-04 % | 3.87e-04 % | 9.03e-03 % | 0.01191 % | 2.56e-05 %, 3.92e-05 % |
+| tt | 1.31e-04 % | 3.51e-04 % | 4.40e-03 % | 4.82e-03 % | 1.01e-05 %, 1.30e-05 % |
+| slow | 1.11e-04 % | 3.30e-04 % | 2.42e-03 % | 3.70e-03 % | 1.00e-05 %, 1.26e-05 % |
+| fast | 1.44e-04 % | 3.78e-04 % | 9.03e-03 % | 0.01192 % | 1.74e-05 %, 2.11e-05 % |
 
 The residual is the same transient with the network left out.
 
@@ -165,23 +168,23 @@ The bench's window holds only the first lobe of the response. While the counter 
 
 Without the ring the settled shift is 0.74 times that with it.
 
-The AC run drives the counter's ground and takes the transfer to the worst output, in percent of its DC current per volt. Only frequencies inside the network's quasi-static band count, and of those only the ones where ngspice's two solvers (Sparse and KLU) agree within 1%. The solvers agree from 1 kHz to 2.901 MHz up, depending on the run, and the band ends at 30 GHz. With the bulk tied, the network's far node returns to board ground through the die's other ties (10 Ohm and 0.5 nH).
+The AC run drives the counter's ground and takes the transfer to the worst output, in percent of its DC current per volt. Only frequencies inside the network's quasi-static band count, and of those only the ones where ngspice's two solvers (Sparse and KLU) agree within 1%. The solvers agree from 1 kHz to 5.803 MHz up, depending on the run, and the band ends at 30 GHz. With the bulk tied, the network's far node returns to board ground through the die's other ties (10 Ohm and 0.5 nH).
 
 | Corner | Floating, ring | Floating, no ring | Tied, ring | Tied, no ring |
 |---|---|---|---|---|
-| tt | 3.235 %/V at 5.17 MHz | 9.147 %/V at 5.17 MHz | 0.7059 %/V at 5.17 MHz | 1.46 %/V at 5.17 MHz |
-| slow | 3.691 %/V at 5.803 MHz | 10.47 %/V at 5.803 MHz | 0.8064 %/V at 5.803 MHz | 1.674 %/V at 5.803 MHz |
-| fast | 2.977 %/V at 4.103 MHz | 8.406 %/V at 4.103 MHz | 0.6491 %/V at 4.103 MHz | 1.339 %/V at 4.103 MHz |
+| tt | 3.248 %/V at 5.17 MHz | 9.181 %/V at 5.17 MHz | 0.7058 %/V at 5.17 MHz | 1.46 %/V at 5.17 MHz |
+| slow | 3.691 %/V at 5.803 MHz | 10.65 %/V at 5.803 MHz | 0.6073 %/V at 3.256 MHz | 1.679 %/V at 5.803 MHz |
+| fast | 2.996 %/V at 4.103 MHz | 8.398 %/V at 4.103 MHz | 0.6488 %/V at 4.103 MHz | 1.339 %/V at 4.103 MHz |
 
 The ring's benefit is the worst ratio, frequency by frequency inside the band, of the transfer without the ring to that with it, and the ratio of the two maxima stands beside it. The period mean's benefit is the same ratio of the clock-period means, where the transient ran.
 
 | Corner | Floating, worst in band | Floating, ratio of maxima | Tied, worst in band | Tied, ratio of maxima | Period mean, floating | Period mean, tied |
 |---|---|---|---|---|---|---|
-| tt | 1.43 at 9.447 GHz | 2.83 | 1.32 at 6.68 GHz | 2.07 | 2.61 | 1.65 |
-| slow | 1.43 at 9.447 GHz | 2.84 | 1.32 at 6.68 GHz | 2.08 | 2.93 | 2.31 |
-| fast | 1.43 at 9.447 GHz | 2.82 | 1.31 at 6.68 GHz | 2.06 | 2.52 | 1.53 |
+| tt | 1.43 at 9.447 GHz | 2.83 | 1.31 at 6.68 GHz | 2.07 | 2.67 | 1.76 |
+| slow | 1.43 at 9.447 GHz | 2.89 | 1.32 at 6.68 GHz | 2.76 | 2.97 | 2.42 |
+| fast | 1.43 at 9.447 GHz | 2.80 | 1.31 at 6.68 GHz | 2.06 | 2.62 | 1.63 |
 
-With the bulk floating, the transfer without the ring is at least 1.43 times that with it at every frequency inside the band, the worst point lying at 9.447 GHz at slow, and the ratio of the two maxima is 2.82 to 2.84. With the bulk tied, the transfer without the ring is at least 1.31 times that with it at every frequency inside the band, the worst point lying at 6.68 GHz at fast, and the ratio of the two maxima is 2.06 to 2.08. The tied transients run at every corner, where the clock-period mean is 4.25e-05% (below resolution) with the ring and 7.03e-05% without at tt, 1.99e-05% (below resolution) with the ring and 4.58e-05% without at slow and 5.70e-05% (below resolution) with the ring and 8.70e-05% without at fast, so the ring cuts it by 1.53 to 2.31 times. The plot shows the deviation and the transfer at tt with the bulk floating (extracted core with the substrate network).
+With the bulk floating, the transfer without the ring is at least 1.43 times that with it at every frequency inside the band, the worst point lying at 9.447 GHz at slow, and the ratio of the two maxima is 2.80 to 2.89. With the bulk tied, the transfer without the ring is at least 1.31 times that with it at every frequency inside the band, the worst point lying at 6.68 GHz at fast, and the ratio of the two maxima is 2.06 to 2.76. The tied transients run at every corner, where the clock-period mean is 3.67e-05% with the ring and 6.47e-05% without at tt, 1.78e-05% (below resolution) with the ring and 4.29e-05% without at slow and 4.59e-05% (below resolution) with the ring and 7.48e-05% without at fast, so the ring cuts it by 1.63 to 2.42 times. The plot shows the deviation and the transfer at tt with the bulk floating (extracted core with the substrate network).
 
 ![Substrate deviation](plots/substrate.png)
 
@@ -189,13 +192,13 @@ Integration requirement: the ring must return to board ground through a down-bon
 
 | Ring return | tt, floating | tt, tied | slow, floating | slow, tied | fast, floating | fast, tied |
 |---|---|---|---|---|---|---|
-| a down-bond of 0.5 nH from one ring pad to the package paddle (in use) | 1.43 | 1.32 | 1.43 | 1.32 | 1.43 | 1.31 |
-| one 1 mm bond wire and pad | 0.02 | 0.05 | 0.04 | 0.02 | 0.02 | 0.06 |
-| two 1 mm bond wires and pads at 100 um pitch | 0.14 | 0.15 | 0.14 | 0.16 | 0.14 | 0.15 |
-| four 1 mm bond wires and pads at 100 um pitch | 0.04 | 0.15 | 0.04 | 0.14 | 0.03 | 0.14 |
+| a down-bond of 0.5 nH from one ring pad to the package paddle (in use) | 1.43 | 1.31 | 1.43 | 1.32 | 1.43 | 1.31 |
+| one 1 mm bond wire and pad | 0.01 | 0.05 | 0.04 | 0.02 | 0.02 | 0.06 |
+| two 1 mm bond wires and pads at 100 um pitch | 0.14 | 0.15 | 0.14 | 0.15 | 0.14 | 0.15 |
+| four 1 mm bond wires and pads at 100 um pitch | 0.04 | 0.15 | 0.04 | 0.15 | 0.03 | 0.14 |
 
 ## Noise
 
-The output current noise of one output comes from the model's .noise run of the whole reference at tt. It is a small-signal estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The white level is 4.28 pA/rtHz and the 1/f corner 5642 Hz.
+The output current noise of one output comes from the model's .noise run of the whole reference at tt. It is a small-signal estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The white level is 4.261 pA/rtHz and the 1/f corner 5658 Hz.
 
 ![Output noise](plots/noise.png)

@@ -18,7 +18,11 @@ Failures met while designing the blocks and benches, each with its cause and the
 
 **50 degrees of margin at ff and -40 C** with 2.0 pF and 14 kOhm of compensation. Raised to 2.5 pF and 18.7 kOhm, the loop bench gives 76 degrees at all three corners.
 
-**The start-up draws about 10.5 uA after release, not the planned 1 uA.** The replica and the detector each take a unit copy of pgate. The supply current row is met at 45.8 uA against 120 uA, so the plan's budget line, not a limit, is what is missed.
+**The start-up draws about 11 uA after release, not the planned 1 uA.** The replica and the detector each take a unit copy of pgate, and the trickle and the detector cascode's follower about 0.5 uA each. The supply current row is met at 46.3 uA against 120 uA, so the plan's budget line, not a limit, is what is missed.
+
+**The detector npn13G2 carried the supply at power-up.** Their collectors sat on det, which the trickle and the detector's unit copy pull up with avdd while the core is off, so at slow and -40 C a 10 us ramp put 2.52 V from collector to emitter on each of them, and a held pgate put avdd there for as long as it lasted. The npn_vce row reads the tempco sweep's operating points only, where det is low, and the start-up benches did not probe det. The collectors now hang below an NMOS cascode (detc) whose gate sits one PMOS threshold above rep, set by a source follower in its own n-well on a 0.5 uA bias. With rep at zero the gate is near 0.7 V, so detc stays below it, and in regulation the saturated detectors hold detc near 20 mV. The start-up benches now print every npn13G2's largest collector-emitter voltage over the run (signoff sim of the three benches at every corner, -40 and 125 C): at most 0.75 V on the detectors, in the held state at fast and -40 C, and 0.82 V overall, on the diode-connected devices at -40 C. A 100 ns and a 1 ms ramp at slow and -40 C, one-off runs of the startup deck, gave 0.85 V and 0.82 V.
+
+**The loop bench's phase margin at slow moves with the netlist's order.** With the detector cascode the loop deck gave 85.7 deg at slow (crossover 1.58 MHz), against 76.3 deg before it. The same netlist with a 0 V source in series with each of the start-up's two pins, which changes nothing electrically, gave 76.1 deg at 1.71 MHz, and the return ratio at 10 Hz moved by 1.1 dB with those sources. The start-up's pins carry about 1e-16 A at 10 Hz in both runs. The two operating points differ only by microvolts, on run, run_n and the internal nodes of the released injector and pull-down, and KLU gives the same 85.7 deg as Sparse. We therefore take the bench's phase margin at slow to be good to about 10 deg, which leaves the 45 deg row with room either way (one-off runs of the loop deck of signoff sim at slow).
 
 ## Mirror
 
@@ -172,7 +176,17 @@ The peak moves fifty times with the package while the period mean stays within 3
 | ring 20 um | 3.33e-5 | 2.11 | 4.36 | 1.68 |
 | ring 2 um, four bond wires | 4.06e-5 | 1.73 | | 0.74 |
 
-The signoff run gives 1.65 at tt, 2.31 at slow and 1.53 at fast for the design, with the ring's tied period mean within three times the residual at every corner. Only the 20 um ring reaches 2, and its tied period mean is under the resolution too, so the benefit is not resolved. It would grow the core from 23184 to about 36000 um2. The design keeps the 2 um ring, and substrate_period_benefit_tied stays pending with the 20 um ring's 2.11 as its best figure. The wider rings move the aggressor 6 and 18 um further from the inner devices, because the distance counts from the ring's outer edge.
+The signoff run gives 1.76 at tt, 2.42 at slow and 1.63 at fast for the design (the trials ran before the start-up's detector cascode, when it gave 1.65 at tt), with the ring's tied period mean within three times the residual at slow and fast. Only the 20 um ring reaches 2, and its tied period mean is under the resolution too, so the benefit is not resolved. It would grow the core from 23184 to about 36000 um2. The design keeps the 2 um ring, and substrate_period_benefit_tied stays pending with the 20 um ring's 2.11 as its best figure. The wider rings move the aggressor 6 and 18 um further from the inner devices, because the distance counts from the ring's outer edge.
+
+**The ring's clock-period benefit comes with the counter's 2 Ohm rails.** The bench brings the counter's supply in on 2 Ohm rails with a cap_cmim 36.5 um square and 3 Ohm between them. One-off runs of the bench's floating transients at tt (extracted core, code 18, the deck of `python3 -m wacbiasguard.substrate_bench` with one change each) gave these clock-period means:
+
+| Counter supply | Ring | No ring | No network (residual) | Counter ground, peak |
+|---|---|---|---|---|
+| as the bench builds it | 1.31e-4% | 3.51e-4% | 1.02e-5% | 13 mV |
+| cap_cmim taken out, rails kept | 1.30e-4% | 3.50e-4% | | 34 mV |
+| pads wired straight to the counter, no cap_cmim | 1.73e-5% | 3.06e-5% | 1.15e-5% | 36 mV |
+
+The period mean follows the rails, not the decoupling, which fits the counter's average current dropping across the 2 Ohm of its ground rail and the substrate carrying that shift resistively to the core, where the ring shunts it. With the pads wired straight to the counter only the bond wire's 0.1 Ohm is left, and both means fall within three times the residual, so the bench resolves no benefit there. With the pads wired straight, the bench's gear integration stops with "timestep too small" in a dummy npn13G2 of the core (at 3.065 us with the ring, 3.145 us without), with abstol 1e-10 or 1e-9, gmin 1e-13 or 1e-11 and rshunt 1e12 alike, so every run in the table used trapezoidal integration, which gives the first row's ring and no-ring figures of the bench's own gear runs (signoff run signoff/wacbiasguard.toml) within 0.1% and its residual within 2%.
 
 ## Counter's logic and flow
 
